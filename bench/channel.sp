@@ -1,0 +1,59 @@
+vasgate channel: continuous conversions at 500, 0 and 250 kPa from cold
+* ------------------------------------------------------------------
+* channel.sp  whole channel, nine conversions from a cold start
+* ------------------------------------------------------------------
+
+.include ../spice/vasgate.spice
+.include sgfet_array.spice
+
+* pressure steps, early in SETTLE of conversions 6 and 8
+.param tstep6 = 44.8u
+.param tstep8 = 60.8u
+
+* The kit's flip-flops in the sequencer lose their state on a clock edge at
+* ngspice's default tolerance, so this deck runs at a tighter one.
+.option reltol=3e-5
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* logic inputs through 1 kOhm with 2 ns edges
+vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd})
+vcont  cont_s  0 {vdd}
+rclk   clk_s   clk   1k
+rrst   rst_s   rst_n 1k
+rreq   req_s   req   1k
+rcont  cont_s  cont  1k
+
+* sensing and reference arrays, sources through ammeters
+vgate  gate 0 {sgfet_vg}
+vpress press 0 pwl(0 5 {tstep6} 5 {tstep6+100n} 0 {tstep8} 0 {tstep8+100n} 2.5)
+vref   pref  0 0
+xsense ds gate sense_s press sgfet_array
+xref   dr gate ref_s   pref  sgfet_array
+vms    sense_s 0 0
+vmr    ref_s   0 0
+
+xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
+cload vout 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.integ) i(vms) i(vmr)
+tran 5n 77.5u
+let vout = v(vout)
+let valid = v(valid)
+let req = v(req)
+let reset_sw = v(xdut.reset)
+let sample_sw = v(xdut.sample)
+let integ = v(xdut.integ)
+let ims = i(vms)
+let imr = i(vmr)
+wrdata channel.dat vout valid req reset_sw sample_sw integ ims imr
+.endc
+.end

@@ -1,0 +1,77 @@
+vasgate offset: a conversion at 0 kPa, then one at 500 kPa
+* ------------------------------------------------------------------
+* offset.sp  zero-pressure offset of one mismatch sample
+* ------------------------------------------------------------------
+
+.include ../spice/vasgate_bias.spice
+.include ../spice/vasgate_core.spice
+.include ../spice/vasgate_integ.spice
+.include ../spice/vasgate_sh.spice
+.include sgfet_array.spice
+
+* The blocks are wired as in the top level, but the switch controls come
+* from bench sources through the kit buffers that drive them in the
+* sequencer netlist, so a sample runs at the default tolerance. The phases
+* are those of continuous mode: WAKE 2 us, SETTLE 3 us, INTEGRATE 4 us,
+* HOLD 1 us, then SETTLE again. Conversion 1 wakes the channel, 2 is read
+* at 0 kPa and 3 at 500 kPa.
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* phase sources, 2 ns edges through 1 kOhm
+.param te = 1u
+vens   en_s   0 pwl(0 0 {te} 0 {te+2n} {vdd})
+vrsts  rst_s  0 pwl(0 0 {te} 0 {te+2n} {vdd}
++  {te+5u}    {vdd} {te+5u+2n}    0 {te+9.5u}  0 {te+9.5u+2n}  {vdd}
++  {te+13u}   {vdd} {te+13u+2n}   0 {te+17.5u} 0 {te+17.5u+2n} {vdd}
++  {te+21u}   {vdd} {te+21u+2n}   0 {te+25.5u} 0 {te+25.5u+2n} {vdd})
+vsmps  smp_s  0 pwl(0 0
++  {te+2u}  0 {te+2u+2n}  {vdd} {te+9u}  {vdd} {te+9u+2n}  0
++  {te+10u} 0 {te+10u+2n} {vdd} {te+17u} {vdd} {te+17u+2n} 0
++  {te+18u} 0 {te+18u+2n} {vdd} {te+25u} {vdd} {te+25u+2n} 0)
+vvals  val_s  0 pwl(0 0
++  {te+9u}  0 {te+9u+2n}  {vdd} {te+10u} {vdd} {te+10u+2n} 0
++  {te+17u} 0 {te+17u+2n} {vdd} {te+18u} {vdd} {te+18u+2n} 0
++  {te+25u} 0 {te+25u+2n} {vdd} {te+26u} {vdd} {te+26u+2n} 0)
+ren   en_s  en_i  1k
+rrst  rst_s rst_i 1k
+rsmp  smp_s smp_i 1k
+xinv  smp_i vss0 vss0 vddd vddd smpn_i sky130_fd_sc_hd__inv_1
+xben  en_i   vss0 vss0 vddd vddd en       sky130_fd_sc_hd__buf_2
+xbrst rst_i  vss0 vss0 vddd vddd reset    sky130_fd_sc_hd__buf_2
+xbsmp smp_i  vss0 vss0 vddd vddd sample   sky130_fd_sc_hd__buf_2
+xbsmn smpn_i vss0 vss0 vddd vddd sample_n sky130_fd_sc_hd__buf_2
+vss0  vss0 0 0
+rval  val_s valid 1k
+cval  valid 0 20f
+
+* arrays, pressure stepped early in SETTLE of conversion 3
+vgate  gate 0 {sgfet_vg}
+vpress press 0 pwl(0 0 {te+18.5u} 0 {te+18.6u} 5)
+vref   pref  0 0
+xsense ds gate 0 press sgfet_array
+xref   dr gate 0 pref  sgfet_array
+
+* channel
+xbias  vdda 0 en vd vcm ibs ibr ibi ibb ibf vasgate_bias
+xcore  vdda 0 en vd ibs ibr ibf ds ds dr dr sum integ reset vasgate_core
+xinteg vdda 0 en ibi vcm sum sum integ vasgate_integ
+xsh    vdda 0 en ibb integ sample sample_n vout vout vasgate_sh
+cload  vout 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(valid) v(reset) v(sample) v(vcm)
+tran 5n 28u
+let valid = v(valid)
+let reset_sw = v(reset)
+let sample_sw = v(sample)
+let vout = v(vout)
+let vcm = v(vcm)
+wrdata offset.dat vout valid reset_sw sample_sw vcm
+.endc
+.end

@@ -1,0 +1,506 @@
+# ------------------------------------------------------------------
+# measure.tcl  figures of the vasgate benches from ngspice data
+# ------------------------------------------------------------------
+#
+# Usage: tclsh scripts/measure.tcl BENCH [FILE]
+# FILE defaults to $SIGNOFF_DIR/BENCH.dat. Figures print as "name = value".
+# Any missing column, short record or unreadable line is an error, and the
+# script then exits with status 1 so that the run fails.
+
+namespace eval measure {
+    # full-scale difference current over the full pressure range
+    variable full_scale_ua  1.2
+    variable full_scale_kpa 500.0
+}
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+
+# wrdata with wr_singlescale and wr_vecnames: one header line, then rows
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "$path holds [llength $lines] lines, too few for a record"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set count [llength $names]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            error "$path line $number: [llength $values] values, $count expected"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------
+
+# times where the signal crosses level in the given direction (rise or fall)
+proc measure::crossings {times values level direction} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up   [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set share [expr {($level - $previous) / double($value - $previous)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# value at a time, linear between samples
+proc measure::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the record"
+    }
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            set share [expr {($at - $previous_time) / double($time - $previous_time)}]
+            return [expr {$previous + $share * ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}
+
+# time average over a window, trapezoidal
+proc measure::mean {times values start stop} {
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    set area 0.0
+    set previous_time $start
+    set previous [value_at $times $values $start]
+    foreach time $times value $values {
+        if {$time <= $start} continue
+        if {$time >= $stop} break
+        set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set last [value_at $times $values $stop]
+    set area [expr {$area + 0.5 * ($last + $previous) * ($stop - $previous_time)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+proc measure::need {list count what} {
+    if {[llength $list] < $count} {
+        error "[llength $list] $what found, $count needed"
+    }
+}
+
+# ------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------
+
+# Conversion k is held from the k-th rise of VALID to its k-th fall, and was
+# integrated from the k-th fall of RESET to the k-th fall of SAMPLE.
+proc measure::conversions {table level} {
+    set time   [column $table time]
+    set valid  [column $table valid]
+    set reset  [column $table reset_sw]
+    set sample [column $table sample_sw]
+    set vout   [column $table vout]
+    set rises  [crossings $time $valid $level rise]
+    set falls  [crossings $time $valid $level fall]
+    set starts [crossings $time $reset $level fall]
+    set stops  [crossings $time $sample $level fall]
+    set result {}
+    foreach rise $rises fall $falls {
+        if {$rise eq "" || $fall eq ""} break
+        if {$fall <= $rise} {
+            error "VALID falls at $fall before it rises at $rise"
+        }
+        # read just before the end of the hold, where the output is settled
+        set at [expr {$fall - 0.1 * ($fall - $rise)}]
+        lappend result [dict create valid $rise end $fall vout [value_at $time $vout $at]]
+    }
+    set windows {}
+    foreach start $starts {
+        foreach stop $stops {
+            if {$stop > $start} {
+                lappend windows [list $start $stop]
+                break
+            }
+        }
+    }
+    set paired {}
+    foreach conversion $result window $windows {
+        if {$conversion eq ""} break
+        if {$window eq ""} {
+            error "a held conversion has no integration window"
+        }
+        lassign $window start stop
+        # SAMPLE and VALID switch on the same clock edge, in either order
+        set valid [dict get $conversion valid]
+        if {$stop > $valid + 0.5 * ([dict get $conversion end] - $valid)} {
+            error "integration window $start to $stop ends well after VALID rises"
+        }
+        dict set conversion start $start
+        dict set conversion stop $stop
+        lappend paired $conversion
+    }
+    return $paired
+}
+
+proc measure::difference_current {table conversion} {
+    set time [column $table time]
+    set sense [column $table ims]
+    set reference [column $table imr]
+    set start [dict get $conversion start]
+    set stop [dict get $conversion stop]
+    return [expr {[mean $time $sense $start $stop] - [mean $time $reference $start $stop]}]
+}
+
+proc measure::channel {table} {
+    set time [column $table time]
+    set req [column $table req]
+    set level [expr {0.5 * [lindex [lsort -real [column $table valid]] end]}]
+    if {$level <= 0.2} {
+        error "VALID never goes high"
+    }
+    set list [conversions $table $level]
+    need $list 9 "conversions"
+    foreach k {1 2 3 4 5 6 7 8 9} conversion [lrange $list 0 8] {
+        set out($k) [dict get $conversion vout]
+        set current($k) [difference_current $table $conversion]
+    }
+    set span [expr {$out(5) - $out(7)}]
+    if {$span <= 0} {
+        error "the output at 500 kPa is not above the one at 0 kPa"
+    }
+    set figures [dict create span_mv [expr {1000.0 * $span}]]
+
+    # ramp slope, second quarter against fourth; each span stops short of
+    # the quarter's end because the ramp ends as SAMPLE and RESET switch
+    set ramp [column $table integ]
+    set start [dict get [lindex $list 4] start]
+    set length [expr {[dict get [lindex $list 4] stop] - $start}]
+    foreach share {0.25 0.45 0.75 0.95} {
+        lappend at [value_at $time $ramp [expr {$start + $share * $length}]]
+    }
+    set early [expr {[lindex $at 1] - [lindex $at 0]}]
+    set late [expr {[lindex $at 3] - [lindex $at 2]}]
+    if {$early <= 0} {
+        error "the integrator does not ramp up at 500 kPa"
+    }
+    dict set figures ramp_sag_pct [expr {abs(100.0 * (1.0 - $late / $early))}]
+
+    # 250 kPa against 500 kPa, each as output per difference current
+    set mid_current [expr {$current(9) - $current(7)}]
+    set full_current [expr {$current(5) - $current(7)}]
+    if {$mid_current <= 0 || $full_current <= 0} {
+        error "the sensor difference current does not grow with pressure"
+    }
+    set mid_gain [expr {($out(9) - $out(7)) / $mid_current}]
+    set full_gain [expr {$span / $full_current}]
+    dict set figures mid_error_pct [expr {abs(100.0 * ($mid_gain / $full_gain - 1.0))}]
+
+    # wake: first conversion from which every later one up to 5 is settled
+    set requests [crossings $time $req $level rise]
+    need $requests 1 "REQ rising edges"
+    if {abs($out(4) - $out(5)) > 0.001 * $span} {
+        error [format "conversions 4 and 5 differ by %.3f%% of span, so the output has not settled" \
+                   [expr {100.0 * abs($out(4) - $out(5)) / $span}]]
+    }
+    set first 5
+    for {set k 4} {$k >= 1} {incr k -1} {
+        if {abs($out($k) - $out(5)) > 0.01 * $span} break
+        set first $k
+    }
+    set ready [dict get [lindex $list [expr {$first - 1}]] valid]
+    dict set figures wake_us [expr {1e6 * ($ready - [lindex $requests 0])}]
+    dict set figures wake_conversion $first
+    return $figures
+}
+
+# ------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------
+
+# conversion 1 wakes the channel, 2 is at 0 kPa and 3 at 500 kPa
+proc measure::offset {table} {
+    variable full_scale_kpa
+    set time [column $table time]
+    set level [expr {0.5 * [lindex [lsort -real [column $table valid]] end]}]
+    if {$level <= 0.2} {
+        error "VALID never goes high"
+    }
+    set list [conversions $table $level]
+    need $list 3 "conversions"
+    set zero [dict get [lindex $list 1] vout]
+    set full [dict get [lindex $list 2] vout]
+    set held [lindex $list 1]
+    set common [mean $time [column $table vcm] [dict get $held valid] [dict get $held end]]
+    if {$full - $zero <= 0} {
+        error "the output at 500 kPa is not above the one at 0 kPa"
+    }
+    set per_kpa [expr {($full - $zero) / $full_scale_kpa}]
+    return [dict create offset_kpa [expr {($zero - $common) / $per_kpa}] \
+                offset_mv [expr {1000.0 * ($zero - $common)}]]
+}
+
+# ------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------
+
+# Active: both supplies over the integration of the single conversion.
+# Sleep: VDDA alone over the last quarter of the record, after REQ fell.
+proc measure::supply {table} {
+    set time [column $table time]
+    set level [expr {0.5 * [lindex [lsort -real [column $table req]] end]}]
+    set analog [column $table idda]
+    set digital [column $table iddd]
+    set starts [crossings $time [column $table reset_sw] $level fall]
+    set stops [crossings $time [column $table sample_sw] $level fall]
+    set releases [crossings $time [column $table req] $level fall]
+    need $starts 1 "integration starts"
+    need $stops 1 "integration ends"
+    need $releases 1 "REQ falling edges"
+    set start [lindex $starts 0]
+    set stop [lindex $stops 0]
+    if {$stop <= $start} {
+        error "SAMPLE falls before RESET"
+    }
+    set active [expr {1e6 * ([mean $time $analog $start $stop] + [mean $time $digital $start $stop])}]
+    set end [lindex $time end]
+    set sleep_start [expr {$end - 0.25 * ($end - [lindex $releases 0])}]
+    set sleep [expr {1e6 * [mean $time $analog $sleep_start $end]}]
+    return [dict create idd_active_ua $active idd_sleep_ua $sleep]
+}
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+# Phase margin from |T| and its continuous phase in radians.
+proc measure::phase_margin {frequency magnitude phase} {
+    if {[lindex $magnitude 0] <= 1.0} {
+        error "the loop gain is [lindex $magnitude 0] at the lowest frequency, not above 1"
+    }
+    # a loop of negative feedback starts near 0 or near -360 degrees
+    set offset [expr {360.0 * round([lindex $phase 0] * 180.0 / acos(-1) / 360.0)}]
+    set previous_f [lindex $frequency 0]
+    set previous_m [lindex $magnitude 0]
+    set previous_p [lindex $phase 0]
+    foreach f [lrange $frequency 1 end] m [lrange $magnitude 1 end] p [lrange $phase 1 end] {
+        if {$m <= 1.0} {
+            set share [expr {log($previous_m) / (log($previous_m) - log($m))}]
+            set crossing [expr {$previous_p + $share * ($p - $previous_p)}]
+            set degrees [expr {$crossing * 180.0 / acos(-1) - $offset}]
+            set hertz [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+            return [list [expr {180.0 + $degrees}] $hertz]
+        }
+        set previous_f $f
+        set previous_m $m
+        set previous_p $p
+    }
+    error "the loop gain never falls to 1"
+}
+
+# complex arithmetic on {re im} pairs
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by zero in the loop gain"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc measure::complex_add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# Return ratio by voltage and current injection at one break. The probe is
+# a source vprobe from y (the loop's input side) to x (its driving side) and
+# a current source into x. Run 1 injects 1 V and gives v(x); run 2 injects
+# 1 A and gives i(vprobe), which flows from y to x inside the source.
+#   Tv = -vx / (vx + 1),  Ti = (1 - ib) / ib with ib = -i(vprobe)
+#   T  = (Tv Ti - 1) / (Tv + Ti + 2)
+proc measure::return_ratio {voltage_x probe_current} {
+    set one {1.0 0.0}
+    set vx $voltage_x
+    set ib [list [expr {-[lindex $probe_current 0]}] [expr {-[lindex $probe_current 1]}]]
+    set tv [complex_divide [list [expr {-[lindex $vx 0]}] [expr {-[lindex $vx 1]}]] [complex_add $vx $one]]
+    set ti [complex_divide [complex_add $one [list [expr {-[lindex $ib 0]}] [expr {-[lindex $ib 1]}]]] $ib]
+    set product [complex_multiply $tv $ti]
+    set top [list [expr {[lindex $product 0] - 1.0}] [lindex $product 1]]
+    set bottom [complex_add [complex_add $tv $ti] {2.0 0.0}]
+    return [complex_divide $top $bottom]
+}
+
+# magnitude and continuous phase (radians) of T over frequency
+proc measure::loop_response {voltage_table current_table} {
+    set frequency [column $voltage_table frequency]
+    if {$frequency ne [column $current_table frequency]} {
+        error "the two injection runs have different frequencies"
+    }
+    set magnitude {}
+    set phase {}
+    set previous {}
+    set pi [expr {acos(-1)}]
+    foreach xr [column $voltage_table x_re] xi [column $voltage_table x_im]         ir [column $current_table i_re] ii [column $current_table i_im] {
+        lassign [return_ratio [list $xr $xi] [list $ir $ii]] re im
+        lappend magnitude [expr {hypot($re, $im)}]
+        set angle [expr {atan2($im, $re)}]
+        if {$previous ne ""} {
+            while {$angle - $previous > $pi} { set angle [expr {$angle - 2 * $pi}] }
+            while {$previous - $angle > $pi} { set angle [expr {$angle + 2 * $pi}] }
+        }
+        lappend phase $angle
+        set previous $angle
+    }
+    return [list $frequency $magnitude $phase]
+}
+
+# Each loop NAME leaves NAME_v.dat and NAME_i.dat; a figure is the worse of
+# its loops.
+proc measure::loop {folder} {
+    set groups {
+        pm_drain_deg      {sense reference sense_full}
+        pm_integrator_deg {reset integrate}
+        pm_buffer_deg     {buffer}
+    }
+    set figures [dict create]
+    dict for {figure loops} $groups {
+        set worst {}
+        foreach name $loops {
+            set voltage [read_table [file join $folder ${name}_v.dat]]
+            set current [read_table [file join $folder ${name}_i.dat]]
+            lassign [loop_response $voltage $current] frequency magnitude phase
+            lassign [phase_margin $frequency $magnitude $phase] margin hertz
+            dict set figures ${name}_ugf_khz [expr {$hertz / 1e3}]
+            dict set figures ${name}_pm_deg $margin
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        dict set figures $figure $worst
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------
+
+# Input current noise of an integrator that sums over a window T: the
+# density is weighted by |sinc(pi f T)|^2, whose noise bandwidth is 1/(2T).
+proc measure::window_noise {frequency density window} {
+    set pi [expr {acos(-1)}]
+    set total 0.0
+    set previous_f [lindex $frequency 0]
+    set previous_w {}
+    foreach f $frequency d $density {
+        set x [expr {$pi * $f * $window}]
+        set sinc [expr {$x == 0 ? 1.0 : sin($x) / $x}]
+        set weighted [expr {$d * $d * $sinc * $sinc}]
+        if {$previous_w ne ""} {
+            set total [expr {$total + 0.5 * ($weighted + $previous_w) * ($f - $previous_f)}]
+        }
+        set previous_f $f
+        set previous_w $weighted
+    }
+    return [expr {sqrt($total)}]
+}
+
+proc measure::noise {table window extra_kpa} {
+    variable full_scale_ua
+    variable full_scale_kpa
+    set current [window_noise [column $table frequency] [column $table inoise] $window]
+    set per_kpa [expr {$full_scale_ua * 1e-6 / $full_scale_kpa}]
+    set circuit [expr {$current / $per_kpa}]
+    set total [expr {sqrt($circuit * $circuit + $extra_kpa * $extra_kpa)}]
+    return [dict create input_noise_na [expr {$current * 1e9}] circuit_noise_kpa $circuit \
+                input_noise_kpa $total]
+}
+
+# ------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------
+
+proc measure::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc measure::main {arguments} {
+    lassign $arguments bench path
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "no data file given and SIGNOFF_DIR is not set"
+        }
+        set path [file join $::env(SIGNOFF_DIR) $bench.dat]
+    }
+    if {$bench eq "loop"} {
+        print [loop [file dirname $path]]
+        return
+    }
+    set table [read_table $path]
+    switch -- $bench {
+        channel { print [channel $table] }
+        offset  { print [offset $table] }
+        supply  { print [supply $table] }
+        noise   {
+            # kT/C of Chold (1 pF) and of Cint (9 pF at reset), read at
+            # 1.06 mV/kPa, added to the circuit noise
+            set kt [expr {1.380649e-23 * 300.15}]
+            set sampled [expr {sqrt($kt / 1e-12 + $kt / 9e-12) / 1.06e-3}]
+            print [noise $table 4e-6 $sampled]
+        }
+        default { error "unknown bench '$bench'" }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {measure::main $argv} message]} {
+        puts stderr "measure: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,387 @@
+# ------------------------------------------------------------------
+# measure.test  known-answer tests of the bench measurements
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+# ------------------------------------------------------------------
+# Synthetic channel record
+# ------------------------------------------------------------------
+
+# Nine conversions of 8 us from 10 us on, REQ high at 1 us, VCM 0.72 V.
+# outputs: held VOUT of each conversion; sense: sensing current of each;
+# squash: share of the slope kept in the last quarter of conversion 5.
+proc channel_record {outputs sense {squash 1.0} {valid_high 1.8}} {
+    set table [dict create]
+    foreach name {time req valid reset_sw sample_sw vout integ ims imr vcm} {
+        dict set table $name {}
+    }
+    set previous 0.72
+    for {set n 0} {$n <= 1600} {incr n} {
+        set t [expr {$n * 50e-9}]
+        set req [expr {$t >= 1e-6 ? 1.8 : 0.0}]
+        set valid 0.0
+        set reset 1.8
+        set sample 1.8
+        set vout $previous
+        set integ 0.72
+        set current 3e-6
+        for {set k 0} {$k < 9} {incr k} {
+            set start [expr {10e-6 + 8e-6 * $k - 0.5e-9}]
+            set stop [expr {$start + 4e-6}]
+            set end [expr {$stop + 1e-6}]
+            set level [lindex $outputs $k]
+            if {$t >= $start - 3e-6 && $t < $end} {
+                set current [lindex $sense $k]
+            }
+            if {$t >= $start && $t < $stop} {
+                set reset 0.0
+                set share [expr {($t - $start) / 4e-6}]
+                if {$k == 4 && $share > 0.75} {
+                    set share [expr {0.75 + $squash * ($share - 0.75)}]
+                }
+                set integ [expr {0.72 + ($level - 0.72) * $share}]
+                set vout $integ
+            }
+            if {$t >= $stop && $t < $end} {
+                set sample 0.0
+                set valid $valid_high
+                set vout $level
+            }
+        }
+        set previous $vout
+        foreach name {time req valid reset_sw sample_sw vout integ ims imr vcm} \
+            value [list $t $req $valid $reset $sample $vout $integ $current 3e-6 0.72] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+set full   {1.20 1.258 1.26 1.26 1.26 0.72 0.72 0.99 0.99}
+set sense  {4.2e-6 4.2e-6 4.2e-6 4.2e-6 4.2e-6 3e-6 3e-6 3.6e-6 3.6e-6}
+
+proc figure {figures name} {
+    return [format %.4g [dict get $figures $name]]
+}
+
+# ------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------
+
+test channel-span "span is conversion 5 less conversion 7" -body {
+    figure [measure::channel [channel_record $full $sense]] span_mv
+} -result 540
+
+test channel-span-double "twice the swing gives twice the span" -body {
+    set doubled {}
+    foreach value $full {
+        lappend doubled [expr {0.72 + 2 * ($value - 0.72)}]
+    }
+    figure [measure::channel [channel_record $doubled $sense]] span_mv
+} -result 1080
+
+test channel-span-sign "an output that falls with pressure is refused" -body {
+    set flipped {}
+    foreach value $full {
+        lappend flipped [expr {0.72 - ($value - 0.72)}]
+    }
+    measure::channel [channel_record $flipped $sense]
+} -returnCodes error -match glob -result "*not above*"
+
+test channel-mid "a linear channel has no mid-scale error" -body {
+    expr {[dict get [measure::channel [channel_record $full $sense]] mid_error_pct] < 1e-6}
+} -result 1
+
+test channel-mid-high "250 kPa reading 2% high" -body {
+    set outputs [lreplace $full 8 8 [expr {0.72 + 0.27 * 1.02}]]
+    figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
+} -result 2
+
+test channel-mid-low "250 kPa reading 2% low gives the same figure" -body {
+    set outputs [lreplace $full 8 8 [expr {0.72 + 0.27 * 0.98}]]
+    figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
+} -result 2
+
+test channel-mid-current "the error follows the sensor current, not pressure" -body {
+    # a sensor whose 250 kPa current is 10% below mid-scale, read exactly
+    set sense_bent [lreplace $sense 7 8 3.54e-6 3.54e-6]
+    set outputs [lreplace $full 7 8 0.963 0.963]
+    expr {[dict get [measure::channel [channel_record $outputs $sense_bent]] mid_error_pct] < 1e-6}
+} -result 1
+
+test channel-wake "wake ends at the first settled conversion" -body {
+    set figures [measure::channel [channel_record $full $sense]]
+    list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
+} -result {2 21.000}
+
+test channel-wake-late "a late settling moves wake to conversion 3" -body {
+    set outputs [lreplace $full 1 1 1.25]
+    set figures [measure::channel [channel_record $outputs $sense]]
+    list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
+} -result {3 29.000}
+
+test channel-unsettled "conversions 4 and 5 must agree" -body {
+    measure::channel [channel_record [lreplace $full 3 3 1.255] $sense]
+} -returnCodes error -match glob -result "*not settled*"
+
+test channel-sag "half the slope lost in the last quarter" -body {
+    # the 50 ns grid of the record rounds the knee, hence the tolerance
+    set sag [dict get [measure::channel [channel_record $full $sense 0.5]] ramp_sag_pct]
+    expr {abs($sag - 50) < 2}
+} -result 1
+
+test channel-straight "a straight ramp has no sag" -body {
+    expr {[dict get [measure::channel [channel_record $full $sense]] ramp_sag_pct] < 1e-6}
+} -result 1
+
+test channel-valid-inverted "an active-low VALID is refused" -body {
+    set table [channel_record $full $sense]
+    set inverted {}
+    foreach value [dict get $table valid] {
+        lappend inverted [expr {1.8 - $value}]
+    }
+    dict set table valid $inverted
+    measure::channel $table
+} -returnCodes error -match glob -result "*before it rises*"
+
+test channel-sample-late "SAMPLE falling just after VALID rises still pairs" -body {
+    # hold SAMPLE high one more 50 ns step at every falling edge
+    set table [channel_record $full $sense]
+    set sample [dict get $table sample_sw]
+    set shifted {}
+    set previous 0.0
+    foreach value $sample {
+        lappend shifted [expr {$value < 0.9 && $previous > 0.9 ? 1.8 : $value}]
+        set previous $value
+    }
+    dict set table sample_sw $shifted
+    figure [measure::channel $table] span_mv
+} -result 540
+
+test channel-short "eight conversions are too few" -body {
+    set table [channel_record $full $sense]
+    set cut [expr {int(73e-6 / 50e-9)}]
+    dict for {name values} $table {
+        dict set table $name [lrange $values 0 $cut]
+    }
+    measure::channel $table
+} -returnCodes error -match glob -result "*conversions found, 9 needed*"
+
+# ------------------------------------------------------------------
+# Offset and supply
+# ------------------------------------------------------------------
+
+test offset-known "10 mV above VCM at 0.54 V span is 9.26 kPa" -body {
+    set outputs {0.73 0.73 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    figure [measure::offset [channel_record $outputs $sense]] offset_kpa
+} -result 9.259
+
+test offset-below "an output below VCM gives a negative offset" -body {
+    set outputs {0.71 0.71 1.25 1.25 1.25 0.71 0.71 0.71 0.71}
+    figure [measure::offset [channel_record $outputs $sense]] offset_kpa
+} -result -9.259
+
+proc supply_record {analog digital leak} {
+    set table [dict create]
+    for {set n 0} {$n <= 400} {incr n} {
+        set t [expr {$n * 100e-9}]
+        set req [expr {$t >= 1e-6 && $t < 20e-6 ? 1.8 : 0.0}]
+        set reset [expr {$t >= 6e-6 && $t < 10e-6 ? 0.0 : 1.8}]
+        set sample [expr {$t >= 3e-6 && $t < 10e-6 ? 1.8 : 0.0}]
+        set on [expr {$t >= 1e-6 && $t < 20e-6}]
+        foreach name {time req reset_sw sample_sw idda iddd} \
+            value [list $t $req $reset $sample [expr {$on ? $analog : $leak}] [expr {$on ? $digital : 1e-6}]] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+test supply-known "both supplies while active, VDDA alone asleep" -body {
+    set figures [measure::supply [supply_record 30e-6 1e-6 0.2e-6]]
+    list [figure $figures idd_active_ua] [figure $figures idd_sleep_ua]
+} -result {31 0.2}
+
+test supply-order "unequal supplies in the other order" -body {
+    set figures [measure::supply [supply_record 1e-6 30e-6 0.4e-6]]
+    list [figure $figures idd_active_ua] [figure $figures idd_sleep_ua]
+} -result {31 0.4}
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+# T = A / ((1 + s/p1)(1 + s/p2)), with its magnitude and continuous phase
+proc two_pole {gain first second} {
+    set frequency {}
+    set magnitude {}
+    set phase {}
+    for {set n 0} {$n <= 160} {incr n} {
+        set f [expr {10.0 ** (1 + $n / 20.0)}]
+        lappend frequency $f
+        lappend magnitude [expr {$gain / sqrt((1 + ($f / $first) ** 2) * (1 + ($f / $second) ** 2))}]
+        lappend phase [expr {-atan($f / $first) - atan($f / $second)}]
+    }
+    return [list $frequency $magnitude $phase]
+}
+
+# the exact margin, from the crossover of the same function
+proc two_pole_margin {gain first second} {
+    set low 1.0
+    set high 1e12
+    for {set n 0} {$n < 200} {incr n} {
+        set f [expr {sqrt($low * $high)}]
+        set m [expr {$gain / sqrt((1 + ($f / $first) ** 2) * (1 + ($f / $second) ** 2))}]
+        if {$m > 1} { set low $f } else { set high $f }
+    }
+    return [expr {180 - (atan($f / $first) + atan($f / $second)) * 180 / acos(-1)}]
+}
+
+test loop-known "two-pole margin within 0.5 degree" -body {
+    lassign [two_pole 1000 1e3 1e6] frequency magnitude phase
+    set margin [lindex [measure::phase_margin $frequency $magnitude $phase] 0]
+    expr {abs($margin - [two_pole_margin 1000 1e3 1e6]) < 0.5}
+} -result 1
+
+test loop-inverted "a phase that starts at -360 degrees reads the same" -body {
+    lassign [two_pole 1000 1e3 1e6] frequency magnitude phase
+    set shifted {}
+    foreach value $phase {
+        lappend shifted [expr {$value - 2 * acos(-1)}]
+    }
+    set margin [lindex [measure::phase_margin $frequency $magnitude $shifted] 0]
+    expr {abs($margin - [two_pole_margin 1000 1e3 1e6]) < 0.5}
+} -result 1
+
+# Injection runs of a known loop: a source -A(s) v(y) behind 10 kOhm drives
+# x, loaded by 20 kOhm, and the loop input y is 30 kOhm to ground. Its
+# return ratio is A(s) times 12k/22k.
+set divider [expr {12.0 / 22.0}]
+
+proc write_loop {folder name gain first second} {
+    set zo 10e3
+    set zx 20e3
+    set zy 30e3
+    set voltage [open [file join $folder ${name}_v.dat] w]
+    set current [open [file join $folder ${name}_i.dat] w]
+    puts $voltage " frequency x_re x_im"
+    puts $current " frequency i_re i_im"
+    for {set n 0} {$n <= 160} {incr n} {
+        set f [expr {10.0 ** (1 + $n / 20.0)}]
+        set a [measure::complex_divide [list $gain 0.0] \
+                   [measure::complex_multiply [list 1.0 [expr {$f / $first}]] [list 1.0 [expr {$f / $second}]]]]
+        set a_over [list [expr {[lindex $a 0] / $zo}] [expr {[lindex $a 1] / $zo}]]
+        # run 1: v(y) = v(x) + 1
+        set pull [measure::complex_add $a_over [list [expr {1.0 / $zy}] 0.0]]
+        set total [measure::complex_add $pull [list [expr {1.0 / $zo + 1.0 / $zx}] 0.0]]
+        lassign [measure::complex_divide $pull $total] re im
+        puts $voltage "$f [expr {-$re}] [expr {-$im}]"
+        # run 2: 1 A into x, v(x) = v(y)
+        set node [measure::complex_divide {1.0 0.0} $total]
+        puts $current "$f [expr {-[lindex $node 0] / $zy}] [expr {-[lindex $node 1] / $zy}]"
+    }
+    close $voltage
+    close $current
+}
+
+proc loop_folder {sense reference} {
+    set folder [makeDirectory loop_[join [concat $sense $reference] _]]
+    foreach {name poles} [list sense $sense reference $reference sense_full $sense \
+                              reset {1e3 1e8} integrate {1e3 1e8} buffer {1e3 1e8}] {
+        write_loop $folder $name 1000 {*}$poles
+    }
+    return $folder
+}
+
+test loop-tian "injection runs give the known return ratio" -body {
+    set figures [measure::loop [loop_folder {1e3 1e6} {1e3 1e6}]]
+    expr {abs([dict get $figures pm_drain_deg] - [two_pole_margin [expr {1000 * $divider}] 1e3 1e6]) < 0.5}
+} -result 1
+
+test loop-worst "the worse drain loop is taken, sense loop worse" -body {
+    set figures [measure::loop [loop_folder {1e3 0.3e6} {1e3 3e6}]]
+    expr {abs([dict get $figures pm_drain_deg] - [two_pole_margin [expr {1000 * $divider}] 1e3 0.3e6]) < 0.5}
+} -result 1
+
+test loop-worst-swapped "the worse drain loop is taken, reference loop worse" -body {
+    set figures [measure::loop [loop_folder {1e3 3e6} {1e3 0.3e6}]]
+    expr {abs([dict get $figures pm_drain_deg] - [two_pole_margin [expr {1000 * $divider}] 1e3 0.3e6]) < 0.5}
+} -result 1
+
+test loop-missing-run "a loop without its current run fails" -body {
+    set folder [loop_folder {1e3 1e6} {1e3 2e6}]
+    file delete [file join $folder buffer_i.dat]
+    measure::loop $folder
+} -returnCodes error -match glob -result "no data file*buffer_i.dat"
+
+test loop-no-gain "a loop gain below 1 is refused" -body {
+    lassign [two_pole 0.5 1e3 1e6] frequency magnitude phase
+    measure::phase_margin $frequency $magnitude $phase
+} -returnCodes error -match glob -result "*not above 1*"
+
+test loop-no-crossing "a loop gain that never falls to 1 is refused" -body {
+    lassign [two_pole 1e12 1e3 1e6] frequency magnitude phase
+    measure::phase_margin $frequency $magnitude $phase
+} -returnCodes error -match glob -result "*never falls*"
+
+# ------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------
+
+test noise-white "white density over a 4 us window has 125 kHz bandwidth" -body {
+    set frequency {}
+    set density {}
+    for {set n 0} {$n <= 100000} {incr n} {
+        lappend frequency [expr {$n * 250.0}]
+        lappend density 1e-12
+    }
+    set rms [measure::window_noise $frequency $density 4e-6]
+    expr {abs($rms / (1e-12 * sqrt(125e3)) - 1) < 0.02}
+} -result 1
+
+test noise-double "twice the window halves the noise power" -body {
+    set frequency {}
+    set density {}
+    for {set n 0} {$n <= 100000} {incr n} {
+        lappend frequency [expr {$n * 250.0}]
+        lappend density 1e-12
+    }
+    set ratio [expr {[measure::window_noise $frequency $density 4e-6] / [measure::window_noise $frequency $density 8e-6]}]
+    expr {abs($ratio - sqrt(2)) < 0.03}
+} -result 1
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+
+set folder [makeDirectory measure_cases]
+
+test read-missing "a missing file fails" -body {
+    measure::read_table [file join $folder absent.dat]
+} -returnCodes error -match glob -result "no data file*"
+
+test read-garbled "a garbled value fails" -body {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9 x2\n 2e-9 3\n" garbled.dat $folder]
+    measure::read_table $path
+} -returnCodes error -match glob -result "*'x2' is not a number"
+
+test read-short-row "a row with a value missing fails" -body {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9\n 2e-9 3\n" short.dat $folder]
+    measure::read_table $path
+} -returnCodes error -match glob -result "*1 values, 2 expected"
+
+test read-column "a missing column fails" -body {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n" plain.dat $folder]
+    measure::channel [measure::read_table $path]
+} -returnCodes error -match glob -result "no column*"
+
+test read-good "a good file reads" -body {
+    set path [makeFile " time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n" good.dat $folder]
+    dict get [measure::read_table $path] v(a)
+} -result {1 2 3}
+
+cleanupTests

@@ -1,0 +1,97 @@
+# vasgate_core and vasgate_mirror
+
+## 1 Design
+
+The core holds the two drain regulators, the subtracting mirror and the integrator reset switch. Each regulator is a vasgate_ota_p that compares its array drain with VD and drives the gate of an nfet_01v8_lvt cascode (W 20 um, L 0.5 um, weak inversion). A 2 pF MIM capacitor at each cascode gate sets the loop crossover, and the cascode transconductance into the 2 pF array drain gives the second pole near 6 MHz. The sensing cascode sinks its array current from SUM, and the reference cascode sinks its current from the mirror input. The mirror output sources the copied reference current into SUM, so only the difference current leaves SUM into the integrator. The reset switch is an nfet_01v8_lvt of W/L 10 between OUT and SUM.
+
+The mirror is a 1:1 cascoded pfet_01v8 mirror. Its gate node is driven from IN by an nfet_01v8_lvt source follower, sunk by four times the IBF copy (about 1.3 uA at tt), so IN sits one VGS above the gate (0.80 V at ss_cold). Each main device is four fingers of W 3.5 um, L 11 um (154 um2), placed ABBAABBA. The cascode gates share the main gate node, which puts the main VSD at 0.28 V at ss_cold and 0.40 V at ff_hot and tracks the real 3 uA. The follower loop is compensated by 4.6 pF at IN, which is the dominant pole, with the mirror gate as the second pole.
+
+In sleep the mirror gate and IBF are pulled to VDDA, the follower bias is pulled to VSS, and IN and both cascode sources are precharged to VDDA through long pfet_01v8 switches. The wake-up then runs downhill with the follower in control. The OTAs pull the cascode gates to VSS, which opens both array paths.
+
+## 2 Pins
+
+The pins of the two subcircuits are listed below. vasgate_mirror_open is the same mirror with the follower gate on its own pin (SENSE), for the loop testbench.
+
+| Subcircuit | Pins |
+|---|---|
+| vasgate_core | VDDA VSS EN VD IBS IBR IBF DS DSS DR DRS SUM OUT RESET |
+| vasgate_mirror | VDDA VSS EN IN OUT IBF |
+| vasgate_mirror_open | VDDA VSS EN IN SENSE OUT IBF |
+
+## 3 Testbenches
+
+The testbenches feed the core from ideal sources and current sinks. Every array is a 3 uA sink (4.2 uA for the sensing array at 500 kPa) with 2 pF at its drain, and SUM and OUT are held at VCM.
+
+| Testbench | Contents |
+|---|---|
+| core_dc | operating points at 0 kPa, at 0 kPa with SUM at VDDA - 0.45 V, and at 500 kPa |
+| core_loop | Tian probes between DS and DSS and between DR and DRS, at 3 uA and 4.2 uA; the follower loop of a second mirror (vasgate_mirror_open) broken between IN and SENSE; bias sinks at 0.55, 1 and 1.5 of typical, worst case printed |
+| core_sleep | EN low, bias sinks, VD, VCM and array currents at zero, average VDDA current from 10 us to 20 us of a transient |
+
+mirror_error_pct is 100 (I(OUT) - I(IN)) / I(IN), where I(OUT) is the current read in the SUM source plus the sensing sink current and I(IN) is the reference sink current. The drain errors are the drain voltages less VD.
+
+## 4 Results
+
+Each figure below was printed by `signoff sim signoff/vasgate.toml BENCH --corner CORNER`, with the vasgate_ota_p of the checkout. All figures are from the schematic.
+
+| Figure | Value | Corner | Bench |
+|---|---|---|---|
+| mirror_error_pct | 0.0081 | tt | core_dc |
+| mirror_error_pct | 0.0063 | ss_cold | core_dc |
+| mirror_error_pct | 0.0083 | ff_hot | core_dc |
+| mirror_error_top_pct (SUM at VDDA - 0.45 V) | -0.021 | tt | core_dc |
+| mirror_error_top_pct (SUM at VDDA - 0.45 V) | -0.025 | ss_cold | core_dc |
+| mirror_error_top_pct (SUM at VDDA - 0.45 V) | -0.064 | ff_hot | core_dc |
+| drain_s_0kpa_mv, drain_r_0kpa_mv | -0.003, -0.003 | tt | core_dc |
+| drain_s_0kpa_mv, drain_r_0kpa_mv | -0.035, -0.035 | ss_cold | core_dc |
+| drain_s_0kpa_mv, drain_r_0kpa_mv | 0.019, 0.020 | ff_hot | core_dc |
+| drain_s_500kpa_mv | -0.004 | tt | core_dc |
+| drain_s_500kpa_mv | -0.036 | ss_cold | core_dc |
+| drain_s_500kpa_mv | 0.018 | ff_hot | core_dc |
+| diff_500kpa_na | 1199.8 | tt, ss_cold, ff_hot | core_dc |
+| mirror_vsd_in_v | 0.334 | tt | core_dc |
+| mirror_vsd_in_v | 0.276 | ss_cold | core_dc |
+| mirror_vsd_in_v | 0.399 | ff_hot | core_dc |
+| mirror_in_v | 1.03 | tt | core_dc |
+| mirror_in_v | 0.80 | ss_cold | core_dc |
+| mirror_in_v | 1.29 | ff_hot | core_dc |
+| idd_core_ua | 12.08 | tt | core_dc |
+| pm_drain_deg | 64.6 | tt | core_loop |
+| pm_drain_deg | 59.1 | ss_cold | core_loop |
+| pm_drain_deg | 67.2 | ff_hot | core_loop |
+| fc_drain_mhz | 0.77 | tt | core_loop |
+| fc_drain_mhz | 1.02 | ss_cold | core_loop |
+| fc_drain_mhz | 0.60 | ff_hot | core_loop |
+| pm_mirror_deg | 67.5 | tt | core_loop |
+| pm_mirror_deg | 66.3 | ss_cold | core_loop |
+| pm_mirror_deg | 67.1 | ff_hot | core_loop |
+| idd_sleep_core_na | 0.05 | tt | core_sleep |
+| idd_sleep_core_na | 0.04 | ss_cold | core_sleep |
+| idd_sleep_core_na | 2.2 | ff_hot | core_sleep |
+
+The worst drain margin in each corner comes from bias at 1.5 of typical, where the crossover is highest. At typical bias the drain margins are 67.7, 61.9 and 70.0 degrees (tt, ss_cold, ff_hot), and at 0.55 of typical they are 70.9, 64.3 and 72.7 degrees.
+
+The mismatch run, `signoff sim signoff/vasgate.toml core_dc --corner tt --samples 30`, gave the following statistics over 30 samples.
+
+| Figure | Mean | Sigma |
+|---|---|---|
+| mirror_error_pct | 0.041 | 0.594 |
+| drain_s_0kpa_mv | -0.11 | 1.02 |
+| drain_r_0kpa_mv | 0.15 | 1.03 |
+
+The crossings below were run once with `--at`, outside CI. Every figure holds.
+
+| Corner and setting | mirror_error_pct | pm_drain_deg | pm_mirror_deg | idd_sleep_core_na |
+|---|---|---|---|---|
+| ff_hot, vdd=1.62 | 0.0037 | 67.4 | 67.0 | 2.2 |
+| ff_hot, temp=-40 | 0.0147 | 63.9 | 67.8 | 0.06 |
+| ss_cold, temp=125 | 0.0047 | 62.9 | 66.2 | 2.1 |
+| ss_cold, vdd=1.98 | 0.0165 | 58.8 | 66.4 | 0.06 |
+
+## 5 Limitations
+
+The cascode gates are not driven by a separate replica bias. A replica fed from IBF would move with the bias current (0.55 to 1.5 of typical), while the shared gate tracks the mirror current, and the main VSD stays between 0.27 V and 0.40 V at every corner.
+
+After EN rises, the core settles to within 1.2 nA of its final difference current in about 8.5 us at every corner. The delay comes from the internal bias nodes of vasgate_ota_p, which settle 5 us to 7 us after EN. With ideal regulators the mirror alone settles within 3 us to 4.5 us. This was seen in a transient outside the testbenches and is not printed as a figure.
+
+The bias sinks in core_dc are at their typical value at every corner. core_loop covers 0.55 to 1.5 of typical at every corner, which is pessimistic for a single corner.

@@ -1,0 +1,93 @@
+# vasgate_sh
+
+## 1 Design
+
+vasgate_sh samples the integrator output (IN) onto a hold node and buffers it to OUT. The sample switch is an nfet_01v8_lvt (W 6 um, L 0.15 um) in parallel with a pfet_01v8 (W 12 um, L 0.15 um). The pfet n-well is tied to the hold node, so the pfet has no body effect while it conducts and the switch stays above 80 uS over 0.6 to 1.4 V at ss_cold, where a plain transmission gate is off between about 0.8 and 1.1 V. The well is never tied to IN: in HOLD the integrator is reset to VCM while the hold node stays up to 0.6 V higher, and a well on IN would forward-bias the hold-side p+ junction and discharge Chold.
+
+Chold is a cap_mim_m3_1 of 22.3 um by 22.3 um (1.0 pF at tt, 0.89 pF and 1.13 pF at the cap corners). The buffer is a vasgate_ota_n connected as a follower by the parent (FB tied to OUT), with its bias current on IB and the 2 pF pin load at OUT.
+
+Charge injection is cancelled by dummies on the hold node, with source and drain shorted and gates driven in antiphase. The nfet dummy is half the width of the switch nfet (W 3 um). The pfet dummy is W 10 um rather than half width, because the whole gate-to-well charge of the switch pfet reaches the hold node through its well. The width was set in simulation to null the pedestal at VCM, which is the 0 kPa level that sets the offset. The cancellation holds only if SAMPLE_N does not lead SAMPLE when the switch opens. In a separate run at tt, a lead of 0.2 ns gave a pedestal of -4.4 mV, while lags of 0.05 ns to 0.4 ns gave 0.5 mV to 0.9 mV. The sequencer netlist gives a lag of 90 ps to 370 ps over the corners, because the SAMPLE_N flop (dfstp) is the slower of the two.
+
+In sleep (EN low) the buffer is off and pulls OUT to VSS, and the switch is held open by the sequencer (SAMPLE low, SAMPLE_N high). The hold node then floats.
+
+## 2 Pins
+
+The pins of vasgate_sh are listed below in subcircuit order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSS | supply | analog supply, ground |
+| EN | input | buffer enable, high = on |
+| IB | bias | bias current sunk from this pin by the bias block, 0.35 uA nominal |
+| IN | analog | integrator output |
+| SAMPLE, SAMPLE_N | input | switch gates, closed while SAMPLE is high |
+| OUT | analog | buffer output, 2 pF load |
+| FB | analog | buffer inverting input, tied to OUT by the parent |
+
+## 3 Testbenches
+
+Every testbench takes IB from the real vasgate_bias, except sh_switch, which sinks 0.35 uA from a current source.
+
+| Testbench | Contents |
+|---|---|
+| sh_switch | switch gates on, buffer off, IN swept from 0.6 V to 1.4 V in 10 mV steps; the conductance is the inverse of the real part of the impedance seen from IN at 1 MHz |
+| sh_hold | Chold charged to 1.4 V, switch opened at 10 us with 0.2 ns edges and SAMPLE_N 0.1 ns behind SAMPLE, IN falling to VCM (0.4 VDDA) 0.1 us later; a second copy holds VCM |
+| sh_buffer | switch closed, follower error at 0.7 V and 1.3 V, loop gain broken between OUT and FB at both levels, settling of 0.6 V steps to 1 mV, and a sleeping copy |
+
+The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| sw_gmin_us | least switch conductance over 0.6 V to 1.4 V |
+| droop_mv | OUT 1 us after opening less OUT 21 us after opening, full-scale copy |
+| pedestal_mv | OUT 1 us after opening less OUT before opening, copy at VCM |
+| pedestal_fs_mv | the same for the full-scale copy, including the feedthrough of the IN step |
+| err_07_mv, err_13_mv | OUT less IN at DC |
+| pm_deg | least phase margin of the two loop-gain runs |
+| settle_rise_us, settle_fall_us | time from the IN step until OUT stays within 1 mV of its final value |
+| idd_ua | VDDA current of vasgate_sh with the switch closed at 1.3 V |
+| idd_sleep_na | VDDA current of the sleeping copy, mean from 50 us to 60 us |
+
+## 4 Results
+
+Each figure below was printed by `signoff sim signoff/vasgate.toml BENCH --corner CORNER` on the schematic, with the vasgate_ota_n and vasgate_bias of the checkout.
+
+| Figure | Value | Corner | Bench |
+|---|---|---|---|
+| sw_gmin_us | 1493 (at 1.09 V) | tt | sh_switch |
+| sw_gmin_us | 81.9 (at 0.91 V) | ss_cold | sh_switch |
+| sw_gmin_us | 2071 (at 1.35 V) | ff_hot | sh_switch |
+| droop_mv | 0.090 | tt | sh_hold |
+| droop_mv | 0.104 | ss_cold | sh_hold |
+| droop_mv | 3.91 | ff_hot | sh_hold |
+| pedestal_mv | 0.61 | tt | sh_hold |
+| pedestal_mv | 1.06 | ss_cold | sh_hold |
+| pedestal_mv | -0.45 | ff_hot | sh_hold |
+| pedestal_fs_mv | -5.36 | tt | sh_hold |
+| pedestal_fs_mv | -5.92 | ss_cold | sh_hold |
+| pedestal_fs_mv | -5.29 | ff_hot | sh_hold |
+| err_07_mv | -0.013 | tt | sh_buffer |
+| err_07_mv | -0.009 | ss_cold | sh_buffer |
+| err_07_mv | -0.018 | ff_hot | sh_buffer |
+| err_13_mv | -0.073 | tt | sh_buffer |
+| err_13_mv | -0.085 | ss_cold | sh_buffer |
+| err_13_mv | -0.078 | ff_hot | sh_buffer |
+| pm_deg | 77.5 | tt | sh_buffer |
+| pm_deg | 77.5 | ss_cold | sh_buffer |
+| pm_deg | 77.7 | ff_hot | sh_buffer |
+| settle_rise_us | 1.36 | tt | sh_buffer |
+| settle_rise_us | 2.08 | ss_cold | sh_buffer |
+| settle_rise_us | 0.86 | ff_hot | sh_buffer |
+| settle_fall_us | 1.21 | tt | sh_buffer |
+| settle_fall_us | 1.81 | ss_cold | sh_buffer |
+| settle_fall_us | 0.87 | ff_hot | sh_buffer |
+| idd_ua | 3.57 | tt | sh_buffer |
+| idd_ua | 2.28 | ss_cold | sh_buffer |
+| idd_ua | 5.82 | ff_hot | sh_buffer |
+| idd_sleep_na | 0.019 | tt | sh_buffer |
+| idd_sleep_na | 0.014 | ss_cold | sh_buffer |
+| idd_sleep_na | 1.49 | ff_hot | sh_buffer |
+
+The buffer bias current (ib_ua) was 0.354 uA at tt, 0.227 uA at ss_cold and 0.576 uA at ff_hot, with unity-gain frequencies of 1.4 MHz to 1.6 MHz, 1.1 MHz to 1.2 MHz and 1.9 MHz to 2.1 MHz.
+
+The droop at ff_hot comes from about 0.24 nA of junction leakage off the hold node. A DC run of the hold-node devices alone, with the hold node at 1.39 V and IN at VCM, gave 68 pA in the switch nfet, 72 pA in the nfet dummy and 97 pA in the IN-side p+ of the switch pfet. Over the 1 us HOLD of continuous mode it is 0.2 mV. The full-scale pedestal is a gain error of about -0.9% of the 0.68 V step, not an offset, and it moves the span rather than the zero.
