@@ -112,9 +112,10 @@ The following table lists every finding.
        clock edges, so the sequencer stays in HOLD with VALID high and an
        old result.
      - serious
-     - REQ is synchronised by two flip-flops, VALID is gated by the raw REQ
-       so that it drops at once, and REQ must stay low for three clock
-       periods between conversions.
-     - the sequencer netlist run with a 300 ns REQ pulse; the self-checking
-       sequencer bench with REQ at arbitrary clock phases is not built yet
-       and is listed as pending
+     - A low REQ clears the first synchroniser stage asynchronously, so a
+       pulse of any width ends the hold and the next rising edge starts a
+       new conversion. VALID is also gated by the raw REQ, so it drops at
+       once.
+     - an Icarus run of the RTL with 300 ns REQ pulses, outside CI; the
+       self-checking sequencer bench with REQ edges at arbitrary clock
+       phases is not built yet and is listed as pending

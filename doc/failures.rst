@@ -56,8 +56,12 @@ datasheet for the fix and its check.
 5 Drain OTA bias slow to start
 ==============================
 
-The first vasgate_ota_p generated its NMOS cascode bias with two stacked
-nfet_01v8 diodes of L 16 um at a few tens of nanoamps. Their gate
-capacitance took 6 to 7 us to charge after EN, so the drain loops closed
-late and the first conversion was at risk. See the datasheet for the
-change and the start-up figure.
+vasgate_ota_p generates its NMOS cascode bias with two stacked nfet_01v8
+diodes of L 16 um at a few tens of nanoamps. Their gate capacitance takes
+6 to 7 us to charge after EN, so the drain loops close late. This was seen
+in a transient of the core, and the channel bench shows its effect: at
+ss_cold the first conversion is not settled and wake_us is 18.4 us
+(conversion 2), against 10.4 us at tt and ff_hot. The row is met, with
+little margin. Not yet mended: a faster start of that bias (a short
+precharge of the cascode gate from EN, or a shorter diode at more current)
+belongs to the closing of the corners.
