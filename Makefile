@@ -6,7 +6,7 @@ CONFIG  := signoff/vasgate.toml
 CORNER  ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all seq test channel bench signoff clean
+.PHONY: all seq test channel bench plots signoff clean
 
 all: seq
 
@@ -28,6 +28,12 @@ channel: all
 # any bench at one corner: make bench BENCH=loop CORNER=ss_cold
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plot, from a channel run at tt; needs gnuplot
+plots: all
+	signoff sim $(CONFIG) channel --corner tt --out build/plots
+	tclsh scripts/plot_channel.tcl build/plots/spec/channel/tt doc/plots/channel_tt.png \
+	    "vasgate channel at tt: 500, 0 and 250 kPa (schematic)"
 
 signoff: all
 	signoff run $(CONFIG)

@@ -87,7 +87,138 @@ wire loads, at the corners of the sign-off configuration (tt at 1.8 V and
 ff_hot at 1.98 V, 125 C, low resistance and high capacitance). None is yet
 from an extracted layout. The run that made them is named with the table.
 
-RESULTS_TABLE
+The following table is the sign-off table of the run named in the README
+(commit 1c3cccb, .ci/run in a fresh clone). Source gives where each
+figure comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Output span, 0 to 500 kPa
+     - at least 400 mV
+     - 451.92 mV
+     - ff_hot
+     - schematic
+   * - Output ramp slope lost in the last quarter of integration at 500 kPa (clipping)
+     - at most 3 %
+     - 0.1141 %
+     - ss_cold
+     - schematic
+   * - Output at 250 kPa against the sensor difference current, typical
+     - at most 2 %
+     - 0.12001 %
+     - tt
+     - schematic
+   * - Output at 250 kPa against the sensor difference current
+     - at most 2 %
+     - 0.37529 %
+     - ss_cold
+     - schematic
+   * - Wake-up, enable to output within 1% of span of its settled value
+     - at most 20 us
+     - 18.401 us
+     - ss_cold
+     - schematic
+   * - Zero-pressure offset before trim, referred to pressure
+     - at least -40, at most 40 kPa
+     - 21.926 kPa
+     - tt, 3sigma of 30 samples
+     - schematic
+   * - Drain-regulation loop phase margin, worse of the two loops
+     - at least 55 deg
+     - 62.836 deg
+     - ss_cold
+     - schematic
+   * - Integrator amplifier phase margin, in reset and in integration
+     - at least 55 deg
+     - 74.187 deg
+     - tt
+     - schematic
+   * - Output buffer phase margin, into its load
+     - at least 55 deg
+     - 78.361 deg
+     - ff_hot
+     - schematic
+   * - Bias start-up from zero current, worse of an enable step and a supply ramp
+     - at most 5 us
+     - 2.6733 us
+     - ss_cold
+     - schematic
+   * - Active supply current, sensor currents included
+     - at most 35 uA
+     - 28.411 uA
+     - tt
+     - schematic
+   * - Power-down current, sensor gate bias removed, sequencer excluded
+     - at most 1 uA
+     - 0.0077963 uA
+     - ff_hot
+     - schematic
+   * - Model span against transistors
+     - at most 3 %
+     - -
+     - -
+     - not measured
+   * - Sequencer self-checking bench
+     - at most 0 failures
+     - -
+     - -
+     - not measured
+   * - Sequencer outputs unknown after reset
+     - at most 0 outputs
+     - -
+     - -
+     - not measured
+   * - Sequencer routing and DRC violations
+     - at most 0 violations
+     - -
+     - -
+     - not measured
+   * - Sequencer worst setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - Sequencer worst hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - -
+     - -
+     - not measured
+   * - Input-referred noise, rms, an estimate from .noise
+     - at most 1 kPa
+     - 0.29388 kPa
+     - ff_hot
+     - schematic (stretch)
+   * - Read-out nonlinearity against sensor difference current, % of full scale (model)
+     - at most 1 %
+     - -
+     - -
+     - not measured (stretch)
+   * - Subtracting mirror systematic error, output at VCM
+     - at least -0.2, at most 0.2 %
+     - 0.0083285 %
+     - ff_hot
+     - schematic
+   * - Mirror follower loop phase margin
+     - at least 55 deg
+     - 66.309 deg
+     - ss_cold
+     - schematic
+   * - Sample switch least conductance over 0.6 to 1.4 V
+     - at least 50 uS
+     - 81.855 uS
+     - ss_cold
+     - schematic
+   * - Held output droop over a 20 us hold from 1.4 V with the integrator at VCM
+     - at most 5 mV
+     - 3.905 mV
+     - ff_hot
+     - schematic
 
 5 Block notes
 =============

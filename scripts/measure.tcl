@@ -130,9 +130,19 @@ proc measure::need {list count what} {
 # Channel
 # ------------------------------------------------------------------
 
+# half the high level of VALID, the threshold for every logic signal
+proc measure::logic_level {table} {
+    set level [expr {0.5 * [lindex [lsort -real [column $table valid]] end]}]
+    if {$level <= 0.2} {
+        error "VALID never goes high"
+    }
+    return $level
+}
+
 # Conversion k is held from the k-th rise of VALID to its k-th fall, and was
 # integrated from the k-th fall of RESET to the k-th fall of SAMPLE.
-proc measure::conversions {table level} {
+proc measure::conversions {table} {
+    set level [logic_level $table]
     set time   [column $table time]
     set valid  [column $table valid]
     set reset  [column $table reset_sw]
@@ -192,11 +202,8 @@ proc measure::difference_current {table conversion} {
 proc measure::channel {table} {
     set time [column $table time]
     set req [column $table req]
-    set level [expr {0.5 * [lindex [lsort -real [column $table valid]] end]}]
-    if {$level <= 0.2} {
-        error "VALID never goes high"
-    }
-    set list [conversions $table $level]
+    set level [logic_level $table]
+    set list [conversions $table]
     need $list 9 "conversions"
     foreach k {1 2 3 4 5 6 7 8 9} conversion [lrange $list 0 8] {
         set out($k) [dict get $conversion vout]
@@ -259,11 +266,7 @@ proc measure::channel {table} {
 proc measure::offset {table} {
     variable full_scale_kpa
     set time [column $table time]
-    set level [expr {0.5 * [lindex [lsort -real [column $table valid]] end]}]
-    if {$level <= 0.2} {
-        error "VALID never goes high"
-    }
-    set list [conversions $table $level]
+    set list [conversions $table]
     need $list 3 "conversions"
     set zero [dict get [lindex $list 1] vout]
     set full [dict get [lindex $list 2] vout]

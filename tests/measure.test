@@ -162,6 +162,10 @@ test channel-sample-late "SAMPLE falling just after VALID rises still pairs" -bo
     figure [measure::channel $table] span_mv
 } -result 540
 
+test channel-no-valid "a VALID that never rises fails" -body {
+    measure::channel [channel_record $full $sense 1.0 0.0]
+} -returnCodes error -result "VALID never goes high"
+
 test channel-short "eight conversions are too few" -body {
     set table [channel_record $full $sense]
     set cut [expr {int(73e-6 / 50e-9)}]
