@@ -50,8 +50,12 @@ In sleep the VD/VCM divider is open at its top. With no current in it, the
 initial operating point of the channel bench found a solution with the
 res_xhigh_po chain at several hundred volts and 1.7 mA from VDDA, because
 the kit's resistor model has a voltage coefficient that turns its body
-resistance negative above a few hundred volts. See section 6 of the
-datasheet for the fix and its check.
+resistance negative above a few hundred volts. In sleep an nfet_01v8 now
+holds the top of the chain at VSS, which leaves only the true solution.
+An operating point of the channel deck at tt, run by hand outside the
+benches, then gave the divider at VSS and 0.15 nA from VDDA, and the
+supply bench in the sign-off run of commit 1c3cccb read 0.0078 uA of
+sleep current at ff_hot.
 
 5 Drain OTA bias slow to start
 ==============================
