@@ -1,4 +1,4 @@
-vasgate channel: continuous conversions at 500, 0 and 250 kPa from cold
+vasgate channel: a single conversion, a 1 us sleep, then continuous conversions
 * ------------------------------------------------------------------
 * channel.sp  whole channel, nine conversions from a cold start
 * ------------------------------------------------------------------
@@ -6,9 +6,17 @@ vasgate channel: continuous conversions at 500, 0 and 250 kPa from cold
 .include ../spice/vasgate.spice
 .include sgfet_array.spice
 
-* pressure steps, early in SETTLE of conversions 6 and 8
-.param tstep6 = 44.8u
-.param tstep8 = 60.8u
+* Conversion 1 is a single-mode conversion from a cold start, held while
+* REQ stays high. REQ then falls for 0.6 us, which gives 1 us of sleep,
+* and rises again with CONT high, so conversion 2 is the first after a
+* short sleep and conversions 3 to 9 follow every 8 us. The pressure is
+* 500 kPa for conversions 1 to 5, 0 kPa for 6 and 7 and 250 kPa for 8
+* and 9, stepped early in SETTLE, while VALID still marks the result
+* before the step.
+.param treq_off = 17u
+.param treq_on  = 17.6u
+.param tstep6   = 56.2u
+.param tstep8   = 72.2u
 
 * The kit's flip-flops in the sequencer lose their state on a clock edge at
 * ngspice's default tolerance, so this deck runs at a tighter one.
@@ -21,8 +29,8 @@ vddd vddd 0 {vdd}
 * logic inputs through 1 kOhm with 2 ns edges
 vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
-vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd})
-vcont  cont_s  0 {vdd}
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd})
+vcont  cont_s  0 pwl(0 0 17.3u 0 17.302u {vdd})
 rclk   clk_s   clk   1k
 rrst   rst_s   rst_n 1k
 rreq   req_s   req   1k
@@ -44,16 +52,17 @@ cload vout 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.integ) i(vms) i(vmr)
-tran 5n 77.5u
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
+tran 5n 90u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)
 let reset_sw = v(xdut.reset)
 let sample_sw = v(xdut.sample)
+let sample_n = v(xdut.sample_n)
 let integ = v(xdut.integ)
 let ims = i(vms)
 let imr = i(vmr)
-wrdata channel.dat vout valid req reset_sw sample_sw integ ims imr
+wrdata channel.dat vout valid req reset_sw sample_sw sample_n integ ims imr
 .endc
 .end

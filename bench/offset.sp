@@ -1,4 +1,4 @@
-vasgate offset: a conversion at 0 kPa, then one at 500 kPa
+vasgate offset: a conversion at 0 kPa from a cold start, then one at 500 kPa
 * ------------------------------------------------------------------
 * offset.sp  zero-pressure offset of one mismatch sample
 * ------------------------------------------------------------------
@@ -12,29 +12,30 @@ vasgate offset: a conversion at 0 kPa, then one at 500 kPa
 * The blocks are wired as in the top level, but the switch controls come
 * from bench sources through the kit buffers that drive them in the
 * sequencer netlist, so a sample runs at the default tolerance. The phases
-* are those of continuous mode: WAKE 2 us, SETTLE 3 us, INTEGRATE 4 us,
-* HOLD 1 us, then SETTLE again. Conversion 1 wakes the channel, 2 is read
-* at 0 kPa and 3 at 500 kPa.
+* are the sequencer's: WAKE 5 us, SETTLE 3 us with the sample switch
+* closed for its last 1.5 us, INTEGRATE 4 us, HOLD 1 us with VALID from
+* its end, then SETTLE again. Conversion 1 is the first after a cold
+* wake, at 0 kPa, as every single-mode reading is; conversion 2 is at
+* 500 kPa and gives the span of the sample.
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * phase sources, 2 ns edges through 1 kOhm
-.param te = 1u
+.param te  = 1u
+.param tr1 = {te+8u}
+.param tr2 = {tr1+8u}
 vens   en_s   0 pwl(0 0 {te} 0 {te+2n} {vdd})
 vrsts  rst_s  0 pwl(0 0 {te} 0 {te+2n} {vdd}
-+  {te+5u}    {vdd} {te+5u+2n}    0 {te+9.5u}  0 {te+9.5u+2n}  {vdd}
-+  {te+13u}   {vdd} {te+13u+2n}   0 {te+17.5u} 0 {te+17.5u+2n} {vdd}
-+  {te+21u}   {vdd} {te+21u+2n}   0 {te+25.5u} 0 {te+25.5u+2n} {vdd})
++  {tr1} {vdd} {tr1+2n} 0 {tr1+4.5u} 0 {tr1+4.5u+2n} {vdd}
++  {tr2} {vdd} {tr2+2n} 0 {tr2+4.5u} 0 {tr2+4.5u+2n} {vdd})
 vsmps  smp_s  0 pwl(0 0
-+  {te+2u}  0 {te+2u+2n}  {vdd} {te+9u}  {vdd} {te+9u+2n}  0
-+  {te+10u} 0 {te+10u+2n} {vdd} {te+17u} {vdd} {te+17u+2n} 0
-+  {te+18u} 0 {te+18u+2n} {vdd} {te+25u} {vdd} {te+25u+2n} 0)
++  {tr1-1.5u} 0 {tr1-1.5u+2n} {vdd} {tr1+4u} {vdd} {tr1+4u+2n} 0
++  {tr2-1.5u} 0 {tr2-1.5u+2n} {vdd} {tr2+4u} {vdd} {tr2+4u+2n} 0)
 vvals  val_s  0 pwl(0 0
-+  {te+9u}  0 {te+9u+2n}  {vdd} {te+10u} {vdd} {te+10u+2n} 0
-+  {te+17u} 0 {te+17u+2n} {vdd} {te+18u} {vdd} {te+18u+2n} 0
-+  {te+25u} 0 {te+25u+2n} {vdd} {te+26u} {vdd} {te+26u+2n} 0)
++  {tr1+5u} 0 {tr1+5u+2n} {vdd} {tr2-1.5u} {vdd} {tr2-1.5u+2n} 0
++  {tr2+5u} 0 {tr2+5u+2n} {vdd} {tr2+6.5u} {vdd} {tr2+6.5u+2n} 0)
 ren   en_s  en_i  1k
 rrst  rst_s rst_i 1k
 rsmp  smp_s smp_i 1k
@@ -47,9 +48,9 @@ vss0  vss0 0 0
 rval  val_s valid 1k
 cval  valid 0 20f
 
-* arrays, pressure stepped early in SETTLE of conversion 3
+* arrays, pressure stepped early in SETTLE of conversion 2
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 0 {te+18.5u} 0 {te+18.6u} 5)
+vpress press 0 pwl(0 0 {tr1+5.2u} 0 {tr1+5.3u} 5)
 vref   pref  0 0
 xsense ds gate 0 press sgfet_array
 xref   dr gate 0 pref  sgfet_array
@@ -66,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(reset) v(sample) v(vcm)
-tran 5n 28u
+tran 5n 24u
 let valid = v(valid)
 let reset_sw = v(reset)
 let sample_sw = v(sample)

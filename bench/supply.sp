@@ -17,7 +17,7 @@ vddd vddd 0 {vdd}
 * logic inputs through 1 kOhm with 2 ns edges; REQ falls in HOLD
 vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
-vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} 14u {vdd} 14.002u 0)
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} 17u {vdd} 17.002u 0)
 vcont  cont_s  0 0
 rclk   clk_s   clk   1k
 rrst   rst_s   rst_n 1k
@@ -25,7 +25,7 @@ rreq   req_s   req   1k
 rcont  cont_s  cont  1k
 
 * arrays; the gate bias is removed after REQ falls
-vgate  gate 0 pwl(0 {sgfet_vg} 15u {sgfet_vg} 15.1u 0)
+vgate  gate 0 pwl(0 {sgfet_vg} 18u {sgfet_vg} 18.1u 0)
 vpress press 0 5
 vref   pref  0 0
 xsense ds gate 0 press sgfet_array
@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(req) v(xdut.reset) v(xdut.sample) i(vdda) i(vddd)
-tran 5n 30u
+tran 5n 34u
 let req = v(req)
 let reset_sw = v(xdut.reset)
 let sample_sw = v(xdut.sample)

@@ -18,10 +18,12 @@ module vasgate_seq (
   timeprecision 1ps;
 
   // cycle counts at 2 MHz
-  localparam int WAKE_CYCLES      = 4;
-  localparam int SETTLE_CYCLES    = 6;
-  localparam int INTEGRATE_CYCLES = 8;
-  localparam int HOLD_CYCLES      = 2;
+  localparam int WAKE_CYCLES        = 10;
+  localparam int SETTLE_CYCLES      = 6;
+  localparam int INTEGRATE_CYCLES   = 8;
+  localparam int HOLD_CYCLES        = 2;
+  localparam int SAMPLE_LEAD_CYCLES = 3;
+  localparam int VALID_DELAY_CYCLES = 2;
 
   typedef enum logic [2:0] {
     SLEEP,
@@ -31,17 +33,24 @@ module vasgate_seq (
     HOLD
   } state_t;
 
-  state_t     state, state_next;
-  logic [2:0] count, count_next;
-  logic       valid_q;
+  typedef logic [3:0] count_t;
 
-  // input synchronisers
-  // req is asynchronous to clk. A low req clears the first stage at once, so
-  // a low pulse of any width reaches the state machine as at least one low
-  // cycle: the hold ends, and the next rising edge starts a new conversion.
-  // Only the first stage is cleared, so the state machine never sees an
-  // unclocked change. A req already high when rst_n is released starts a
-  // conversion.
+  state_t state, state_next;
+  count_t count, count_next;
+  logic   sample_q, sample_next;
+  logic   valid_q, valid_next;
+  logic   interrupted;
+  logic   [VALID_DELAY_CYCLES-1:0] hold_age;
+
+  // ------------------------------------------------------------------
+  // Input synchronisers
+  // ------------------------------------------------------------------
+
+  // A low req clears the first stage at once, so a low pulse of any width
+  // reaches the state machine as at least one low cycle and the machine
+  // passes through SLEEP. Only the first stage is cleared, so the state
+  // machine never sees an unclocked change. A req already high when rst_n
+  // is released starts a conversion.
   logic req_meta, req_sync, req_last;
   logic cont_meta, cont_sync;
   logic req_clear_n;
@@ -69,10 +78,13 @@ module vasgate_seq (
 
   wire req_rise = req_sync & ~req_last;
 
-  // next state
+  // ------------------------------------------------------------------
+  // State machine
+  // ------------------------------------------------------------------
+
   always_comb begin
     state_next = state;
-    count_next = count + 3'd1;
+    count_next = count + count_t'(1);
 
     case (state)
       SLEEP: begin
@@ -81,28 +93,28 @@ module vasgate_seq (
       end
 
       WAKE:
-        if (count == 3'(WAKE_CYCLES - 1)) begin
+        if (count == count_t'(WAKE_CYCLES - 1)) begin
           state_next = SETTLE;
           count_next = '0;
         end
 
       SETTLE:
-        if (count == 3'(SETTLE_CYCLES - 1)) begin
+        if (count == count_t'(SETTLE_CYCLES - 1)) begin
           state_next = INTEGRATE;
           count_next = '0;
         end
 
       INTEGRATE:
-        if (count == 3'(INTEGRATE_CYCLES - 1)) begin
+        if (count == count_t'(INTEGRATE_CYCLES - 1)) begin
           state_next = HOLD;
           count_next = '0;
         end
 
       HOLD:
-        if (cont_sync && count >= 3'(HOLD_CYCLES - 1)) begin
+        if (cont_sync && count >= count_t'(HOLD_CYCLES - 1)) begin
           state_next = SETTLE;
           count_next = '0;
-        end else if (count == 3'(HOLD_CYCLES - 1)) begin
+        end else if (count == count_t'(HOLD_CYCLES - 1)) begin
           count_next = count;
         end
 
@@ -118,34 +130,71 @@ module vasgate_seq (
     end
   end
 
-  // state and registered outputs
+  // sample switch
+  always_comb begin
+    sample_next = state_next == INTEGRATE ||
+                  (state_next == SETTLE &&
+                   count_next >= count_t'(SETTLE_CYCLES - SAMPLE_LEAD_CYCLES));
+  end
+
   // The reset switch closes one cycle into HOLD, not at its start. Closing it
-  // on the same edge that opens the sample switch would let the integrator
-  // output move before Chold is isolated. Tint still runs from reset opening
-  // to sample opening, exactly INTEGRATE_CYCLES.
+  // on the edge that opens the sample switch would let the integrator output
+  // move before Chold is isolated.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= SLEEP;
       count    <= '0;
       en       <= 1'b0;
       reset    <= 1'b0;
-      sample   <= 1'b0;
-      sample_n <= 1'b1;
-      valid_q  <= 1'b0;
+      sample_q <= 1'b0;
+      hold_age <= '0;
     end else begin
       state    <= state_next;
       count    <= count_next;
       en       <= state_next != SLEEP;
       reset    <= state_next == WAKE || state_next == SETTLE ||
                   (state_next == HOLD && state == HOLD);
-      sample   <= state_next == SETTLE || state_next == INTEGRATE;
-      sample_n <= !(state_next == SETTLE || state_next == INTEGRATE);
-      valid_q  <= state_next == HOLD;
+      sample_q <= sample_next;
+      hold_age <= (hold_age << 1) | (state_next == HOLD && state != HOLD);
     end
   end
 
-  // A short low pulse on req may slip between synchroniser samples, so valid
-  // is also gated by the raw req.
+  // SAMPLE_N is the inverse of the SAMPLE register, not a flop of its own,
+  // so that it lags SAMPLE and the switch dummies cancel.
+  assign sample   = sample_q;
+  assign sample_n = ~sample_q;
+
+  // ------------------------------------------------------------------
+  // Valid
+  // ------------------------------------------------------------------
+
+  // Any low req sets this flag at once, and only SLEEP clears it. Every low
+  // req sends the state machine through SLEEP, so a clear flag at the VALID
+  // point shows that the conversion started after the last low req.
+  always_ff @(posedge clk or negedge req_clear_n) begin
+    if (!req_clear_n)        interrupted <= 1'b1;
+    else if (state == SLEEP) interrupted <= 1'b0;
+  end
+
+  // set once, VALID_DELAY_CYCLES after HOLD is entered
+  wire valid_point = hold_age[VALID_DELAY_CYCLES-1];
+
+  always_comb begin
+    valid_next = valid_q;
+    if (valid_point && !interrupted)
+      valid_next = 1'b1;
+    if (sample_next || state_next == SLEEP || state_next == WAKE)
+      valid_next = 1'b0;
+  end
+
+  // The registered valid is cleared by a low req as well as by rst_n, and is
+  // never set again by the state alone. A short low pulse that the state
+  // machine has not yet seen cannot bring back the old result.
+  always_ff @(posedge clk or negedge req_clear_n) begin
+    if (!req_clear_n) valid_q <= 1'b0;
+    else              valid_q <= valid_next;
+  end
+
   assign valid = valid_q & req;
 
 endmodule

@@ -139,8 +139,10 @@ proc measure::logic_level {table} {
     return $level
 }
 
-# Conversion k is held from the k-th rise of VALID to its k-th fall, and was
-# integrated from the k-th fall of RESET to the k-th fall of SAMPLE.
+# Conversion k is held from the k-th rise of VALID to its k-th fall. It was
+# integrated from the last fall of RESET before the last fall of SAMPLE
+# before VALID rose. RESET also falls on the way into sleep, so the window is
+# found from the VALID end, never by counting edges from the start.
 proc measure::conversions {table} {
     set level [logic_level $table]
     set time   [column $table time]
@@ -158,36 +160,32 @@ proc measure::conversions {table} {
         if {$fall <= $rise} {
             error "VALID falls at $fall before it rises at $rise"
         }
+        # SAMPLE and VALID may switch on the same clock edge, in either order
+        set stop [latest_before $stops [expr {$rise + 0.5 * ($fall - $rise)}]]
+        if {$stop eq ""} {
+            error "the conversion held from $rise has no integration window"
+        }
+        set start [latest_before $starts $stop]
+        if {$start eq ""} {
+            error "the integration that ends at $stop has no start"
+        }
         # read just before the end of the hold, where the output is settled
         set at [expr {$fall - 0.1 * ($fall - $rise)}]
-        lappend result [dict create valid $rise end $fall vout [value_at $time $vout $at]]
+        lappend result [dict create valid $rise end $fall start $start stop $stop \
+                            vout [value_at $time $vout $at] \
+                            vout_valid [value_at $time $vout $rise]]
     }
-    set windows {}
-    foreach start $starts {
-        foreach stop $stops {
-            if {$stop > $start} {
-                lappend windows [list $start $stop]
-                break
-            }
-        }
+    return $result
+}
+
+# last of the sorted times before a limit, or empty
+proc measure::latest_before {times limit} {
+    set found ""
+    foreach time $times {
+        if {$time >= $limit} break
+        set found $time
     }
-    set paired {}
-    foreach conversion $result window $windows {
-        if {$conversion eq ""} break
-        if {$window eq ""} {
-            error "a held conversion has no integration window"
-        }
-        lassign $window start stop
-        # SAMPLE and VALID switch on the same clock edge, in either order
-        set valid [dict get $conversion valid]
-        if {$stop > $valid + 0.5 * ([dict get $conversion end] - $valid)} {
-            error "integration window $start to $stop ends well after VALID rises"
-        }
-        dict set conversion start $start
-        dict set conversion stop $stop
-        lappend paired $conversion
-    }
-    return $paired
+    return $found
 }
 
 proc measure::difference_current {table conversion} {
@@ -255,22 +253,66 @@ proc measure::channel {table} {
     set ready [dict get [lindex $list [expr {$first - 1}]] valid]
     dict set figures wake_us [expr {1e6 * ($ready - [lindex $requests 0])}]
     dict set figures wake_conversion $first
+
+    # conversion 1 from cold, conversion 2 after a short sleep
+    set cold [expr {100.0 * abs($out(1) - $out(5)) / $span}]
+    set short [expr {100.0 * abs($out(2) - $out(5)) / $span}]
+    dict set figures first_error_pct $cold
+    dict set figures sleep_error_pct $short
+    dict set figures wake_error_pct [expr {max($cold, $short)}]
+
+    # output when VALID rises against the held result
+    set step 0.0
+    foreach conversion $list {
+        set moved [expr {100.0 * abs([dict get $conversion vout_valid] - [dict get $conversion vout]) / $span}]
+        set step [expr {max($step, $moved)}]
+    }
+    dict set figures valid_step_pct $step
+
+    lassign [sample_skew $table] least greatest
+    dict set figures sample_skew_min_ns $least
+    dict set figures sample_skew_max_ns $greatest
     return $figures
+}
+
+# SAMPLE_N rise less SAMPLE fall at each opening of the sample switch, in
+# ns, least and greatest; positive when SAMPLE_N lags
+proc measure::sample_skew {table} {
+    set level [logic_level $table]
+    set time [column $table time]
+    set opens [crossings $time [column $table sample_sw] $level fall]
+    set rises [crossings $time [column $table sample_n] $level rise]
+    need $opens 1 "SAMPLE falling edges"
+    set skews {}
+    foreach open $opens {
+        set nearest ""
+        foreach rise $rises {
+            if {$nearest eq "" || abs($rise - $open) < abs($nearest - $open)} {
+                set nearest $rise
+            }
+        }
+        if {$nearest eq "" || abs($nearest - $open) > 100e-9} {
+            error "no SAMPLE_N rise within 100 ns of the SAMPLE fall at $open"
+        }
+        lappend skews [expr {1e9 * ($nearest - $open)}]
+    }
+    set skews [lsort -real $skews]
+    return [list [lindex $skews 0] [lindex $skews end]]
 }
 
 # ------------------------------------------------------------------
 # Offset
 # ------------------------------------------------------------------
 
-# conversion 1 wakes the channel, 2 is at 0 kPa and 3 at 500 kPa
+# conversion 1 is at 0 kPa from a cold start, conversion 2 at 500 kPa
 proc measure::offset {table} {
     variable full_scale_kpa
     set time [column $table time]
     set list [conversions $table]
-    need $list 3 "conversions"
-    set zero [dict get [lindex $list 1] vout]
-    set full [dict get [lindex $list 2] vout]
-    set held [lindex $list 1]
+    need $list 2 "conversions"
+    set zero [dict get [lindex $list 0] vout]
+    set full [dict get [lindex $list 1] vout]
+    set held [lindex $list 0]
     set common [mean $time [column $table vcm] [dict get $held valid] [dict get $held end]]
     if {$full - $zero <= 0} {
         error "the output at 500 kPa is not above the one at 0 kPa"

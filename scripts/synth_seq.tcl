@@ -13,8 +13,8 @@ set cell_lib  $cell_dir/spice/sky130_fd_sc_hd.spice
 set drive_buf {sky130_fd_sc_hd__buf_2 A X}
 set clock_buf {sky130_fd_sc_hd__clkbuf_4 X:A}
 
-# outputs to the analog switches
-set switch_ports {en reset sample sample_n}
+# outputs to the analog switches, each with the output pin of its driver
+set switch_ports {en Q reset Q sample Q sample_n Y}
 
 set dont_use {
   *lpflow* *probe* *dlclkp* *sdlclkp* *clkbuf* *clkinv* *clkdlybuf*
@@ -39,10 +39,11 @@ abc -liberty $liberty {*}$dont_use_args
 opt_clean -purge
 
 # buffer the switch drivers
-# Each switch output is moved off its flop onto a new wire and joined back
+# Each switch output is moved off its driver onto a new wire and joined back
 # by an assign, which insbuf then turns into a buffer cell.
 yosys cd $top
-foreach port $switch_ports {
+set driver_cells [dict create]
+foreach {port pin} $switch_ports {
   select -write $out_dir/.driver w:$port %ci1 c:* %i
   set handle [open $out_dir/.driver]
   set drivers [split [string trim [read $handle]] "\n"]
@@ -51,11 +52,17 @@ foreach port $switch_ports {
   if {[llength $drivers] != 1} {
     error "output $port has drivers: $drivers"
   }
-  set flop [lindex [split [lindex $drivers 0] /] end]
+  set driver [lindex [split [lindex $drivers 0] /] end]
+  dict set driver_cells $port $driver
   add -wire ${port}_q 1
-  connect -port $flop Q ${port}_q
+  connect -port $driver $pin ${port}_q
   connect -set $port ${port}_q
 }
+
+# SAMPLE_N inverter
+# The inverter is fed from the SAMPLE flop ahead of its buffer, as the offset
+# bench drives it, so that SAMPLE_N lags SAMPLE by one inverter.
+connect -port [dict get $driver_cells sample_n] A sample_q
 yosys cd ..
 insbuf -buf {*}$drive_buf
 
@@ -74,10 +81,19 @@ check -assert
 tee -o $out_dir/vasgate_seq.stat stat -liberty $liberty
 
 # every switch output must come from a flop through one buffer
-foreach port $switch_ports {
+foreach {port pin} $switch_ports {
   select -assert-count 1 w:$port %ci1 t:sky130_fd_sc_hd__buf_2 %i
+}
+foreach port {en reset sample} {
   select -assert-count 1 w:$port %ci1 c:* %i %ci1:+\[A\] w:* %i %ci1 t:sky130_fd_sc_hd__df* %i
 }
+
+# SAMPLE_N through the inverter on the SAMPLE flop
+select -assert-count 1 w:sample_n %ci1 c:* %i %ci1:+\[A\] w:* %i %ci1 t:sky130_fd_sc_hd__inv_* %i
+select -assert-count 1 w:sample_n %ci1 c:* %i %ci1:+\[A\] w:* %i %ci1 c:* %i %ci1:+\[A\] w:sample_q %i
+select -assert-count 1 w:sample_q %ci1 t:sky130_fd_sc_hd__df* %i
+
+# one clock buffer on the pin
 select -assert-count 1 w:clk %co1 c:* %i
 
 write_verilog -noattr -noexpr -nohex -nodec $out_dir/.vasgate_seq.v

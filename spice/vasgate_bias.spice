@@ -52,8 +52,14 @@ xrbot   VD   VSS  VSS  sky130_fd_pr__res_xhigh_po_0p35  l=34.16  ; 0.14 of 1.8 M
 * reference decoupling
 * Each tap is a few hundred kOhm, so the OTA input pairs would couple their
 * tail nodes into it. These capacitors keep VD and VCM still above 100 kHz.
-xdecvd   VD    VSS   sky130_fd_pr__cap_mim_m3_1  w=32  l=32  ; 2 pF, pole near 0.4 MHz
-xdecvcm  VCM   VSS   sky130_fd_pr__cap_mim_m3_1  w=32  l=32  ; 2 pF, pole near 0.2 MHz
+* Each tap's capacitance is split between VDDA and VSS in the ratio of the
+* divider, so a supply step moves the tap at once to its new level. A cap to
+* VSS alone made VCM lag VDDA by about 0.9 us and moved an integration that
+* a step fell into.
+xdecvdh  VD    VDDA  sky130_fd_pr__cap_mim_m3_1  w=11.85  l=11.85  ; 0.29 pF, 0.14 of the tap's 2.07 pF
+xdecvdl  VD    VSS   sky130_fd_pr__cap_mim_m3_1  w=29.66  l=29.66  ; 1.78 pF, pole near 0.4 MHz
+xdecvcmh VCM   VDDA  sky130_fd_pr__cap_mim_m3_1  w=20     l=20.4   ; 0.83 pF, 0.40 of the tap's 2.07 pF
+xdecvcml VCM   VSS   sky130_fd_pr__cap_mim_m3_1  w=24.75  l=24.75  ; 1.24 pF, pole near 0.2 MHz
 
 * sleep clamps
 xoffpg  pg    EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch, size not critical

@@ -24,12 +24,12 @@ xmirror    VDDA VSS EN mirror_in SUM IBF  vasgate_mirror
 * integrator reset
 xreset     OUT RESET SUM VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; W/L 10, least charge to inject
 
-* estimated wire load
-cwire_ds   DS        VSS  20f
-cwire_dr   DR        VSS  20f
-cwire_sum  SUM       VSS  20f
-cwire_in   mirror_in VSS  10f
-cwire_gs   gate_s    VSS  5f
-cwire_gr   gate_r    VSS  5f
+* sleep reset
+* Cint is shorted whenever EN is low. A stop in an integration then
+* discharges Cint through this switch as the integrator output is clamped,
+* and SUM cannot be pulled below VSS.
+xsleep_p   en_n  EN   VDDA VDDA sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; logic only
+xsleep_n   en_n  EN   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; logic only
+xreset_off OUT   en_n SUM  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as xreset, faster than the OTA output clamp
 
 .ends vasgate_core

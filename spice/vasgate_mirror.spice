@@ -65,12 +65,9 @@ xcas_in4    IN    gate  src_in  src_in  sky130_fd_pr__pfet_01v8  w=20   l=1    a
 
 * follower loop compensation
 * IN is the dominant pole and the mirror gate (about 2 pF) the second.
-xcomp       IN    VSS   sky130_fd_pr__cap_mim_m3_1  w=48 l=48  ; 4.6 pF, 66 deg margin at ss_cold
-
-* estimated wire load
-cwire_gate  gate  VSS   10f
-cwire_in    IN    VSS   10f
-cwire_out   OUT   VSS   10f
+* The capacitor returns to VDDA, not VSS, so that IN and the gate move
+* with a supply step and the main VSG stays where it was.
+xcomp       IN    VDDA  sky130_fd_pr__cap_mim_m3_1  w=48 l=48  ; 4.6 pF, 66 deg margin at ss_cold
 
 .ends vasgate_mirror_open
 

@@ -56,6 +56,9 @@ xoffcp   cp   EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=
 xoffbn   bn   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
 xoffcn   cn   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
 xoffdp   dp   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
-xoffout  OUT  enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
+* The output clamp is weak on purpose. On a stop in an integration the
+* sleep reset switch must short Cint before the output is pulled down,
+* or SUM is dragged below VSS (-87 mV at ss_cold with W 1, L 0.5).
+xoffout  OUT  enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=4  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long, about 100 kOhm
 
 .ends vasgate_ota_n

@@ -26,8 +26,9 @@ xtail3  tail  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5  l=2  ad=1.45  as=1.4
 xtail4  tail  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5  l=2  ad=1.45  as=1.45  pd=10.58  ps=10.58  ; tail unit
 
 * input pair
-xinp  fp  INP  tail  tail  sky130_fd_pr__pfet_01v8  w=40  l=2  ad=11.6  as=11.6  pd=80.58  ps=80.58  ; weak inversion, 80 um2 for about 1 mV offset
-xinn  fn  INN  tail  tail  sky130_fd_pr__pfet_01v8  w=40  l=2  ad=11.6  as=11.6  pd=80.58  ps=80.58  ; matches xinp
+* Each device is drawn as two 20 um halves, placed ABBA.
+xinp  fp  INP  tail  tail  sky130_fd_pr__pfet_01v8  w=40  l=2  nf=2  ad=11.6  as=11.6  pd=81.16  ps=81.16  ; weak inversion, 80 um2 for about 1 mV offset
+xinn  fn  INN  tail  tail  sky130_fd_pr__pfet_01v8  w=40  l=2  nf=2  ad=11.6  as=11.6  pd=81.16  ps=81.16  ; matches xinp
 
 * folding sinks
 xsinkp1  fp  bn  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; three units, 0.75 uA a side
@@ -48,9 +49,13 @@ xloadp  ap  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32  as=2.32 
 xloadn  an  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32  as=2.32  pd=16.58  ps=16.58  ; matches xloadp
 
 * sleep clamps
+* The load gate dp is held at VSS, not VDDA, so the loads are fully on
+* at wake and the output can pull the cascode gate up as soon as cp
+* lets go. Released from VDDA it took about 3 us longer to start at
+* ss_cold. The cascodes, off while cp is held high, block any current.
 xoffib   IB   EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch, size not critical
 xoffcp   cp   EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
-xoffdp   dp   EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
+xoffdp   dp   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
 xoffbn   bn   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
 xoffcn   cn   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch
 xoffout  OUT  enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch, holds the cascode gate low

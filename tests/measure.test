@@ -14,11 +14,21 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 # Nine conversions of 8 us from 10 us on, REQ high at 1 us, VCM 0.72 V.
 # outputs: held VOUT of each conversion; sense: sensing current of each;
 # squash: share of the slope kept in the last quarter of conversion 5.
-proc channel_record {outputs sense {squash 1.0} {valid_high 1.8}} {
+# Options: delay, VALID rising this long after SAMPLE falls; skew, SAMPLE_N
+# rising this many 50 ns steps after SAMPLE falls (negative: before);
+# early, per conversion, how far VOUT stands off its held value until
+# 100 ns after VALID rises.
+proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
+    set delay 0.0
+    set skew 0
+    set early {0 0 0 0 0 0 0 0 0}
+    dict with options {}
+    set names {time req valid reset_sw sample_sw sample_n vout integ ims imr vcm}
     set table [dict create]
-    foreach name {time req valid reset_sw sample_sw vout integ ims imr vcm} {
+    foreach name $names {
         dict set table $name {}
     }
+    set samples {}
     set previous 0.72
     for {set n 0} {$n <= 1600} {incr n} {
         set t [expr {$n * 50e-9}]
@@ -48,15 +58,26 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8}} {
             }
             if {$t >= $stop && $t < $end} {
                 set sample 0.0
-                set valid $valid_high
                 set vout $level
+                if {$t < $stop + $delay + 100e-9} {
+                    set vout [expr {$level + [lindex $early $k]}]
+                }
+                if {$t >= $stop + $delay} {
+                    set valid $valid_high
+                }
             }
         }
+        lappend samples $sample
         set previous $vout
-        foreach name {time req valid reset_sw sample_sw vout integ ims imr vcm} \
+        foreach name [lsearch -all -inline -not -exact $names sample_n] \
             value [list $t $req $valid $reset $sample $vout $integ $current 3e-6 0.72] {
             dict lappend table $name $value
         }
+    }
+    set last [expr {[llength $samples] - 1}]
+    for {set n 0} {$n <= $last} {incr n} {
+        set from [expr {min(max($n - $skew, 0), $last)}]
+        dict lappend table sample_n [expr {1.8 - [lindex $samples $from]}]
     }
     return $table
 }
@@ -124,6 +145,80 @@ test channel-wake-late "a late settling moves wake to conversion 3" -body {
     list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
 } -result {3 29.000}
 
+test channel-first-cold "conversion 1 1% of span high" -body {
+    set outputs [lreplace $full 0 1 [expr {1.26 + 0.0054}] 1.26]
+    set figures [measure::channel [channel_record $outputs $sense]]
+    list [figure $figures first_error_pct] [figure $figures sleep_error_pct] [figure $figures wake_error_pct]
+} -result {1 0 1}
+
+test channel-first-worse "the worse of conversions 1 and 2, conversion 2 worse" -body {
+    set outputs [lreplace $full 0 1 [expr {1.26 - 0.0027}] [expr {1.26 + 0.0054}]]
+    figure [measure::channel [channel_record $outputs $sense]] wake_error_pct
+} -result 1
+
+test channel-first-worse-swapped "the worse of conversions 1 and 2, conversion 1 worse" -body {
+    set outputs [lreplace $full 0 1 [expr {1.26 - 0.0054}] [expr {1.26 + 0.0027}]]
+    figure [measure::channel [channel_record $outputs $sense]] wake_error_pct
+} -result 1
+
+test channel-first-wake "a right conversion 1 gives the wake from its VALID" -body {
+    set outputs [lreplace $full 0 1 1.26 1.26]
+    set figures [measure::channel [channel_record $outputs $sense]]
+    list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
+} -result {1 13.000}
+
+test channel-valid-settled "a settled output gives no step at VALID" -body {
+    set figures [measure::channel [channel_record $full $sense 1.0 1.8 {delay 0.5e-6}]]
+    expr {[dict get $figures valid_step_pct] < 1e-6}
+} -result 1
+
+test channel-valid-step "5.4 mV short at VALID is 1% of span" -body {
+    set options {delay 0.5e-6 early {0 -0.0054 0 0 0 0 0 0 0}}
+    figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
+} -result 1
+
+test channel-valid-step-worst "the worst step is taken, conversion 2 worse" -body {
+    set options {delay 0.5e-6 early {0 0.0054 0 0 0 0 0 0.0027 0}}
+    figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
+} -result 1
+
+test channel-valid-step-worst-swapped "the worst step is taken, conversion 8 worse" -body {
+    set options {delay 0.5e-6 early {0 0.0027 0 0 0 0 0 -0.0054 0}}
+    figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
+} -result 1
+
+test channel-skew-lag "SAMPLE_N one step behind SAMPLE is +50 ns" -body {
+    set figures [measure::channel [channel_record $full $sense 1.0 1.8 {skew 1}]]
+    list [figure $figures sample_skew_min_ns] [figure $figures sample_skew_max_ns]
+} -result {50 50}
+
+test channel-skew-lead "SAMPLE_N one step ahead of SAMPLE is -50 ns" -body {
+    set figures [measure::channel [channel_record $full $sense 1.0 1.8 {skew -1}]]
+    list [figure $figures sample_skew_min_ns] [figure $figures sample_skew_max_ns]
+} -result {-50 -50}
+
+test channel-skew-missing "a record without SAMPLE_N fails" -body {
+    set table [channel_record $full $sense]
+    dict unset table sample_n
+    measure::channel $table
+} -returnCodes error -match glob -result "no column sample_n*"
+
+test channel-sleep-reset "a RESET fall on the way into sleep is not an integration" -body {
+    # RESET high from 90 us to 100 ns before conversion 2 and low between,
+    # as when the channel sleeps between conversions 1 and 2
+    set table [channel_record $full $sense]
+    set reset {}
+    foreach t [dict get $table time] value [dict get $table reset_sw] {
+        if {$t > 15.2e-6 && $t < 17e-6} {
+            set value 0.0
+        }
+        lappend reset $value
+    }
+    dict set table reset_sw $reset
+    set second [lindex [measure::conversions $table] 1]
+    format "%.1f %.1f" [expr {1e6 * [dict get $second start]}] [expr {1e6 * [dict get $second stop]}]
+} -result {18.0 22.0}
+
 test channel-unsettled "conversions 4 and 5 must agree" -body {
     measure::channel [channel_record [lreplace $full 3 3 1.255] $sense]
 } -returnCodes error -match glob -result "*not settled*"
@@ -180,12 +275,12 @@ test channel-short "eight conversions are too few" -body {
 # ------------------------------------------------------------------
 
 test offset-known "10 mV above VCM at 0.54 V span is 9.26 kPa" -body {
-    set outputs {0.73 0.73 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
     figure [measure::offset [channel_record $outputs $sense]] offset_kpa
 } -result 9.259
 
 test offset-below "an output below VCM gives a negative offset" -body {
-    set outputs {0.71 0.71 1.25 1.25 1.25 0.71 0.71 0.71 0.71}
+    set outputs {0.71 1.25 1.25 1.25 1.25 0.71 0.71 0.71 0.71}
     figure [measure::offset [channel_record $outputs $sense]] offset_kpa
 } -result -9.259
 
