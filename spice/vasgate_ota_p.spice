@@ -45,8 +45,9 @@ xcaspp  dp   cp  ap  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=1  ad=1.16  as=1.16  
 xcaspn  OUT  cp  an  VDDA  sky130_fd_pr__pfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  ; matches xcaspp
 
 * output mirror
-xloadp  ap  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32  as=2.32  pd=16.58  ps=16.58  ; 64 um2, long for offset
-xloadn  an  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32  as=2.32  pd=16.58  ps=16.58  ; matches xloadp
+* Drawn as two 4 um halves placed ABBA, so the model bin is that of 4 um.
+xloadp  ap  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16  ; 64 um2, long for offset
+xloadn  an  dp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=8  l=8  nf=2  ad=2.32  as=2.32  pd=17.16  ps=17.16  ; matches xloadp
 
 * sleep clamps
 * The load gate dp is held at VSS, not VDDA, so the loads are fully on
