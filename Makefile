@@ -2,13 +2,14 @@
 # Makefile  build, benches and tests of vasgate
 # ------------------------------------------------------------------
 
-CONFIG  := signoff/vasgate.toml
-CORNER  ?= tt
+CONFIG   := signoff/vasgate.toml
+CORNER   ?= tt
+PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all seq test channel bench plots signoff clean
+.PHONY: all seq layout plot-layout test channel bench plots signoff crossings clean
 
-all: seq
+all: seq layout
 
 # sequencer netlist in kit cells
 seq: build/vasgate_seq.spice
@@ -16,6 +17,18 @@ seq: build/vasgate_seq.spice
 build/vasgate_seq.spice: rtl/vasgate_seq.sv scripts/synth_seq.tcl scripts/seq2spice.tcl
 	mkdir -p build
 	yosys -q -c scripts/synth_seq.tcl
+
+# drawn core, GDS only
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vasgate_core.gds
+
+build/layout/vasgate_core.gds: layout/vasgate_core.tcl
+	$(MAGIC) layout/vasgate_core.tcl
+
+# layout plot; needs klayout
+plot-layout: layout
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/vasgate_core.gds -rd png=doc/plots/core_layout.png
 
 # own tests
 test: all
@@ -37,6 +50,21 @@ plots: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# range crossings outside CI, three ngspice runs at a time
+# Each crossing runs in its own folder, because one failed run in a
+# multi-corner sim voids that row at every corner. The results step fails
+# while a row misses, after writing the table.
+CROSSINGS := crossings/vasgate_crossings.toml
+CROSSING_BENCHES := startup bias ota_p ota_n core_dc core_loop core_sleep sh_switch sh_hold \
+                    sh_buffer loop noise channel stop supply_step
+
+crossings: all
+	rm -rf build/crossings
+	tclsh crossings/scale_rdeg.tcl $(CROSSINGS) build/crossings/bias
+	tclsh crossings/results.tcl start build/crossings/run
+	-tclsh crossings/results.tcl corners | xargs -P 3 -I{} sh -c 'signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner {} -j 1 --out build/crossings/run/{} > build/crossings/run/{}.log 2>&1'
+	tclsh crossings/results.tcl build/crossings/run doc/crossings.rst "make crossings"
 
 clean:
 	rm -rf build

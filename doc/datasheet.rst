@@ -58,22 +58,31 @@ are given in the following table, in cycles of a 2 MHz clock.
 ==========  ======  ==========================================================
 Phase       Cycles  Action
 ==========  ======  ==========================================================
-SLEEP       -       all analog off, divider open, switches open, VALID low
-WAKE        4       bias and OTAs start, reset switch closed
-SETTLE      6       drain loops settle, reset and sample switches closed
+SLEEP       -       all analog off, divider open, switches open, Cint shorted
+WAKE        10      bias and OTAs start, reset switch closed
+SETTLE      6       drain loops settle, reset closed, sample closed for the
+                    last 3 cycles
 INTEGRATE   8       reset open, sample closed; Tint is exactly these 8 cycles
-HOLD        2 or    sample open, VALID high; the reset switch closes one cycle
-            more    into HOLD, after Chold is isolated
+HOLD        2 or    sample open; the reset switch closes one cycle into HOLD,
+            more    after Chold is isolated, and VALID rises one cycle later
 ==========  ======  ==========================================================
 
 In single mode (CONT low) the output is held while REQ stays high, and the
 macro sleeps when REQ falls. In continuous mode HOLD lasts two cycles and
-is followed by SETTLE, so a conversion is finished every 8 us. The first
-VALID comes 10.0 to 10.5 us after the REQ edge, because of the two-stage
-synchroniser. A low level on REQ of any width clears the first
-synchroniser stage at once and VALID drops with REQ, so no old result is
-ever shown as valid after a new request. A REQ that is high when RST_N is
-released starts a conversion.
+is followed by SETTLE, so a conversion is finished every 8 us, and VALID
+stays high from the end of HOLD until the sample switch closes again,
+1.5 us later. The first VALID comes 14.0 to 14.5 us after the REQ edge,
+depending on the phase of REQ against CLK, and that first conversion is a
+settled one at every corner (row first_conversion). Every conversion in
+single mode is such a first conversion.
+
+VALID falls with REQ. A low level on REQ of any width clears the first
+synchroniser stage and the registered VALID at once, and VALID stays low
+until a conversion that started after that low level has been held, so no
+old result is ever shown as valid. A REQ that is high when RST_N is
+released starts a conversion. If REQ falls during a conversion, the macro
+goes to sleep on the next clock edge and Cint is shorted while EN is low,
+so every node stays inside the rails (row stop_in_integration).
 
 The held output droops by junction leakage of the sample switch. The hold
 is specified for 20 us, over which the droop is held to 5 mV (hold_droop).

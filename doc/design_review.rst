@@ -119,3 +119,80 @@ The following table lists every finding.
      - an Icarus run of the RTL with 300 ns REQ pulses, outside CI; the
        self-checking sequencer bench with REQ edges at arbitrary clock
        phases is not built yet and is listed as pending
+
+2 Review of the first whole channel
+===================================
+
+The first channel that met every transistor row on the schematic was read
+again, netlist by netlist and from the waveforms of whole-channel runs.
+Findings L1 to L7 are cases that the sign-off benches of that channel did
+not show. Each repair has an own row of the sign-off configuration, judged
+at tt, ss_cold and ff_hot in every sign-off run, and the README gives the
+figures of the latest one.
+
+The following table lists the findings with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - L1
+     - The first conversion after a wake read 25% of span high at ss_cold,
+       because integration started 5 us after EN, before the drain loops
+       had closed. In single mode every conversion is a first one.
+     - fatal
+     - The load gates of the drain OTAs are held at VSS in sleep, which
+       starts them about 3 us sooner at ss_cold, and WAKE is 10 clock
+       cycles, so the reset switch opens 8 us after EN. The channel bench
+       starts with a single-mode conversion from cold, then a 1 us sleep.
+     - row first_conversion (channel, conversions 1 and 2 against
+       conversion 5); row wake, now REQ to the VALID of conversion 1
+   * - L2
+     - VALID rose while the buffer still lagged the held output, 15.9 mV
+       short at ss_cold.
+     - serious
+     - VALID rises two cycles into HOLD, after the reset step of the
+       integrator has passed.
+     - row valid_settled (channel)
+   * - L3
+     - A REQ low pulse in HOLD raised VALID again over the old result.
+     - serious
+     - A low REQ clears the registered VALID at once, and a flag set by any
+       low REQ keeps VALID low until a conversion started after it has
+       been held.
+     - Icarus test tests/seq_req.test in make test, 345 cases of 0.1, 0.3
+       and 2 clock periods at several phases in every state and both
+       modes; it fails 341 of them on the sequencer before the repair
+   * - L4
+     - A stop in an integration drove SUM to -0.333 V at ff_hot.
+     - serious
+     - A sleep reset switch shorts Cint whenever EN is low, and the
+       integrator amplifier's output clamp was made weak, so the switch
+       acts before the output is pulled down.
+     - row stop_in_integration (stop bench)
+   * - L5
+     - A 10 mV VDDA step in an integration moved that result by -5.4 mV.
+     - serious
+     - The mirror follower's compensation capacitor returns to VDDA, and
+       the VD and VCM decoupling is split between VDDA and VSS in the
+       divider's ratio.
+     - row supply_step (supply_step bench)
+   * - L6
+     - The integrator's gain is about 4% below Tint/Cint, which a model
+       of the ideal equation would miss.
+     - model
+     - Taken into the model, which is not built yet.
+     - row model_span, pending with the model
+   * - L7
+     - SAMPLE and SAMPLE_N came from two flip-flops with an unmeasured
+       skew.
+     - minor
+     - SAMPLE_N is the inverse of the SAMPLE register, so it lags SAMPLE.
+       The channel bench prints the lag at every opening of the switch.
+     - channel figures sample_skew_min_ns and sample_skew_max_ns, every
+       corner

@@ -63,9 +63,88 @@ sleep current at ff_hot.
 vasgate_ota_p generates its NMOS cascode bias with two stacked nfet_01v8
 diodes of L 16 um at a few tens of nanoamps. Their gate capacitance takes
 6 to 7 us to charge after EN, so the drain loops close late. This was seen
-in a transient of the core, and the channel bench shows its effect: at
-ss_cold the first conversion is not settled and wake_us is 18.4 us
-(conversion 2), against 10.4 us at tt and ff_hot. The row is met, with
-little margin. Not yet mended: a faster start of that bias (a short
-precharge of the cascode gate from EN, or a shorter diode at more current)
-belongs to the closing of the corners.
+in a transient of the core, and the channel bench showed its effect: at
+ss_cold the first conversion was not settled and wake_us was 18.4 us
+(conversion 2), against 10.4 us at tt and ff_hot. Note 6 gives the
+repair, which lengthens WAKE rather than speeding up this bias.
+
+6 First conversion wrong after a wake
+=====================================
+
+At ss_cold the first single-mode conversion from cold read 138 mV (25% of
+span) above the settled result. Integration began 5 us after EN, while the
+drain loops were still closing: the sensor currents start to flow about
+3.5 us after EN (bias start-up and the cascode bias of note 5), then the
+loops slew and ring for about 4 us more. Two changes mend it. The load
+gate of each drain OTA (dp) is held at VSS in sleep instead of VDDA, so
+the loads are fully on at wake and the output can lift the cascode gate as
+soon as the PMOS cascode bias lets go, which saved about 3 us at ss_cold.
+WAKE was then lengthened from 4 to 10 cycles of the 2 MHz clock, with a
+4-bit counter, so the reset switch opens 8 us after EN.
+
+The length was chosen from channel runs at ss_cold (``signoff sim``, run
+folders not kept) with the reset switch opening 5, 6, 7 and 8 us after EN.
+The first conversion then read +148 mV, -13 mV, +0.9 mV and 0 mV against
+the settled one. The 7 us setting leaves too little margin for the
+extracted core and the crossings, so 8 us was taken. REQ to the VALID of
+the first conversion is then 14.4 us at every corner, above the 12 us
+that was aimed for. Reaching 12 us needs a faster start of the bias and of
+the drain loops at ss_cold, not a shorter count.
+
+7 VALID before the output had settled
+=====================================
+
+VALID rose at the start of HOLD, while the output buffer still lagged the
+ramp that had just stopped (15.9 mV short at ss_cold). The reset switch
+then closed half a cycle later and its step coupled into the hold node.
+VALID now rises two cycles into HOLD, after the reset step, and the
+channel bench compares VOUT at that edge with its value at the end of the
+hold.
+
+8 Stale VALID after a short REQ low pulse
+=========================================
+
+The repair of note 3 still left a case open. A REQ low pulse in HOLD
+dropped VALID through the REQ gate, but the registered VALID was cleared
+only when the state machine saw the low REQ, so VALID came back high over
+the old result for up to a clock period. A low REQ now clears the
+registered VALID asynchronously and sets a flag that only SLEEP clears,
+and VALID is set only where that flag is clear, so it stays low until a
+conversion started after the pulse has been held. The Icarus test of REQ
+pulses fails 341 of its 345 cases on the sequencer before this repair
+(commit e20db55) and passes all of them after it.
+
+9 Stop in an integration pulled SUM below VSS
+=============================================
+
+When REQ fell in an integration at 500 kPa, EN fell with the reset switch
+open, the integrator output was clamped to VSS while Cint still held the
+ramp, and SUM was driven to -0.333 V at ff_hot. A sleep reset switch
+(nfet_01v8_lvt, W 1.5 um, L 0.15 um, gated by the inverse of EN) now
+shorts Cint whenever EN is low. With the amplifier's output clamp as it
+was (nfet_01v8, W 1 um, L 0.5 um) the clamp still won the race, and the
+stop bench read -67 mV at tt, -87 mV at ss_cold and -40 mV at ff_hot. The
+clamp is now W 0.42 um, L 4 um, so Cint is shorted before the output
+falls, and the same bench read -2.5 mV, -3.0 mV and -0.9 mV. These were
+``signoff sim`` runs of the stop bench during the repair, not kept. The
+sign-off run judges the row again at every corner.
+
+10 Supply step in an integration
+================================
+
+A 10 mV VDDA step halfway through an integration at 500 kPa moved that
+result by -5.4 mV at tt. Three attempts were made, each judged on the
+supply_step bench at tt, ss_cold and ff_hot (``signoff sim`` runs during
+the repair, not kept).
+
+1. The mirror follower's compensation capacitor was returned to VDDA
+   instead of VSS, so the mirror gate follows a supply step at once. The
+   error fell to -1.38 mV at tt, -1.48 mV at ss_cold and -1.17 mV at
+   ff_hot, still outside 1 mV.
+2. Capacitors from the drain cascode gates to VDDA were tried on top and
+   gained only 0.09 mV, so they were not kept.
+3. The rest came from VD and VCM, which are taps of a VDDA divider but
+   were decoupled to VSS alone, so they lagged a VDDA step by about
+   0.9 us. Each decoupling capacitor is now split between VDDA and VSS in
+   the divider's ratio, so both taps move at once. The error became
+   -0.76 mV at tt, -0.83 mV at ss_cold and -0.61 mV at ff_hot.

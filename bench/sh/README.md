@@ -6,7 +6,7 @@ vasgate_sh samples the integrator output (IN) onto a hold node and buffers it to
 
 Chold is a cap_mim_m3_1 of 22.3 um by 22.3 um (1.0 pF at tt, 0.89 pF and 1.13 pF at the cap corners). The buffer is a vasgate_ota_n connected as a follower by the parent (FB tied to OUT), with its bias current on IB and the 2 pF pin load at OUT.
 
-Charge injection is cancelled by dummies on the hold node, with source and drain shorted and gates driven in antiphase. The nfet dummy is half the width of the switch nfet (W 3 um). The pfet dummy is W 10 um rather than half width, because the whole gate-to-well charge of the switch pfet reaches the hold node through its well. The width was set in simulation to null the pedestal at VCM, which is the 0 kPa level that sets the offset. The cancellation holds only if SAMPLE_N does not lead SAMPLE when the switch opens. In a separate run at tt, a lead of 0.2 ns gave a pedestal of -4.4 mV, while lags of 0.05 ns to 0.4 ns gave 0.5 mV to 0.9 mV. The sequencer netlist gives a lag of 90 ps to 370 ps over the corners, because the SAMPLE_N flop (dfstp) is the slower of the two.
+Charge injection is cancelled by dummies on the hold node, with source and drain shorted and gates driven in antiphase. The nfet dummy is half the width of the switch nfet (W 3 um). The pfet dummy is W 10 um rather than half width, because the whole gate-to-well charge of the switch pfet reaches the hold node through its well. The width was set in simulation to null the pedestal at VCM, which is the 0 kPa level that sets the offset. The cancellation holds only if SAMPLE_N does not lead SAMPLE when the switch opens. In a separate run at tt, a lead of 0.2 ns gave a pedestal of -4.4 mV, while lags of 0.05 ns to 0.4 ns gave 0.5 mV to 0.9 mV. SAMPLE_N is the inverse of the SAMPLE register in the sequencer, not a flip-flop of its own, so SAMPLE always leads. The channel bench prints the lag of the SAMPLE_N rise behind the SAMPLE fall at every opening of the switch (sample_skew_min_ns and sample_skew_max_ns). In `signoff sim` runs of the channel bench on commit c079f8e it was 63 ps to 80 ps at tt, 148 ps to 170 ps at ss_cold and 69 ps to 82 ps at ff_hot, inside the range of lags that gave a pedestal under 1 mV.
 
 In sleep (EN low) the buffer is off and pulls OUT to VSS, and the switch is held open by the sequencer (SAMPLE low, SAMPLE_N high). The hold node then floats.
 
