@@ -13,10 +13,10 @@ vasgate channel: a single conversion, a 1 us sleep, then continuous conversions
 * 500 kPa for conversions 1 to 5, 0 kPa for 6 and 7 and 250 kPa for 8
 * and 9, stepped early in SETTLE, while VALID still marks the result
 * before the step.
-.param treq_off = 17u
-.param treq_on  = 17.6u
-.param tstep6   = 56.2u
-.param tstep8   = 72.2u
+.param treq_off = 20u
+.param treq_on  = 20.6u
+.param tstep6   = 62.2u
+.param tstep8   = 78.2u
 
 * The kit's flip-flops in the sequencer lose their state on a clock edge at
 * ngspice's default tolerance, so this deck runs at a tighter one.
@@ -30,7 +30,7 @@ vddd vddd 0 {vdd}
 vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
 vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd})
-vcont  cont_s  0 pwl(0 0 17.3u 0 17.302u {vdd})
+vcont  cont_s  0 pwl(0 0 20.3u 0 20.302u {vdd})
 rclk   clk_s   clk   1k
 rrst   rst_s   rst_n 1k
 rreq   req_s   req   1k
@@ -53,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
-tran 5n 90u
+tran 5n 96u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

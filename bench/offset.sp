@@ -12,7 +12,7 @@ vasgate offset: a conversion at 0 kPa from a cold start, then one at 500 kPa
 * The blocks are wired as in the top level, but the switch controls come
 * from bench sources through the kit buffers that drive them in the
 * sequencer netlist, so a sample runs at the default tolerance. The phases
-* are the sequencer's: WAKE 5 us, SETTLE 3 us with the sample switch
+* are the sequencer's: WAKE 7 us, SETTLE 3 us with the sample switch
 * closed for its last 1.5 us, INTEGRATE 4 us, HOLD 1 us with VALID from
 * its end, then SETTLE again. Conversion 1 is the first after a cold
 * wake, at 0 kPa, as every single-mode reading is; conversion 2 is at
@@ -24,7 +24,7 @@ vddd vddd 0 {vdd}
 
 * phase sources, 2 ns edges through 1 kOhm
 .param te  = 1u
-.param tr1 = {te+8u}
+.param tr1 = {te+10u}
 .param tr2 = {tr1+8u}
 vens   en_s   0 pwl(0 0 {te} 0 {te+2n} {vdd})
 vrsts  rst_s  0 pwl(0 0 {te} 0 {te+2n} {vdd}
@@ -67,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(reset) v(sample) v(vcm)
-tran 5n 24u
+tran 5n 26u
 let valid = v(valid)
 let reset_sw = v(reset)
 let sample_sw = v(sample)

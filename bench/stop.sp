@@ -11,7 +11,7 @@ vasgate stop: REQ falls halfway through an integration at 500 kPa
 
 * The switch controls come from bench sources through the kit buffers
 * that drive them in the sequencer netlist, with the sequencer's phases:
-* WAKE 5 us, SETTLE 3 us with the sample switch closed for its last
+* WAKE 7 us, SETTLE 3 us with the sample switch closed for its last
 * 1.5 us, then INTEGRATE. Halfway through the integration EN falls, the
 * sample switch opens and RESET stays low, as on the clock edge after
 * REQ falls.
@@ -22,7 +22,7 @@ vddd vddd 0 {vdd}
 
 * phase sources, 2 ns edges through 1 kOhm
 .param te    = 1u
-.param tint  = {te+8u}
+.param tint  = {te+10u}
 .param tstop = {tint+2u}
 vens   en_s   0 pwl(0 0 {te} 0 {te+2n} {vdd} {tstop} {vdd} {tstop+2n} 0)
 vrsts  rst_s  0 pwl(0 0 {te} 0 {te+2n} {vdd} {tint} {vdd} {tint+2n} 0)
@@ -58,13 +58,13 @@ set num_threads=1
 save v(sum) v(ds) v(dr) v(integ)
 run
 
-* least levels from the stop at 11 us to the end of the record
-meas tran sum_least_v min v(sum) from=11u to=19u
-meas tran ds_least_v  min v(ds)  from=11u to=19u
-meas tran dr_least_v  min v(dr)  from=11u to=19u
+* least levels from the stop at 13 us to the end of the record
+meas tran sum_least_v min v(sum) from=13u to=21u
+meas tran ds_least_v  min v(ds)  from=13u to=21u
+meas tran dr_least_v  min v(dr)  from=13u to=21u
 
 * the integrator has ramped before the stop
-meas tran ramp_v find v(integ) at=11u
+meas tran ramp_v find v(integ) at=13u
 
 let least_v = sum_least_v
 if ds_least_v < least_v

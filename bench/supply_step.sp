@@ -18,7 +18,7 @@ vasgate supply step: 10 mV on VDDA halfway through an integration
 * conversions 2 and 4.
 
 .param te   = 1u
-.param tr1  = {te+8u}
+.param tr1  = {te+10u}
 .param tr2  = {tr1+8u}
 .param tr3  = {tr2+8u}
 .param tr4  = {tr3+8u}
@@ -75,12 +75,12 @@ save v(vout) v(vdda)
 run
 
 * results at the end of each hold, 6.4 us after trK
-meas tran out2 find v(vout) at=23.4u
-meas tran out3 find v(vout) at=31.4u
-meas tran out4 find v(vout) at=39.4u
-meas tran sup2 find v(vdda) at=23.4u
-meas tran sup3 find v(vdda) at=31.4u
-meas tran sup4 find v(vdda) at=39.4u
+meas tran out2 find v(vout) at=25.4u
+meas tran out3 find v(vout) at=33.4u
+meas tran out4 find v(vout) at=41.4u
+meas tran sup2 find v(vdda) at=25.4u
+meas tran sup3 find v(vdda) at=33.4u
+meas tran sup4 find v(vdda) at=41.4u
 
 let step_error_mv = 1000*((out3 - 0.4*sup3) - 0.5*((out2 - 0.4*sup2) + (out4 - 0.4*sup4)))
 let step_error_raw_mv = 1000*(out3 - 0.5*(out2 + out4))

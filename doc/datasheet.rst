@@ -59,7 +59,7 @@ are given in the following table, in cycles of a 2 MHz clock.
 Phase       Cycles  Action
 ==========  ======  ==========================================================
 SLEEP       -       all analog off, divider open, switches open, Cint shorted
-WAKE        10      bias and OTAs start, reset switch closed
+WAKE        14      bias and OTAs start, reset switch closed
 SETTLE      6       drain loops settle, reset closed, sample closed for the
                     last 3 cycles
 INTEGRATE   8       reset open, sample closed; Tint is exactly these 8 cycles
@@ -71,7 +71,7 @@ In single mode (CONT low) the output is held while REQ stays high, and the
 macro sleeps when REQ falls. In continuous mode HOLD lasts two cycles and
 is followed by SETTLE, so a conversion is finished every 8 us, and VALID
 stays high from the end of HOLD until the sample switch closes again,
-1.5 us later. The first VALID comes 14.0 to 14.5 us after the REQ edge,
+1.5 us later. The first VALID comes 16.0 to 16.5 us after the REQ edge,
 depending on the phase of REQ against CLK, and that first conversion is a
 settled one at every corner (row first_conversion). Every conversion in
 single mode is such a first conversion.

@@ -146,10 +146,11 @@ The following table lists the findings with their fixes and cover.
        because integration started 5 us after EN, before the drain loops
        had closed. In single mode every conversion is a first one.
      - fatal
-     - The load gates of the drain OTAs are held at VSS in sleep, which
-       starts them about 3 us sooner at ss_cold, and WAKE is 10 clock
-       cycles, so the reset switch opens 8 us after EN. The channel bench
-       starts with a single-mode conversion from cold, then a 1 us sleep.
+     - The load gates of the drain OTAs are held at VSS in sleep, their
+       PMOS cascode bias runs at four times the current with a quarter of
+       the gate area, and WAKE is 14 clock cycles, so the reset switch
+       opens 10 us after EN. The channel bench starts with a single-mode
+       conversion from cold, then a 1 us sleep.
      - row first_conversion (channel, conversions 1 and 2 against
        conversion 5); row wake, now REQ to the VALID of conversion 1
    * - L2

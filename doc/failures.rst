@@ -66,7 +66,8 @@ diodes of L 16 um at a few tens of nanoamps. Their gate capacitance takes
 in a transient of the core, and the channel bench showed its effect: at
 ss_cold the first conversion was not settled and wake_us was 18.4 us
 (conversion 2), against 10.4 us at tt and ff_hot. Note 6 gives the
-repair, which lengthens WAKE rather than speeding up this bias.
+repair on the schematic, and note 11 the one that the extracted core
+needed.
 
 6 First conversion wrong after a wake
 =====================================
@@ -85,11 +86,9 @@ WAKE was then lengthened from 4 to 10 cycles of the 2 MHz clock, with a
 The length was chosen from channel runs at ss_cold (``signoff sim``, run
 folders not kept) with the reset switch opening 5, 6, 7 and 8 us after EN.
 The first conversion then read +148 mV, -13 mV, +0.9 mV and 0 mV against
-the settled one. The 7 us setting leaves too little margin for the
-extracted core and the crossings, so 8 us was taken. REQ to the VALID of
-the first conversion is then 14.4 us at every corner, above the 12 us
-that was aimed for. Reaching 12 us needs a faster start of the bias and of
-the drain loops at ss_cold, not a shorter count.
+the settled one. The 7 us setting left too little margin, so 8 us was
+taken, and the schematic then met the row at every corner with REQ to the
+first VALID at 14.4 us. The extracted core needed more (note 11).
 
 7 VALID before the output had settled
 =====================================
@@ -148,3 +147,38 @@ the repair, not kept).
    0.9 us. Each decoupling capacitor is now split between VDDA and VSS in
    the divider's ratio, so both taps move at once. The error became
    -0.76 mV at tt, -0.83 mV at ss_cold and -0.61 mV at ff_hot.
+
+11 Drain loops slow to wake on the extracted core
+=================================================
+
+With the core drawn and extracted, the channel at ss_cold failed its
+first conversion again (4.3% of span, with wake_us at 30.9 us from
+conversion 2), while tt still passed. A probe run of the first conversion
+showed that the PMOS cascode bias cp of each drain OTA was the slow node.
+In sleep cp is held at VDDA, so that the cascodes block the loads, and at
+wake only xsinkc pulled it down, with about 60 nA into the gate of the
+L 20 um self-cascode top and some 82 fF of wiring. cp reached its level
+about 7 us after EN, and only then could the OTA output slew the cascode
+gate up. The drain loops settled 11 to 12 us after EN, after the reset
+switch had opened.
+
+Two changes mend it. The cp replica now runs at four times the current
+with a quarter of its gate area: xsinkc is one sink unit (W 2 um,
+L 16 um), the self-cascode top is L 5 um instead of 20 um, and xdiop is
+four times wider, so the current densities and so the level of cp are
+kept. The OTA's gain rose from 77.4 to 80.9 dB at ss_cold, its phase
+margin from 65.9 to 68.8 degrees, and its current by 0.12 to 0.31 uA. cp
+then settles within 4 us of EN. The cascode gate still has to slew about
+0.5 V on its 2 pF at some 0.4 uA, so WAKE was lengthened again, to 14
+cycles, and the reset switch opens 10 us after EN.
+
+The count was chosen from two channel runs at ss_cold on a copy of the
+extracted netlist with the three devices resized by hand (``signoff sim``
+runs, folders not kept). With 14 cycles the first conversion read 0.058%
+of span from the settled one and wake_us was 16.4 us; with 16 cycles it
+read 0.045% and 17.4 us. A shorter run of the same copy with the 10
+cycles of note 6 held its first result 51 mV below the settled result of
+the schematic. 14 cycles were taken. REQ to the first VALID is 16.4 us, above the
+12 us that was aimed for. A shorter wake needs the cascode gate to start
+near its working level, which a precharge from a reference that exists in
+sleep could give; none is built.

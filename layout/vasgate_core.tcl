@@ -29,7 +29,7 @@ proc ota_rows {p inp inn out ib} {
             [list ${p}xsinkn3 nfet_01v8 2 16 ${p}fn ${p}bn VSS VSS]] \
         [list \
             [list ${p}xdion   nfet_01v8 2    16  ${p}bn  ${p}bn  VSS      VSS] \
-            [list ${p}xsinkc  nfet_01v8 0.5  16  ${p}cp  ${p}bn  VSS      VSS] \
+            [list ${p}xsinkc  nfet_01v8 2    16  ${p}cp  ${p}bn  VSS      VSS] \
             [list ${p}xdioc1  nfet_01v8 0.42 16  ${p}cn  ${p}cn  ${p}cnm  VSS] \
             [list ${p}xdioc2  nfet_01v8 0.42 16  ${p}cnm ${p}cn  VSS      VSS] \
             [list ${p}xcasnp  nfet_01v8 4    1   ${p}dp  ${p}cn  ${p}fp   VSS] \
@@ -57,11 +57,11 @@ proc ota_rows {p inp inn out ib} {
             [list ${p}xloadn_b pfet_01v8 4   8   ${p}an  ${p}dp  VDDA     VDDA] \
             [list ${p}xloadp_b pfet_01v8 4   8   ${p}ap  ${p}dp  VDDA     VDDA] \
             [list ${p}xcaspn  pfet_01v8 4    1   $out    ${p}cp  ${p}an   VDDA] \
-            [list ${p}xdiop   pfet_01v8 0.42 1   ${p}cp  ${p}cp  ${p}cpm  VDDA] \
-            [list ${p}xdiopt  pfet_01v8 0.42 20  ${p}cpm ${p}cp  VDDA     VDDA] \
+            [list ${p}xoffcp  pfet_01v8 1    0.5 ${p}cp  EN      VDDA     VDDA] \
+            [list ${p}xdiop   pfet_01v8 1.68 1   ${p}cp  ${p}cp  ${p}cpm  VDDA] \
+            [list ${p}xdiopt  pfet_01v8 0.42 5   ${p}cpm ${p}cp  VDDA     VDDA] \
             [list ${p}xinvp   pfet_01v8 1    0.5 ${p}enn EN      VDDA     VDDA] \
-            [list ${p}xoffib  pfet_01v8 1    0.5 $ib     EN      VDDA     VDDA] \
-            [list ${p}xoffcp  pfet_01v8 1    0.5 ${p}cp  EN      VDDA     VDDA]]]
+            [list ${p}xoffib  pfet_01v8 1    0.5 $ib     EN      VDDA     VDDA]]]
 }
 
 # mirror main devices and cascodes, ABBAABBA between dummies

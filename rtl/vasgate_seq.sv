@@ -18,7 +18,7 @@ module vasgate_seq (
   timeprecision 1ps;
 
   // cycle counts at 2 MHz
-  localparam int WAKE_CYCLES        = 10;
+  localparam int WAKE_CYCLES        = 14;
   localparam int SETTLE_CYCLES      = 6;
   localparam int INTEGRATE_CYCLES   = 8;
   localparam int HOLD_CYCLES        = 2;

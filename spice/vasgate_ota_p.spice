@@ -15,9 +15,9 @@ xdion   bn   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2     l=16  ad=0.58    a
 xrefc   cn   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5     l=4   ad=1.45    as=1.45    pd=10.58  ps=10.58  ; about half a unit
 xdioc1  cn   cn  cnm   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; weak stacked diode, fold nodes 0.18 to 0.34 V
 xdioc2  cnm  cn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; second half of the stacked diode
-xsinkc  cp   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5   l=16  ad=0.145   as=0.145   pd=1.58   ps=1.58   ; about a quarter unit
-xdiop   cp   cp  cpm   VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=1   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; same L as the PMOS cascodes, tracks their VSG
-xdiopt  cpm  cp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; self-cascode top sets the load VSD
+xsinkc  cp   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2     l=16  ad=0.58    as=0.58    pd=4.58   ps=4.58   ; one unit, pulls cp down within 2 us of wake
+xdiop   cp   cp  cpm   VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=1   ad=0.4872  as=0.4872  pd=3.94   ps=3.94   ; same L as the PMOS cascodes, tracks their VSG
+xdiopt  cpm  cp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; self-cascode top sets the load VSD, short for little gate load on cp
 
 * tail
 xtail1  tail  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5  l=2  ad=1.45  as=1.45  pd=10.58  ps=10.58  ; four units, 1 uA

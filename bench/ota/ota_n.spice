@@ -158,8 +158,10 @@ let gain = deriv(v(out_integ))/deriv(v(vcm) - v(y_integ))
 meas dc ota_n_integ_out_max_v find v(out_integ) when gain=100 fall=last
 
 * sleep current, from a transient
-tran 10n 4u uic
-meas tran sleep avg i(vdd_sleep) from=2u to=4u
+* The uic start charges the divider taps through their capacitors to
+* VDDA, so the average is taken after they have discharged.
+tran 10n 24u uic
+meas tran sleep avg i(vdd_sleep) from=20u to=24u
 let ota_n_sleep_na = -sleep*1e9
 echo "ota_n_sleep_na = $&ota_n_sleep_na"
 .endc

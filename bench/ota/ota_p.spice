@@ -80,8 +80,10 @@ meas dc ota_p_out_min_v find v(out) when gain=100 rise=1
 meas dc ota_p_out_max_v find v(out) when gain=100 fall=last
 
 * sleep current, from a transient because an operating point can hide a latch
-tran 10n 4u uic
-meas tran sleep avg i(vdd_sleep) from=2u to=4u
+* The uic start charges the divider taps through their capacitors to
+* VDDA, so the average is taken after they have discharged.
+tran 10n 24u uic
+meas tran sleep avg i(vdd_sleep) from=20u to=24u
 let ota_p_sleep_na = -sleep*1e9
 echo "ota_p_sleep_na = $&ota_p_sleep_na"
 .endc

@@ -24,18 +24,18 @@ Output swing is the range over which the follower keeps 40 dB of loop gain. For 
 
 ## 3 Results
 
-The figures below were printed by `signoff sim signoff/vasgate.toml ota_p ota_n --corner tt,ss_cold,ff_hot`.
+The figures below were printed by `signoff sim signoff/vasgate.toml ota_p ota_n --corner tt,ss_cold,ff_hot`. The ota_p rows and both sleep rows come from such a run on 2026-12-25, after the PMOS cascode bias of vasgate_ota_p was resized for a faster wake and the sleep average was moved to 20 to 24 us of the transient. The other rows are from the earlier run of the first channel, and the ota_n rows of this run agree with them within 0.3 dB, 0.01 MHz and 0.1 degree.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| ota_p_gain_db | 82.1 | 77.4 | 83.1 | ota_p |
+| ota_p_gain_db | 82.7 | 80.9 | 83.4 | ota_p |
 | ota_p_ugf_mhz (2 pF) | 0.57 | 0.43 | 0.79 | ota_p |
-| ota_p_pm_deg (2 pF) | 69.7 | 65.9 | 69.9 | ota_p |
-| ota_p_offset_mv (systematic) | 0.004 | -0.027 | 0.015 | ota_p |
-| ota_p_idd_ua | 2.16 | 1.35 | 3.58 | ota_p |
+| ota_p_pm_deg (2 pF) | 70.1 | 68.8 | 70.0 | ota_p |
+| ota_p_offset_mv (systematic) | 0.005 | -0.017 | 0.019 | ota_p |
+| ota_p_idd_ua | 2.35 | 1.47 | 3.89 | ota_p |
 | ota_p_out_min_v | 0.23 | 0.18 | 0.32 | ota_p |
 | ota_p_out_max_v | 1.64 | 1.49 | 1.78 | ota_p |
-| ota_p_sleep_na (with bias) | 0.05 | 0.04 | 2.6 | ota_p |
+| ota_p_sleep_na (with bias) | 0.047 | 0.035 | 2.5 | ota_p |
 | ota_n_integ_1p_gain_db | 82.4 | 80.6 | 82.3 | ota_n |
 | ota_n_integ_1p_ugf_mhz | 6.65 | 4.79 | 8.77 | ota_n |
 | ota_n_integ_1p_pm_deg | 70.1 | 71.7 | 69.1 | ota_n |
@@ -55,7 +55,7 @@ The figures below were printed by `signoff sim signoff/vasgate.toml ota_p ota_n 
 | ota_n_buf_out_min_v | 0.36 | 0.42 | 0.32 | ota_n |
 | ota_n_buf_out_max_v | 1.63 | 1.48 | 1.77 | ota_n |
 | ota_n_integ_out_max_v (sourcing 1.33 uA) | 1.58 | 1.44 | 1.70 | ota_n |
-| ota_n_sleep_na (two OTAs with bias) | 0.11 | 0.06 | 6.8 | ota_n |
+| ota_n_sleep_na (two OTAs with bias) | 0.070 | 0.052 | 5.6 | ota_n |
 
 The random offset was taken from 100 mismatch samples of the kit models at tt, with an ideal IB source and the OTA as a follower. These runs were made outside signoff, because a bench without a sampled row cannot switch mismatch on.
 
