@@ -24,7 +24,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/vasgate_core.gds
 
 build/layout/vasgate_core.gds: layout/vasgate_core.tcl
-	$(MAGIC) layout/vasgate_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/vasgate_core.tcl > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 
 # layout plot; needs klayout
 plot-layout: layout
@@ -51,11 +52,12 @@ plots: all
 signoff: all
 	signoff run $(CONFIG)
 
-# range crossings outside CI, three ngspice runs at a time
+# range crossings outside CI, three ngspice runs at a time by default
 # Each crossing runs in its own folder, because one failed run in a
 # multi-corner sim voids that row at every corner. The results step fails
 # while a row misses, after writing the table.
-CROSSINGS := crossings/vasgate_crossings.toml
+CROSSINGS        := crossings/vasgate_crossings.toml
+CROSSING_JOBS    ?= 3
 CROSSING_BENCHES := startup bias ota_p ota_n core_dc core_loop core_sleep sh_switch sh_hold \
                     sh_buffer loop noise channel stop supply_step
 
@@ -63,7 +65,7 @@ crossings: all
 	rm -rf build/crossings
 	tclsh crossings/scale_rdeg.tcl $(CROSSINGS) build/crossings/bias
 	tclsh crossings/results.tcl start build/crossings/run
-	-tclsh crossings/results.tcl corners | xargs -P 3 -I{} sh -c 'signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner {} -j 1 --out build/crossings/run/{} > build/crossings/run/{}.log 2>&1'
+	-tclsh crossings/results.tcl corners | xargs -P $(CROSSING_JOBS) -I{} sh -c 'signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner {} -j 1 --out build/crossings/run/{} > build/crossings/run/{}.log 2>&1'
 	tclsh crossings/results.tcl build/crossings/run doc/crossings.rst "make crossings"
 
 clean:

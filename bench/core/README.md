@@ -95,3 +95,37 @@ The cascode gates are not driven by a separate replica bias. A replica fed from 
 After EN rises, the core settles to within 1.2 nA of its final difference current in about 8.5 us at every corner. The delay comes from the internal bias nodes of vasgate_ota_p, which settle 5 us to 7 us after EN. With ideal regulators the mirror alone settles within 3 us to 4.5 us. This was seen in a transient outside the testbenches and is not printed as a figure.
 
 The bias sinks in core_dc are at their typical value at every corner. core_loop covers 0.55 to 1.5 of typical at every corner, which is pessimistic for a single corner.
+
+## 5 Layout
+
+The core is drawn by layout/vasgate_core.tcl from the PDK's Magic device generators, and `make layout` writes build/layout/vasgate_core.gds. It measures 36,128 um2. Three blocks are stacked, each inside a p+ tap ring on VSS: the mirror with the drain cascodes and the reset switches at the bottom, the sensing drain regulator above it and the reference regulator at the top. Both regulators are drawn by one procedure and differ only in net names. Every device also carries the generator's own tap ring on its bulk net. doc/plots/core_layout.png shows the whole core (`make plot-layout`).
+
+The rows of each block, from the bottom, are given in the following table.
+
+| Block | Row | Devices |
+|---|---|---|
+| mirror | 1 | xcas_s, xcas_r, xreset, xreset_off, sleep inverter, xfollow, follower bias NMOS |
+| mirror | 2 | eight cascodes in ABBAABBA order between two dummies, follower bias PMOS, sleep switches |
+| mirror | 3 | eight main devices in ABBAABBA order between two dummies |
+| regulator | 1 | six folding sinks, alternating between the two sides |
+| regulator | 2 | NMOS bias, NMOS cascodes, enable inverter, sleep clamps |
+| regulator | 3 | input pair halves ABBA, tail units on both sides of the bias unit, PMOS cascodes around the load halves placed ABBA, cascode bias, switches |
+
+A is the input side (IN) and B the output side (SUM). The main devices share one n-well on VDDA. Each cascode sits in an n-well tied to its source, shared with its neighbour of the same side. The 4.6 pF MIM capacitor of the mirror stands beside the first two mirror rows, and each 2 pF regulator capacitor beside the PMOS row of its regulator.
+
+Sources and drains leave each device upwards, gates and taps downwards, on metal2 stubs to metal3 tracks in the channels between rows. A net used in more than one channel, and every port, has a vertical metal2 trunk in a spine left of the rings, where the ports are labelled. Quiet nets take the tracks next to their rows and the innermost trunks, with SUM innermost. The supplies and bias nets follow, and the switching nets (EN, RESET, OUT and the inverter outputs) take the outermost trunks. Every mirror unit is drawn with the same stubs, and the tracks of both sides run the whole row in the same channels.
+
+The extracted wiring capacitance of the sensitive nets is given in the following table, from `signoff extract signoff/vasgate_core.toml` on the layout script of commit 8dbb2a7 (2662.8 fF of wiring in all).
+
+| Net | Wiring, fF | Note |
+|---|---|---|
+| SUM | 43.6 | 5.5 fF of it to OUT, in parallel with Cint |
+| mirror_in (IN) | 262.9 | mostly the metal4 run to the 4.6 pF capacitor |
+| mirror gate | 139.8 | |
+| DS, DR | 5.9, 6.8 | |
+| DSS, DRS | 12.3, 12.2 | |
+| VD | 37.5 | both regulators |
+| gate_s, gate_r | 167.1, 167.5 | down to the cascodes in the mirror block |
+| cp of each regulator | 65.7, 67.5 | PMOS cascode bias, sets the wake time |
+
+The layout sign-off, `signoff run signoff/vasgate_core.toml`, checks DRC in the PDK's KLayout deck and Magic's full rules, LVS by Magic and Netgen, and the mirror's systematic error on the extracted core at tt, ss_cold and ff_hot. Its planted fault moves the seventh mirror unit to the input side in a copy of the script, and LVS must catch it. Only capacitance is extracted, so DC figures such as mirror_error_pct are the same as on the schematic.
