@@ -569,7 +569,7 @@ proc results::report {config_path signoff_path folder command {notes_path ""}} {
 
     # design
     lappend lines {*}[heading "1 Design" =]
-    lappend lines {*}[paragraph "The sign-off corners of vasgate pair the slow process with -40 C and 1.62 V and the fast process with 125 C and 1.98 V, each with its own passive corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow other pairings. Each of them is run here once, outside CI: every block bench, the channel bench, the loop and noise benches, and the benches of the repairs after the first channel review (stop and supply_step). Every figure is from the schematic, with junction areas and estimated wire loads."]
+    lappend lines {*}[paragraph "The sign-off corners of vasgate pair the slow process with -40 C and 1.62 V and the fast process with 125 C and 1.98 V, each with its own passive corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow other pairings. Each of them is run here once, outside CI: every block bench, the channel bench, the loop and noise benches, and the benches of the repairs after the first channel review (stop and supply_step). The core is simulated from its extracted layout wherever a bench contains it, and the other blocks from the schematic, with junction areas and estimated wire loads between blocks."]
     lappend lines {*}[paragraph "ngspice drops the temperature coefficient of res_xhigh_po, so the bias current moves only with the transistors. At the rtc crossings the body of the bias resistor (xrdeg in vasgate_bias) is moved to the corner's temperature instead, in a copy of the netlist. Every other crossing runs the netlist unchanged."]
 
     # run

@@ -14,8 +14,10 @@ and the fast process with 125 C and 1.98 V, each with its own passive
 corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow
 other pairings. Each of them is run here once, outside CI: every block
 bench, the channel bench, the loop and noise benches, and the benches of the
-repairs after the first channel review (stop and supply_step). Every figure
-is from the schematic, with junction areas and estimated wire loads.
+repairs after the first channel review (stop and supply_step). The core is
+simulated from its extracted layout wherever a bench contains it, and the
+other blocks from the schematic, with junction areas and estimated wire
+loads between blocks.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the bias
 current moves only with the transistors. At the rtc crossings the body of
@@ -30,18 +32,18 @@ The run is identified in the following table. The commit and its changes
 were recorded as the run started, and the times are those of the signoff
 folders.
 
-=============================  ==========================================================================
+=============================  ====================================
 Item                           Value
-=============================  ==========================================================================
-Command                        ``recipe of make crossings, run line by line before the target was added``
+=============================  ====================================
+Command                        ``make crossings``
 Configuration                  crossings/vasgate_crossings.toml
-Commit                         e65892a
-Uncommitted changes            spice/vasgate_ota_p.spice (modified: xloadn, xloadp)
-Commits since the start        c079f8e, which changes spice/vasgate_ota_p.spice
-Started                        2026-12-25 01:34 UTC
-Wall time                      87 min
-Files changed since the start  bench/sh/README.md
-=============================  ==========================================================================
+Commit                         c69cdf2
+Uncommitted changes            none in the files that the run reads
+Commits since the start        none
+Started                        2026-12-25 04:10 UTC
+Wall time                      51 min
+Files changed since the start  bench/core/README.md
+=============================  ====================================
 
 3 Crossings
 ===========
@@ -52,16 +54,16 @@ that each ran and the wall time of its own run.
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 Crossing              Process  VDD, V  Temp, C  Resistors  Capacitors  xrdeg l, um  Run, min
 ====================  =======  ======  =======  =========  ==========  ===========  ========
-ss_cold_hv            ss       1.98    -40      high       low         13           26.0
-ss_hot_lv             ss       1.62    125      typical    typical     13           21.6
-ff_hot_lv             ff       1.62    125      low        high        13           21.6
-tt_cold_lv            tt       1.62    -40      typical    typical     13           25.1
-ss_cold_px            ss       1.62    -40      low        high        13           25.0
-ff_hot_px             ff       1.98    125      high       low         13           21.0
-ss_cold_rtc           ss       1.62    -40      high       low         14.3841      22.0
-ff_hot_rtc            ff       1.98    125      low        high        11.4471      19.4
-ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      22.0
-ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      21.1
+ss_cold_hv            ss       1.98    -40      high       low         13           31.2
+ss_hot_lv             ss       1.62    125      typical    typical     13           27.7
+ff_hot_lv             ff       1.62    125      low        high        13           26.4
+tt_cold_lv            tt       1.62    -40      typical    typical     13           31.5
+ss_cold_px            ss       1.62    -40      low        high        13           31.1
+ff_hot_px             ff       1.98    125      high       low         13           28.7
+ss_cold_rtc           ss       1.62    -40      high       low         14.3841      30.9
+ff_hot_rtc            ff       1.98    125      low        high        11.4471      20.6
+ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      23.0
+ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      21.3
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 
 At the rtc crossings the body of xrdeg (l less 0.0592 um) is scaled by 1 +
@@ -111,16 +113,16 @@ The figures at these crossings are given in the following table.
 ===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
 Row                  Limit                       Unit        ss_cold_hv  ss_hot_lv   ff_hot_lv    tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
 ===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
-span                 at least 400                mV          562.14      498.88      446.34       491.38      439.9       570.43      439.9       met
-span_unclipped       at most 3                   %           0.047301    0.046076    0.036305     0.053485    0.032462    0.043371    0.053485    met
-function_tt          at most 2                   %           (0.37018)   (0.022867)  (0.024553)   (0.41294)   (0.30321)   (0.092842)  ..          not judged
-function_corners     at most 2                   %           0.37018     0.022867    0.024553     0.41294     0.30321     0.092842    0.41294     met
-wake                 at most 20                  us          14.4        14.401      14.4         14.401      14.401      14.4        14.401      met
+span                 at least 400                mV          561.49      498.39      445.97       490.88      439.52      569.8       439.52      met
+span_unclipped       at most 3                   %           0.047956    0.042705    0.032497     0.053294    0.03019     0.041896    0.053294    met
+function_tt          at most 2                   %           (0.37442)   (0.023297)  (0.024798)   (0.41744)   (0.3068)    (0.091478)  ..          not judged
+function_corners     at most 2                   %           0.37442     0.023297    0.024798     0.41744     0.3068      0.091478    0.41744     met
+wake                 at most 20                  us          16.401      16.401      16.401       16.401      16.401      16.4        16.401      met
 offset               at least -40, at most 40    kPa         not run     not run     not run      not run     not run     not run     ..          not judged
-pm_drain             at least 55                 deg         62.186      66.003      66.67        65.128      65.949      64          62.186      met
-pm_integrator        at least 55                 deg         72.982      74.517      75.182       75.005      76.289      72.178      72.178      met
-pm_buffer            at least 55                 deg         78.596      79.057      78.821       79.088      79.229      78.556      78.556      met
-startup              at most 5                   us          2.4066      2.1573      1.8524       2.3638      2.1124      2.1812      2.4066      met
+pm_drain             at least 55                 deg         62.84       63.873      64.588       64.631      66.031      61.826      61.826      met
+pm_integrator        at least 55                 deg         73.151      74.512      75.186       75.078      76.304      72.326      72.326      met
+pm_buffer            at least 55                 deg         78.597      79.059      78.823       79.09       79.23       78.558      78.558      met
+startup              at most 5                   us          2.4061      2.1574      1.8525       2.3644      2.1082      2.1809      2.4061      met
 idd_active           at most 35                  uA          not run     not run     not run      not run     not run     not run     ..          not judged
 idd_sleep            at most 1                   uA          not run     not run     not run      not run     not run     not run     ..          not judged
 model_span           at most 3                   %           not run     not run     not run      not run     not run     not run     ..          not judged
@@ -129,16 +131,16 @@ seq_reset            at most 0                   outputs     not run     not run
 seq_violations       at most 0                   violations  not run     not run     not run      not run     not run     not run     ..          not judged
 seq_setup            at least 0                  ns          not run     not run     not run      not run     not run     not run     ..          not judged
 seq_hold             at least 0                  ns          not run     not run     not run      not run     not run     not run     ..          not judged
-noise                at most 1                   kPa         (0.21612)   (0.28713)   (0.29339)    (0.21903)   (0.22117)   (0.28183)   0.29339     met (stretch)
+noise                at most 1                   kPa         (0.21608)   (0.28861)   (0.29507)    (0.21956)   (0.22173)   (0.28312)   0.29507     met (stretch)
 linearity            at most 1                   %           not run     not run     not run      not run     not run     not run     ..          stretch
-mirror_error         at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934    0.0055927   0.006242    0.007679    0.016514    met
+mirror_error         at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934    0.0055926   0.0062421   0.007679    0.016514    met
 mirror_follower      at least 55                 deg         66.389      68.513      67.096       67.163      70.656      62.5        62.5        met
 sample_switch        at least 50                 uS          1201        974.22      1434.6       202.45      81.52       1746        81.52       met
 hold_droop           at most 5                   mV          0.099       MISS 5.049  MISS 60.821  0.091       0.081       4.886       60.821      missed
-first_conversion     at most 1                   %           0.056121    0.02792     0.021624     0.030346    0.027768    0.026461    0.056121    met
-valid_settled        at most 0.2                 %           0.02243     0.060662    0.060236     0.020731    0.020501    0.059407    0.060662    met
-stop_in_integration  at least -0.1               V           -0.0032897  -0.0016233  -0.0013063   -0.0036574  -0.0036796  -0.0012458  -0.0036796  met
-supply_step          at least -1, at most 1      mV          -0.715      -0.7955     -0.7015      -0.837      -0.8505     -0.5945     -0.8505     met
+first_conversion     at most 1                   %           0.048973    0.052112    0.051238     0.01336     0.014198    0.050116    0.052112    met
+valid_settled        at most 0.2                 %           0.0084609   0.099192    0.10011      0.0077886   0.0088658   0.097807    0.10011     met
+stop_in_integration  at least -0.1               V           -0.0036956  -0.0020228  -0.0018115   -0.0040903  -0.0040387  -0.001694   -0.0040903  met
+supply_step          at least -1, at most 1      mV          -0.806      -0.878      -0.7705      -0.925      -0.9285     -0.676      -0.9285     met
 ===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
 
 4.2 Bias resistor moved with temperature
@@ -149,16 +151,16 @@ The figures at these crossings are given in the following table.
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 Row                  Limit                       Unit        ss_cold_rtc  ff_hot_rtc  ss_cold_rtc_combined  ff_hot_rtc_combined  Worst       Verdict
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
-span                 at least 400                mV          547.67       453.92      543.91                455.43               453.92      met
-span_unclipped       at most 3                   %           0.15788      0.028062    0.17411               0.02609              0.17411     met
-function_tt          at most 2                   %           (0.67623)    (0.080399)  (0.88869)             (0.087526)           ..          not judged
-function_corners     at most 2                   %           0.67623      0.080399    0.88869               0.087526             0.88869     met
-wake                 at most 20                  us          14.401       14.4        14.401                14.4                 14.401      met
+span                 at least 400                mV          546.95       453.57      543.15                455.09               453.57      met
+span_unclipped       at most 3                   %           0.16144      0.024932    0.18019               0.023328             0.18019     met
+function_tt          at most 2                   %           (0.68862)    (0.080899)  (0.90355)             (0.087948)           ..          not judged
+function_corners     at most 2                   %           0.68862      0.080899    0.90355               0.087948             0.90355     met
+wake                 at most 20                  us          16.401       16.4        16.401                16.4                 16.401      met
 offset               at least -40, at most 40    kPa         not run      not run     not run               not run              ..          not judged
-pm_drain             at least 55                 deg         62.809       65.159      62.956                64.273               62.809      met
-pm_integrator        at least 55                 deg         74.135       73.96       74.158                73.763               73.763      met
-pm_buffer            at least 55                 deg         79.305       78.26       79.334                78.175               78.175      met
-startup              at most 5                   us          2.8989       1.5616      3.0553                1.4487               3.0553      met
+pm_drain             at least 55                 deg         63.926       63.165      64.205                62.355               62.355      met
+pm_integrator        at least 55                 deg         74.255       74.006      74.265                73.776               73.776      met
+pm_buffer            at least 55                 deg         79.307       78.262      79.335                78.177               78.177      met
+startup              at most 5                   us          2.8986       1.5647      3.0554                1.4487               3.0554      met
 idd_active           at most 35                  uA          not run      not run     not run               not run              ..          not judged
 idd_sleep            at most 1                   uA          not run      not run     not run               not run              ..          not judged
 model_span           at most 3                   %           not run      not run     not run               not run              ..          not judged
@@ -167,16 +169,16 @@ seq_reset            at most 0                   outputs     not run      not ru
 seq_violations       at most 0                   violations  not run      not run     not run               not run              ..          not judged
 seq_setup            at least 0                  ns          not run      not run     not run               not run              ..          not judged
 seq_hold             at least 0                  ns          not run      not run     not run               not run              ..          not judged
-noise                at most 1                   kPa         (0.2186)     (0.29606)   (0.21932)             (0.29931)            0.29931     met (stretch)
+noise                at most 1                   kPa         (0.21836)    (0.2977)    (0.21899)             (0.30101)            0.30101     met (stretch)
 linearity            at most 1                   %           not run      not run     not run               not run              ..          stretch
-mirror_error         at least -0.2, at most 0.2  %           0.006242     0.007679    0.006242              0.007679             0.007679    met
+mirror_error         at least -0.2, at most 0.2  %           0.0062421    0.007679    0.0062421             0.007679             0.007679    met
 mirror_follower      at least 55                 deg         66.341       67.186      66.341                67.186               66.341      met
 sample_switch        at least 50                 uS          81.855       2050.2      81.855                2050.2               81.855      met
 hold_droop           at most 5                   mV          0.106        3.905       0.108                 3.905                3.905       met
-first_conversion     at most 1                   %           0.045461     0.018833    0.07549               0.017324             0.07549     met
-valid_settled        at most 0.2                 %           0.023223     0.056861    0.028529              0.056623             0.056861    met
-stop_in_integration  at least -0.1               V           -0.0035407   -0.001347   -0.0035342            -0.0013428           -0.0035407  met
-supply_step          at least -1, at most 1      mV          -0.802       -0.6165     -0.778                -0.621               -0.802      met
+first_conversion     at most 1                   %           0.20351      0.048689    0.41771               0.048015             0.41771     met
+valid_settled        at most 0.2                 %           0.024513     0.094809    0.029903              0.094437             0.094809    met
+stop_in_integration  at least -0.1               V           -0.0039273   -0.0018202  -0.0039151            -0.0018157           -0.0039273  met
+supply_step          at least -1, at most 1      mV          -0.901       -0.6815     -0.878                -0.685               -0.901      met
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 
 5 Misses
@@ -252,55 +254,55 @@ The figures at these crossings are given in the following table.
 Bench        Figure                    ss_cold_hv              ss_hot_lv               ff_hot_lv               tt_cold_lv              ss_cold_px              ff_hot_px
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
 channel      wake_conversion           1                       1                       1                       1                       1                       1
-channel      first_error_pct           0.056121                0.02792                 0.021624                0.030346                0.019756                0.026461
-channel      sleep_error_pct           0.032805                0.025977                0.019743                0.030322                0.027768                0.024205
-channel      sample_skew_min_ns        0.063826                0.08054                 0.081126                0.11404                 0.1476                  0.068777
-channel      sample_skew_max_ns        0.082702                0.10572                 0.098082                0.13033                 0.1624                  0.084972
-loop         sense_ugf_khz             462.18                  548.14                  586.63                  446.68                  471.87                  576.13
-loop         sense_pm_deg              62.38                   66.142                  66.77                   65.293                  66.078                  64.197
-loop         reference_ugf_khz         462.75                  547.55                  585.84                  446.67                  471.71                  575.74
-loop         reference_pm_deg          62.186                  66.003                  66.67                   65.128                  65.949                  64
-loop         sense_full_ugf_khz        462.47                  549.97                  588.87                  446.93                  472.21                  578.16
-loop         sense_full_pm_deg         63.282                  67.773                  68.515                  66.173                  67.016                  65.891
-loop         reset_ugf_khz             4720.2                  5476.7                  6088.4                  4471.4                  4675.8                  5918.5
-loop         reset_pm_deg              72.982                  74.517                  75.182                  75.005                  76.289                  72.178
-loop         integrate_ugf_khz         4635.6                  5424.2                  6024.2                  4402.6                  4622.1                  5825.9
-loop         integrate_pm_deg          73.567                  75.189                  75.765                  75.597                  76.897                  72.811
-loop         buffer_ugf_khz            1199.4                  1469                    1779.7                  1223.7                  1396.5                  1450.6
-loop         buffer_pm_deg             78.596                  79.057                  78.821                  79.088                  79.229                  78.556
+channel      first_error_pct           0.048973                0.052112                0.051238                0.01336                 0.0079427               0.050116
+channel      sleep_error_pct           0.015986                0.012765                0.01063                 0.012635                0.014198                0.011243
+channel      sample_skew_min_ns        0.063692                0.080548                0.080529                0.114                   0.14731                 0.068333
+channel      sample_skew_max_ns        0.08251                 0.10573                 0.097692                0.13013                 0.16218                 0.084576
+loop         sense_ugf_khz             431.18                  502.06                  541.66                  414.36                  443.64                  521.98
+loop         sense_pm_deg              63.129                  64.106                  64.776                  64.879                  66.242                  62.125
+loop         reference_ugf_khz         431.44                  501.21                  540.61                  414.1                   443.24                  521.26
+loop         reference_pm_deg          62.84                   63.873                  64.588                  64.631                  66.031                  61.826
+loop         sense_full_ugf_khz        431.44                  503.49                  543.49                  414.56                  443.94                  523.55
+loop         sense_full_pm_deg         63.976                  65.607                  66.4                    65.704                  67.13                   63.672
+loop         reset_ugf_khz             4596.9                  5340                    5948.4                  4363.8                  4571.8                  5760.5
+loop         reset_pm_deg              73.151                  74.512                  75.186                  75.078                  76.304                  72.326
+loop         integrate_ugf_khz         4503.7                  5279.2                  5874.8                  4287.6                  4511.3                  5656.7
+loop         integrate_pm_deg          73.766                  75.25                   75.821                  75.702                  76.959                  73.004
+loop         buffer_ugf_khz            1199.3                  1468.9                  1779.6                  1223.7                  1396.5                  1450.5
+loop         buffer_pm_deg             78.597                  79.059                  78.823                  79.09                   79.23                   78.558
 startup      ibs_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibr_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibi_ua                    0.69632                 1.2943                  1.554                   0.7459                  0.87025                 1.2073
 startup      ibb_ua                    0.24799                 0.45931                 0.54783                 0.26459                 0.31008                 0.42546
 startup      ibf_ua                    0.17546                 0.32606                 0.39145                 0.18809                 0.21944                 0.30399
-startup      en_start_us               2.4066                  2.1573                  1.8524                  2.3638                  2.1124                  2.1812
+startup      en_start_us               2.4061                  2.1574                  1.8525                  2.3644                  2.1082                  2.1809
 startup      ramp_start_us             1.9375                  1.4175                  1.2275                  2.0125                  1.8075                  1.4975
-noise        input_noise_na            0.49542                 0.67178                 0.68718                 0.50272                 0.50809                 0.65872
-noise        circuit_noise_kpa         0.20643                 0.27991                 0.28632                 0.20947                 0.21171                 0.27447
-core_dc      drain_s_0kpa_mv           -0.0046443              0.0011061               0.0071843               -0.031522               -0.032988               0.025895
-core_dc      drain_r_0kpa_mv           -0.0042061              0.0013668               0.0075214               -0.031327               -0.032787               0.026471
+noise        input_noise_na            0.49533                 0.6754                  0.69129                 0.50404                 0.50949                 0.66189
+noise        circuit_noise_kpa         0.20639                 0.28142                 0.28804                 0.21002                 0.21229                 0.27579
+core_dc      drain_s_0kpa_mv           -0.0035366              0.0010754               0.0071559               -0.027515               -0.025497               0.025706
+core_dc      drain_r_0kpa_mv           -0.0032008              0.0013314               0.0074909               -0.027349               -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.49543                -0.12061                -0.092801               -0.16778                -0.18726                -0.23037
-core_dc      idd_core_ua               12.191                  12.193                  11.995                  11.993                  12.113                  12.053
+core_dc      idd_core_ua               12.588                  12.594                  12.372                  12.372                  12.5                    12.437
 core_dc      mirror_in_v               1.2158                  0.90488                 0.87939                 0.78899                 0.80011                 1.2908
 core_dc      mirror_gate_v             0.60893                 0.43828                 0.46327                 0.26084                 0.24893                 0.82327
 core_dc      gate_s_v                  0.84977                 0.666                   0.61682                 0.76894                 0.79297                 0.67383
-core_dc      gate_r_v                  0.84387                 0.66182                 0.61293                 0.76668                 0.79056                 0.66643
+core_dc      gate_r_v                  0.84387                 0.66182                 0.61293                 0.76669                 0.79057                 0.66643
 core_dc      mirror_vsd_in_v           0.2757                  0.39878                 0.39946                 0.27645                 0.27584                 0.39918
 core_dc      mirror_vsd_out_v          0.27662                 0.39981                 0.40038                 0.27678                 0.27619                 0.40102
 core_dc      mirror_error_top_pct      -0.022467               -0.068947               -0.065595               -0.024713               -0.024947               -0.064252
-core_dc      drain_s_500kpa_mv         -0.0055296              2.014e-05               0.0056773               -0.032558               -0.033987               0.024543
-core_dc      drain_r_500kpa_mv         -0.0042061              0.0013668               0.0075214               -0.031327               -0.032787               0.026471
+core_dc      drain_s_500kpa_mv         -0.0042135              9.8446e-06              0.0056586               -0.02839                -0.026219               0.024361
+core_dc      drain_r_500kpa_mv         -0.0032008              0.0013314               0.0074909               -0.027349               -0.025351               0.026278
 core_dc      diff_500kpa_na            1199.5                  1199.9                  1199.9                  1199.8                  1199.8                  1199.8
-core_loop    fc_s                      3.7444e+05..1.0396e+06  2.6242e+05..6.5399e+05  2.3656e+05..5.9196e+05  3.3737e+05..9.2935e+05  3.015e+05..8.4143e+05   2.958e+05..7.3511e+05
-core_loop    ph_s                      -121.22..-115.21        -114.43..-107.63        -112.35..-106.24        -118.19..-111.89        -116.11..-111.17        -117.09..-109.81
+core_loop    fc_s                      3.5271e+05..9.5404e+05  2.3996e+05..5.9801e+05  2.1812e+05..5.4581e+05  3.1414e+05..8.5635e+05  2.8706e+05..7.8399e+05  2.674e+05..6.6508e+05
+core_loop    ph_s                      -121.5..-113.95         -116.31..-110.16        -114.31..-108.74        -118.94..-112.02        -116.63..-110.08        -118.9..-112.4
 core_loop    fc_m                      7.5889e+05..7.9748e+05  5.1013e+05..5.3371e+05  4.5804e+05..4.8459e+05  6.6452e+05..6.9787e+05  5.9912e+05..6.2017e+05  5.7178e+05..6.1748e+05
 core_loop    ph_m                      -113.61..-103.67        -111.49..-101.93        -112.9..-101.97         -112.84..-102.76        -109.34..-100.84        -117.5..-105
-core_loop    fc_r                      3.7487e+05..1.0332e+06  2.6264e+05..6.4952e+05  2.3678e+05..5.8839e+05  3.374e+05..9.2298e+05   3.0157e+05..8.3657e+05  2.962e+05..7.2935e+05
-core_loop    ph_r                      -121.37..-116.17        -114.62..-108.63        -112.54..-107.14        -118.33..-112.76        -116.23..-111.94        -117.32..-110.94
-core_loop    pm_drain_s_deg            58.784                  65.572                  67.65                   61.812                  63.893                  62.905
-core_loop    pm_drain_r_deg            58.629                  65.376                  67.465                  61.67                   63.767                  62.676
-core_loop    pm_drain_deg              58.629                  65.376                  67.465                  61.67                   63.767                  62.676
-core_loop    fc_drain_mhz              1.0396                  0.65399                 0.59196                 0.92935                 0.84143                 0.73511
+core_loop    fc_r                      3.5288e+05..9.4794e+05  2.4004e+05..5.9394e+05  2.1821e+05..5.4255e+05  3.1399e+05..8.5039e+05  2.8698e+05..7.7937e+05  2.6759e+05..6.5995e+05
+core_loop    ph_r                      -121.76..-114.97        -116.61..-111.19        -114.59..-109.68        -119.18..-112.94        -116.85..-110.91        -119.24..-113.56
+core_loop    pm_drain_s_deg            58.5                    63.685                  65.69                   61.058                  63.369                  61.095
+core_loop    pm_drain_r_deg            58.242                  63.393                  65.414                  60.822                  63.154                  60.761
+core_loop    pm_drain_deg              58.242                  63.393                  65.414                  60.822                  63.154                  60.761
+core_loop    fc_drain_mhz              0.95404                 0.59801                 0.54581                 0.85635                 0.78399                 0.66508
 sh_switch    sw_gmin_at_v              1.19                    0.91                    1                       0.93                    0.91                    1.35
 sh_hold      v_track                   1.3999                  1.3997                  1.3997                  1.3999                  1.3999                  1.3999
 sh_hold      v_start                   1.3953                  1.3926                  1.3892                  1.3947                  1.395                   1.3937
@@ -311,22 +313,22 @@ sh_hold      idd_sh                    -2.5008e-06             -4.6181e-06      
 sh_hold      pedestal_mv               1.5669                  -0.186                  -0.467                  0.894                   0.8433                  -0.3775
 sh_hold      pedestal_fs_mv            -4.588                  -7.122                  -10.489                 -5.15                   -4.869                  -6.172
 sh_hold      idd_ua                    2.5008                  4.6181                  5.5263                  2.662                   3.1175                  4.3015
-stop         sum_least_v               -0.0032897              -0.0016233              -0.0013063              -0.0036574              -0.0036796              -0.0012459
-stop         ds_least_v                -0.00023765             -0.00024409             -0.00016847             -0.00022502             -0.00024966             -0.0001245
-stop         dr_least_v                -0.00024394             -0.0001762              -0.00011938             -0.00024699             -0.00027415             -0.00011885
-stop         ramp_v                    1.0586                  0.88665                 0.86155                 0.87846                 0.8545                  1.0666
-supply_step  out2                      1.3551                  1.1449                  1.0919                  1.1392                  1.0872                  1.3599
-supply_step  out3                      1.3585                  1.1483                  1.0953                  1.1425                  1.0905                  1.3634
-supply_step  out4                      1.3593                  1.1492                  1.0961                  1.1435                  1.0916                  1.3641
+stop         sum_least_v               -0.0036956              -0.0020228              -0.0018115              -0.0040903              -0.0040387              -0.001694
+stop         ds_least_v                -0.00063269             -0.00058038             -0.00060211             -0.00060594             -0.00062218             -0.00060211
+stop         dr_least_v                -0.00061459             -0.00057256             -0.00055501             -0.00060543             -0.00062514             -0.00053165
+stop         ramp_v                    1.0583                  0.88641                 0.86138                 0.87829                 0.85435                 1.0663
+supply_step  out2                      1.3545                  1.1445                  1.0916                  1.1388                  1.0869                  1.3593
+supply_step  out3                      1.3578                  1.1477                  1.0949                  1.142                   1.0901                  1.3628
+supply_step  out4                      1.3588                  1.1487                  1.0958                  1.1431                  1.0912                  1.3635
 supply_step  sup2                      1.98                    1.62                    1.62                    1.62                    1.62                    1.98
 supply_step  sup3                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
 supply_step  sup4                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
-supply_step  step_error_raw_mv         1.285                   1.2045                  1.2985                  1.163                   1.1495                  1.4055
+supply_step  step_error_raw_mv         1.194                   1.122                   1.2295                  1.075                   1.0715                  1.324
 bias         tran_ibi                  -6.9632e-07             -1.2943e-06             -1.554e-06              -7.459e-07              -8.7025e-07             -1.2073e-06
 bias         tran_vd                   0.27725                 0.22643                 0.22639                 0.22652                 0.22634                 0.27718
-bias         sleep                     -2.7787e-11             -1.5043e-09             -1.9015e-09             -1.7559e-11             -1.7531e-11             -1.9356e-09
-bias         bias_sleep_na             0.027787                1.5043                  1.9015                  0.017559                0.017531                1.9356
-bias         bias_op_diff_pct          4.8186e-05              0.0001702               0.00023011              6.8312e-05              0.00018465              0.00029206
+bias         sleep                     -2.7787e-11             -1.5043e-09             -1.9015e-09             -1.756e-11              -1.7531e-11             -1.9356e-09
+bias         bias_sleep_na             0.027787                1.5043                  1.9015                  0.01756                 0.017531                1.9356
+bias         bias_op_diff_pct          4.8217e-05              0.0001702               0.00023009              6.8312e-05              0.00018465              0.00029209
 bias         bias_ibs_ua               0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 bias         bias_ibs_pin_v            0.85071                 0.74519                 0.75535                 0.49893                 0.48052                 1.1341
 bias         bias_ibr_ua               0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
@@ -353,17 +355,17 @@ bias         bias_r_mid2_kohm          268.76                  233.68           
 bias         bias_r_bot_kohm           289.5                   251.7                   213.95                  251.74                  213.99                  289.45
 bias         bias_r_deg_kohm           110.01                  95.54                   81.226                  95.668                  81.323                  109.85
 ota_p        ota_p_vd_v                0.27725                 0.22643                 0.22639                 0.22653                 0.22634                 0.27719
-ota_p        ota_p_offset_mv           0.013955                0.0022552               0.0030723               -0.021028               -0.020322               0.022935
-ota_p        ota_p_idd_ua              1.4897                  2.805                   3.3832                  1.5866                  1.8503                  2.6441
-ota_p        ota_p_gain_db             79.046                  83.314                  82.111                  78.727                  79.997                  82.586
-ota_p        ugf                       4.7035e+05              6.3277e+05              7.4779e+05              5.0438e+05              5.8524e+05              5.9701e+05
-ota_p        phase                     -114.29                 -109.6                  -109.91                 -113.28                 -113.87                 -109.75
-ota_p        ota_p_ugf_mhz             0.47035                 0.63277                 0.74779                 0.50438                 0.58524                 0.59701
-ota_p        ota_p_pm_deg              65.715                  70.403                  70.088                  66.725                  66.132                  70.25
-ota_p        ota_p_out_min_v           0.18636                 0.30412                 0.31156                 0.18462                 0.19516                 0.29127
-ota_p        ota_p_out_max_v           1.847                   1.4295                  1.4228                  1.4852                  1.4807                  1.793
-ota_p        sleep                     -4.1792e-08             -3.9878e-08             -4.2207e-08             -3.785e-08              -3.9889e-08             -4.4112e-08
-ota_p        ota_p_sleep_na            41.792                  39.879                  42.207                  37.85                   39.889                  44.112
+ota_p        ota_p_offset_mv           0.0098279               0.0022267               0.0030552               -0.017807               -0.01541                0.022752
+ota_p        ota_p_idd_ua              1.6285                  3.0642                  3.6768                  1.7282                  2.0192                  2.8763
+ota_p        ota_p_gain_db             81.92                   83.43                   82.162                  80.262                  82.617                  82.636
+ota_p        ugf                       4.8396e+05              6.3307e+05              7.4787e+05              5.1226e+05              5.9944e+05              5.9707e+05
+ota_p        phase                     -111.43                 -109.47                 -109.84                 -111.58                 -111.43                 -109.68
+ota_p        ota_p_ugf_mhz             0.48396                 0.63307                 0.74787                 0.51226                 0.59944                 0.59707
+ota_p        ota_p_pm_deg              68.568                  70.527                  70.16                   68.415                  68.568                  70.325
+ota_p        ota_p_out_min_v           0.1863                  0.30403                 0.31156                 0.18457                 0.19524                 0.29127
+ota_p        ota_p_out_max_v           1.8484                  1.4311                  1.4236                  1.4867                  1.4831                  1.7938
+ota_p        sleep                     -5.1299e-11             -2.0357e-09             -2.4897e-09             -3.5362e-11             -3.5339e-11             -2.5367e-09
+ota_p        ota_p_sleep_na            0.051299                2.0357                  2.4897                  0.035362                0.035339                2.5367
 ota_n        ota_n_vcm_v               0.79199                 0.64683                 0.64673                 0.64711                 0.64658                 0.79181
 ota_n        ota_n_integ_offset_mv     -0.0076583              -0.0010247              -0.0028202              0.0022342               0.0041421               -0.016398
 ota_n        ota_n_buf_offset_mv       -0.016386               -0.013252               -0.014948               -0.0034688              -0.00016374             -0.031256
@@ -394,8 +396,8 @@ ota_n        ota_n_pm_deg              64.176                  68.23            
 ota_n        ota_n_buf_out_min_v       0.41759                 0.33705                 0.31844                 0.41146                 0.42703                 0.30089
 ota_n        ota_n_buf_out_max_v       1.8378                  1.4167                  1.4091                  1.4773                  1.4741                  1.7784
 ota_n        ota_n_integ_out_max_v     1.8021                  1.3546                  1.3437                  1.4394                  1.4329                  1.7217
-core_sleep   vdda_avg_a                -6.2998e-11             -2.0222e-09             -2.2003e-09             -4.5515e-11             -4.5453e-11             -2.2593e-09
-core_sleep   idd_sleep_core_na         0.062998                2.0222                  2.2003                  0.045516                0.045453                2.2593
+core_sleep   vdda_avg_a                -6.2995e-11             -2.058e-09              -2.2402e-09             -4.5545e-11             -4.5472e-11             -2.2995e-09
+core_sleep   idd_sleep_core_na         0.062995                2.058                   2.2402                  0.045545                0.045472                2.2995
 sh_buffer    err_07_mv                 -0.0069875              -0.020909               -0.021981               -0.010607               -0.0066127              -0.021154
 sh_buffer    ib_ua                     0.24799                 0.45931                 0.54783                 0.26459                 0.31008                 0.42546
 sh_buffer    err_13_mv                 -0.059528               -0.13437                -0.12811                -0.085459               -0.078268               -0.084793
@@ -422,55 +424,55 @@ The figures at these crossings are given in the following table.
 Bench        Figure                    ss_cold_rtc             ff_hot_rtc              ss_cold_rtc_combined    ff_hot_rtc_combined
 ===========  ========================  ======================  ======================  ======================  ======================
 channel      wake_conversion           1                       1                       1                       1
-channel      first_error_pct           0.022434                0.018833                0.07549                 0.017324
-channel      sleep_error_pct           0.045461                0.017009                0.035654                0.015637
-channel      sample_skew_min_ns        0.14761                 0.068654                0.147                   0.068525
-channel      sample_skew_max_ns        0.16937                 0.081885                0.1685                  0.0818
-loop         sense_ugf_khz             372.32                  694.48                  347.52                  759.26
-loop         sense_pm_deg              62.993                  65.252                  63.134                  64.349
-loop         reference_ugf_khz         372.66                  693.67                  347.92                  758.2
-loop         reference_pm_deg          62.809                  65.159                  62.956                  64.273
-loop         sense_full_ugf_khz        372.35                  697.95                  347.49                  763.63
-loop         sense_full_pm_deg         63.71                   67.284                  63.796                  66.557
-loop         reset_ugf_khz             3774.5                  7307                    3553.8                  7949.9
-loop         reset_pm_deg              74.135                  73.96                   74.158                  73.763
-loop         integrate_ugf_khz         3710.5                  7225.5                  3492.4                  7864
-loop         integrate_pm_deg          74.828                  74.511                  74.827                  74.311
-loop         buffer_ugf_khz            957.07                  2163.6                  900.6                   2376.7
-loop         buffer_pm_deg             79.305                  78.26                   79.334                  78.175
+channel      first_error_pct           0.20351                 0.048689                0.35004                 0.048015
+channel      sleep_error_pct           0.10701                 0.010063                0.41771                 0.0096779
+channel      sample_skew_min_ns        0.14673                 0.068856                0.14749                 0.068735
+channel      sample_skew_max_ns        0.16873                 0.082252                0.16923                 0.082052
+loop         sense_ugf_khz             350.53                  641.11                  327.94                  701
+loop         sense_pm_deg              64.2                    63.343                  64.471                  62.516
+loop         reference_ugf_khz         350.62                  639.96                  328.11                  699.54
+loop         reference_pm_deg          63.926                  63.165                  64.205                  62.355
+loop         sense_full_ugf_khz        350.56                  643.87                  327.92                  704.53
+loop         sense_full_pm_deg         64.878                  65.231                  65.1                    64.574
+loop         reset_ugf_khz             3675.9                  7138.1                  3460.7                  7763.2
+loop         reset_pm_deg              74.255                  74.006                  74.265                  73.776
+loop         integrate_ugf_khz         3605.1                  7044.3                  3392.9                  7664.4
+loop         integrate_pm_deg          74.99                   74.597                  74.967                  74.372
+loop         buffer_ugf_khz            957.02                  2163.5                  900.56                  2376.6
+loop         buffer_pm_deg             79.307                  78.262                  79.335                  78.177
 startup      ibs_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibr_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibi_ua                    0.57312                 1.8566                  0.53581                 2.0559
 startup      ibb_ua                    0.20427                 0.6542                  0.19098                 0.72441
 startup      ibf_ua                    0.14454                 0.46741                 0.13513                 0.51756
-startup      en_start_us               2.8989                  1.5616                  3.0553                  1.4487
+startup      en_start_us               2.8986                  1.5647                  3.0554                  1.4487
 startup      ramp_start_us             2.5275                  1.1775                  2.6775                  1.1325
-noise        input_noise_na            0.50163                 0.69373                 0.50344                 0.70172
-noise        circuit_noise_kpa         0.20901                 0.28905                 0.20977                 0.29238
-core_dc      drain_s_0kpa_mv           -0.032988               0.025895                -0.032988               0.025895
-core_dc      drain_r_0kpa_mv           -0.032787               0.026471                -0.032787               0.026471
+noise        input_noise_na            0.50105                 0.69776                 0.50261                 0.7059
+noise        circuit_noise_kpa         0.20877                 0.29073                 0.20942                 0.29412
+core_dc      drain_s_0kpa_mv           -0.025497               0.025706                -0.025497               0.025706
+core_dc      drain_r_0kpa_mv           -0.025351               0.026278                -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.18726                -0.23037                -0.18726                -0.23037
-core_dc      idd_core_ua               12.113                  12.053                  12.113                  12.053
+core_dc      idd_core_ua               12.5                    12.437                  12.5                    12.437
 core_dc      mirror_in_v               0.80011                 1.2908                  0.80011                 1.2908
 core_dc      mirror_gate_v             0.24893                 0.82327                 0.24893                 0.82327
 core_dc      gate_s_v                  0.79297                 0.67383                 0.79297                 0.67383
-core_dc      gate_r_v                  0.79056                 0.66643                 0.79056                 0.66643
+core_dc      gate_r_v                  0.79057                 0.66643                 0.79057                 0.66643
 core_dc      mirror_vsd_in_v           0.27584                 0.39918                 0.27584                 0.39918
 core_dc      mirror_vsd_out_v          0.27619                 0.40102                 0.27619                 0.40102
 core_dc      mirror_error_top_pct      -0.024947               -0.064252               -0.024947               -0.064252
-core_dc      drain_s_500kpa_mv         -0.033987               0.024543                -0.033987               0.024543
-core_dc      drain_r_500kpa_mv         -0.032787               0.026471                -0.032787               0.026471
+core_dc      drain_s_500kpa_mv         -0.026219               0.024361                -0.026219               0.024361
+core_dc      drain_r_500kpa_mv         -0.025351               0.026278                -0.025351               0.026278
 core_dc      diff_500kpa_na            1199.8                  1199.8                  1199.8                  1199.8
-core_loop    fc_s                      3.6714e+05..1.0228e+06  2.393e+05..5.986e+05    3.6714e+05..1.0228e+06  2.393e+05..5.986e+05
-core_loop    ph_s                      -120.9..-115.05         -112.52..-106.33        -120.9..-115.05         -112.52..-106.33
+core_loop    fc_s                      3.466e+05..9.3957e+05   2.2073e+05..5.5197e+05  3.466e+05..9.3957e+05   2.2073e+05..5.5197e+05
+core_loop    ph_s                      -121.12..-113.73        -114.49..-108.85        -121.12..-113.73        -114.49..-108.85
 core_loop    fc_m                      7.4066e+05..7.7869e+05  4.6666e+05..4.9272e+05  7.4066e+05..7.7869e+05  4.6666e+05..4.9272e+05
 core_loop    ph_m                      -113.66..-103.59        -112.81..-102           -113.66..-103.59        -112.81..-102
-core_loop    fc_r                      3.6717e+05..1.0148e+06  2.3966e+05..5.9551e+05  3.6717e+05..1.0148e+06  2.3966e+05..5.9551e+05
-core_loop    ph_r                      -121.06..-116           -112.71..-107.23        -121.06..-116           -112.71..-107.23
-core_loop    pm_drain_s_deg            59.098                  67.481                  59.098                  67.481
-core_loop    pm_drain_r_deg            58.942                  67.29                   58.942                  67.29
-core_loop    pm_drain_deg              58.942                  67.29                   58.942                  67.29
-core_loop    fc_drain_mhz              1.0228                  0.5986                  1.0228                  0.5986
+core_loop    fc_r                      3.464e+05..9.3208e+05   2.2097e+05..5.4892e+05  3.464e+05..9.3208e+05   2.2097e+05..5.4892e+05
+core_loop    ph_r                      -121.38..-114.74        -114.77..-109.79        -121.38..-114.74        -114.77..-109.79
+core_loop    pm_drain_s_deg            58.878                  65.512                  58.878                  65.512
+core_loop    pm_drain_r_deg            58.623                  65.23                   58.623                  65.23
+core_loop    pm_drain_deg              58.623                  65.23                   58.623                  65.23
+core_loop    fc_drain_mhz              0.93957                 0.55197                 0.93957                 0.55197
 sh_switch    sw_gmin_at_v              0.91                    1.35                    0.91                    1.35
 sh_hold      v_track                   1.3999                  1.3999                  1.3999                  1.3999
 sh_hold      v_start                   1.394                   1.3946                  1.394                   1.3946
@@ -481,22 +483,22 @@ sh_hold      idd_sh                    -2.0518e-06             -6.6236e-06      
 sh_hold      pedestal_mv               1.0605                  -0.4488                 1.0599                  -0.4499
 sh_hold      pedestal_fs_mv            -5.916                  -5.284                  -5.913                  -5.286
 sh_hold      idd_ua                    2.0518                  6.6235                  1.9182                  7.3373
-stop         sum_least_v               -0.0035407              -0.001347               -0.0035342              -0.0013428
-stop         ds_least_v                -0.00024317             -0.00013846             -0.00024786             -0.00013961
-stop         dr_least_v                -0.00025806             -0.00013907             -0.00025831             -0.0001401
-stop         ramp_v                    0.90153                 1.0114                  0.89805                 1.013
-supply_step  out2                      1.1958                  1.2436                  1.192                   1.2451
-supply_step  out3                      1.1992                  1.247                   1.1955                  1.2485
-supply_step  out4                      1.2002                  1.2477                  1.1965                  1.2492
+stop         sum_least_v               -0.0039273              -0.0018202              -0.0039151              -0.0018157
+stop         ds_least_v                -0.00058352             -0.00061664             -0.00057908             -0.0006099
+stop         dr_least_v                -0.00058676             -0.00049492             -0.00058356             -0.00046634
+stop         ramp_v                    0.90205                 1.0112                  0.89974                 1.0128
+supply_step  out2                      1.1952                  1.2432                  1.1915                  1.2447
+supply_step  out3                      1.1986                  1.2466                  1.1948                  1.2481
+supply_step  out4                      1.1997                  1.2474                  1.1959                  1.2489
 supply_step  sup2                      1.62                    1.98                    1.62                    1.98
 supply_step  sup3                      1.63                    1.99                    1.63                    1.99
 supply_step  sup4                      1.63                    1.99                    1.63                    1.99
-supply_step  step_error_raw_mv         1.198                   1.3835                  1.222                   1.379
+supply_step  step_error_raw_mv         1.099                   1.3185                  1.122                   1.315
 bias         tran_ibi                  -5.7312e-07             -1.8566e-06             -5.3581e-07             -2.0559e-06
 bias         tran_vd                   0.22658                 0.27698                 0.22658                 0.27698
 bias         sleep                     -1.7532e-11             -1.9363e-09             -1.7532e-11             -1.9364e-09
 bias         bias_sleep_na             0.017532                1.9363                  0.017532                1.9364
-bias         bias_op_diff_pct          0.00018877              0.00011818              0.00018877              0.00011808
+bias         bias_op_diff_pct          0.00018877              0.0001182               0.00018877              0.00011807
 bias         bias_ibs_ua               0.1441                  0.46613                 0.13472                 0.51616
 bias         bias_ibs_pin_v            0.49948                 1.1019                  0.50251                 1.094
 bias         bias_ibr_ua               0.1441                  0.46613                 0.13472                 0.51616
@@ -523,17 +525,17 @@ bias         bias_r_mid2_kohm          268.77                  198.62           
 bias         bias_r_bot_kohm           289.5                   213.95                  289.5                   213.95
 bias         bias_r_deg_kohm           121.75                  71.507                  129.96                  64.62
 ota_p        ota_p_vd_v                0.22658                 0.27698                 0.22658                 0.27698
-ota_p        ota_p_offset_mv           -0.026625               0.017499                -0.027867               0.01642
-ota_p        ota_p_idd_ua              1.2162                  4.0639                  1.1367                  4.4996
-ota_p        ota_p_gain_db             76.328                  83.639                  75.732                  83.769
-ota_p        ugf                       3.8088e+05              8.8107e+05              3.5547e+05              9.638e+05
-ota_p        phase                     -114.42                 -110.24                 -114.47                 -110.43
-ota_p        ota_p_ugf_mhz             0.38088                 0.88107                 0.35546                 0.9638
-ota_p        ota_p_pm_deg              65.584                  69.757                  65.527                  69.569
-ota_p        ota_p_out_min_v           0.17923                 0.32766                 0.17701                 0.33745
-ota_p        ota_p_out_max_v           1.4921                  1.7747                  1.4937                  1.7696
-ota_p        sleep                     -3.4231e-08             -5.0998e-08             -3.4192e-08             -5.1097e-08
-ota_p        ota_p_sleep_na            34.231                  50.998                  34.193                  51.097
+ota_p        ota_p_offset_mv           -0.01701                0.017376                -0.017253               0.01631
+ota_p        ota_p_idd_ua              1.3272                  4.4196                  1.2404                  4.8932
+ota_p        ota_p_gain_db             80.34                   83.683                  79.99                   83.81
+ota_p        ugf                       3.9519e+05              8.8115e+05              3.6992e+05              9.6388e+05
+ota_p        phase                     -111.1                  -110.18                 -111.01                 -110.37
+ota_p        ota_p_ugf_mhz             0.39519                 0.88115                 0.36992                 0.96388
+ota_p        ota_p_pm_deg              68.904                  69.825                  68.995                  69.634
+ota_p        ota_p_out_min_v           0.17909                 0.32766                 0.17688                 0.33745
+ota_p        ota_p_out_max_v           1.4919                  1.7755                  1.4932                  1.7705
+ota_p        sleep                     -3.534e-11              -2.5374e-09             -3.534e-11              -2.5375e-09
+ota_p        ota_p_sleep_na            0.03534                 2.5374                  0.03534                 2.5375
 ota_n        ota_n_vcm_v               0.64726                 0.79121                 0.64726                 0.79121
 ota_n        ota_n_integ_offset_mv     0.0026965               -0.012501               0.0024438               -0.011921
 ota_n        ota_n_buf_offset_mv       -0.0026848              -0.02449                -0.0031332              -0.022984
@@ -564,8 +566,8 @@ ota_n        ota_n_pm_deg              66.787                  67.035           
 ota_n        ota_n_buf_out_min_v       0.42083                 0.32636                 0.41974                 0.33354
 ota_n        ota_n_buf_out_max_v       1.4824                  1.7618                  1.4834                  1.7571
 ota_n        ota_n_integ_out_max_v     1.445                   1.6912                  1.4457                  1.6827
-core_sleep   vdda_avg_a                -4.5454e-11             -2.2593e-09             -4.5454e-11             -2.2593e-09
-core_sleep   idd_sleep_core_na         0.045454                2.2593                  0.045454                2.2593
+core_sleep   vdda_avg_a                -4.5473e-11             -2.2995e-09             -4.5473e-11             -2.2995e-09
+core_sleep   idd_sleep_core_na         0.045473                2.2995                  0.045473                2.2995
 sh_buffer    err_07_mv                 -0.010008               -0.015529               -0.010583               -0.014296
 sh_buffer    ib_ua                     0.20427                 0.6542                  0.19098                 0.72441
 sh_buffer    err_13_mv                 -0.086476               -0.073683               -0.087619               -0.07105
@@ -621,33 +623,22 @@ listed below.
 
 The following was seen in the run, outside its rows.
 
-- The start record of this run (build/crossings/run/start.txt) was written
-  after the run, because the start step was added to the recipe afterwards.
-  It holds the state that git showed at 01:24 UTC, before the run began at
-  01:34 UTC: commit e65892a with the two-finger loads of vasgate_ota_p
-  uncommitted. That change was committed as c079f8e at 01:50 UTC, during the
-  run, and the cells.spice of every run holds the two-finger loads.
+- This run is the second of the crossings. The first ran on the schematic
+  core of commit c079f8e, before the PMOS cascode bias of vasgate_ota_p was
+  resized and WAKE went from 10 to 14 cycles, and it had the same two
+  misses. This run simulates the extracted core.
 
-- ota_p_sleep_na reads 34 nA to 51 nA at every crossing, the cold ones
-  included, which is no leakage. The ota_p bench averages its sleeping copy
-  from 2 us to 4 us of a uic transient, and in that window the divider taps
-  of the sleeping bias, lifted at the start by the tap capacitors to VDDA,
-  still discharge through the divider (VD 48 mV at 2 us and 7.5 mV at 4 us
-  at tt_cold_lv). A copy of the sleeping OTA and bias started from its
-  operating point drew 0.033 nA at tt_cold_lv and 2.5 nA at ff_hot. The
-  ota_n bench measures its sleeping copies in the same window, and its
-  ota_n_sleep_na, which the tables leave out, reads 35 nA to 55 nA in the
-  run logs.
-
-- The figures that the summaries leave out were read from the run logs.
-  bias_out_drop_pct is 2.9 % to 5.3 % and ota_n_integ_out_max_v is 1.34 V to
-  1.80 V over the crossings.
+- The wake is slowest where the bias current is lowest. At
+  ss_cold_rtc_combined, with the bias resistor 18% above its
+  room-temperature value, the first conversion reads 0.42% of span from the
+  settled one, against 0.058% at ss_cold in the sign-off run. It is the
+  least margin of that row over every corner run.
 
 - core_dc, core_sleep and sh_switch take their bias from ideal sources, so
   mirror_error, idd_sleep_core_na and sample_switch do not move with xrdeg.
   Each is the same at both rtc crossings of one temperature end.
 
-- hold_droop at ff_hot_px (4.886 mV) is met with little margin. It is taken
-  to be the junction leakage of ff_hot (3.905 mV on 1.13 pF, about 0.22 nA)
-  on the 0.89 pF Chold of the low cap corner, which gives 4.96 mV. This is
-  an estimate and was not simulated apart.
+- hold_droop at ff_hot_px is met with little margin. It is taken to be the
+  junction leakage of ff_hot (3.905 mV on 1.13 pF, about 0.22 nA) on the
+  0.89 pF Chold of the low cap corner, which gives 4.96 mV. This is an
+  estimate and was not simulated apart.

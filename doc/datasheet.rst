@@ -90,15 +90,16 @@ is specified for 20 us, over which the droop is held to 5 mV (hold_droop).
 4 Results
 =========
 
-Every figure below is from the schematic with junction areas and estimated
-wire loads, at the corners of the sign-off configuration (tt at 1.8 V and
-27 C; ss_cold at 1.62 V, -40 C, high resistance and low capacitance;
-ff_hot at 1.98 V, 125 C, low resistance and high capacitance). None is yet
-from an extracted layout. The run that made them is named with the table.
+The figures below are those of the sign-off run named in the README
+(commit 8dbb2a7, .ci/run in a fresh clone), at the corners of the sign-off
+configuration: tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high
+resistance and low capacitance; ff_hot at 1.98 V, 125 C, low resistance and
+high capacitance. The core is simulated from its extracted layout, and the
+other blocks from the schematic with junction areas and estimated wire
+loads between blocks.
 
-The following table is the sign-off table of the run named in the README
-(commit 1c3cccb, .ci/run in a fresh clone). Source gives where each
-figure comes from.
+The following table gives the worst figure of each row, where it occurs and
+which netlist gave it.
 
 .. list-table::
    :header-rows: 1
@@ -107,127 +108,131 @@ figure comes from.
      - Limit
      - Worst
      - Where
-     - Source
+     - Netlist
    * - Output span, 0 to 500 kPa
      - at least 400 mV
-     - 451.92 mV
+     - 451.4 mV
      - ff_hot
-     - schematic
-   * - Output ramp slope lost in the last quarter of integration at 500 kPa (clipping)
+     - core extracted, rest schematic
+   * - Output ramp slope lost in the last quarter of integration at 500 kPa
      - at most 3 %
-     - 0.1141 %
+     - 0.142 %
      - ss_cold
-     - schematic
+     - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current, typical
      - at most 2 %
-     - 0.12001 %
+     - 0.141 %
      - tt
-     - schematic
+     - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current
      - at most 2 %
-     - 0.37529 %
+     - 0.451 %
      - ss_cold
-     - schematic
-   * - Wake-up, enable to output within 1% of span of its settled value
+     - core extracted, rest schematic
+   * - Wake-up, REQ to the VALID of the first conversion within 1% of span
      - at most 20 us
-     - 18.401 us
+     - 16.40 us
      - ss_cold
-     - schematic
-   * - Zero-pressure offset before trim, referred to pressure
-     - at least -40, at most 40 kPa
-     - 21.926 kPa
-     - tt, 3sigma of 30 samples
-     - schematic
-   * - Drain-regulation loop phase margin, worse of the two loops
-     - at least 55 deg
-     - 62.836 deg
-     - ss_cold
-     - schematic
-   * - Integrator amplifier phase margin, in reset and in integration
-     - at least 55 deg
-     - 74.187 deg
+     - core extracted, rest schematic
+   * - Zero-pressure offset before trim, 3 sigma of 30 samples
+     - within ±40 kPa
+     - 18.15 kPa
      - tt
-     - schematic
-   * - Output buffer phase margin, into its load
+     - core extracted, rest schematic
+   * - Drain-regulation loop phase margin
      - at least 55 deg
-     - 78.361 deg
-     - ff_hot
-     - schematic
-   * - Bias start-up from zero current, worse of an enable step and a supply ramp
-     - at most 5 us
-     - 2.6733 us
+     - 63.5 deg
      - ss_cold
-     - schematic
+     - core extracted, rest schematic
+   * - Integrator amplifier phase margin
+     - at least 55 deg
+     - 74.0 deg
+     - tt
+     - core extracted, rest schematic
+   * - Output buffer phase margin
+     - at least 55 deg
+     - 78.4 deg
+     - ff_hot
+     - core extracted, rest schematic
+   * - Bias start-up from zero current
+     - at most 5 us
+     - 2.67 us
+     - ss_cold
+     - schematic (bias only)
    * - Active supply current, sensor currents included
      - at most 35 uA
-     - 28.411 uA
+     - 28.88 uA
      - tt
-     - schematic
-   * - Power-down current, sensor gate bias removed, sequencer excluded
+     - core extracted, rest schematic
+   * - Power-down current, sequencer excluded
      - at most 1 uA
-     - 0.0077963 uA
+     - 0.0079 uA
      - ff_hot
-     - schematic
+     - core extracted, rest schematic
    * - Model span against transistors
      - at most 3 %
-     - -
-     - -
      - not measured
-   * - Sequencer self-checking bench
-     - at most 0 failures
-     - -
-     - -
+     - 
+     - pending, no model
+   * - Sequencer rows (self-checking bench, reset, flow, setup, hold)
+     - as locked
      - not measured
-   * - Sequencer outputs unknown after reset
-     - at most 0 outputs
-     - -
-     - -
-     - not measured
-   * - Sequencer routing and DRC violations
-     - at most 0 violations
-     - -
-     - -
-     - not measured
-   * - Sequencer worst setup slack, slow and fast, 5% derate
-     - at least 0 ns
-     - -
-     - -
-     - not measured
-   * - Sequencer worst hold slack, slow and fast, 5% derate
-     - at least 0 ns
-     - -
-     - -
-     - not measured
-   * - Input-referred noise, rms, an estimate from .noise
+     - 
+     - pending, not built
+   * - Input-referred noise, rms (stretch)
      - at most 1 kPa
-     - 0.29388 kPa
+     - 0.294 kPa
      - ff_hot
-     - schematic (stretch)
-   * - Read-out nonlinearity against sensor difference current, % of full scale (model)
+     - core extracted, rest schematic
+   * - Read-out nonlinearity (stretch, model)
      - at most 1 %
-     - -
-     - -
-     - not measured (stretch)
-   * - Subtracting mirror systematic error, output at VCM
-     - at least -0.2, at most 0.2 %
-     - 0.0083285 %
-     - ff_hot
-     - schematic
+     - not measured
+     - 
+     - pending, no model
+   * - Subtracting mirror systematic error
+     - within ±0.2 %
+     - 0.0080 %
+     - tt
+     - core extracted
    * - Mirror follower loop phase margin
      - at least 55 deg
-     - 66.309 deg
+     - 66.3 deg
      - ss_cold
-     - schematic
+     - schematic mirror (the bench breaks the loop in its own copy)
    * - Sample switch least conductance over 0.6 to 1.4 V
      - at least 50 uS
-     - 81.855 uS
+     - 81.9 uS
      - ss_cold
-     - schematic
-   * - Held output droop over a 20 us hold from 1.4 V with the integrator at VCM
+     - schematic (sample-and-hold only)
+   * - Held output droop over a 20 us hold from 1.4 V
      - at most 5 mV
-     - 3.905 mV
+     - 3.91 mV
      - ff_hot
-     - schematic
+     - schematic (sample-and-hold only)
+   * - First conversion from cold and after a 1 us sleep against the settled one
+     - at most 1 % of span
+     - 0.058 %
+     - ss_cold
+     - core extracted, rest schematic
+   * - Output when VALID rises against the end of the hold
+     - at most 0.2 % of span
+     - 0.095 %
+     - ff_hot
+     - core extracted, rest schematic
+   * - Least voltage on SUM, DS and DR after a stop in an integration
+     - at least -0.1 V
+     - -0.0039 V
+     - ss_cold
+     - core extracted, rest schematic
+   * - Result error for a 10 mV VDDA step in an integration
+     - within ±1 mV
+     - -0.924 mV
+     - ss_cold
+     - core extracted, rest schematic
+
+The crossings of the supply, temperature and passive ranges beyond these
+corners are given in the crossings results document, with the two misses of
+the hold droop at 1.62 V and 125 C that remain open.
 
 5 Block notes
 =============
@@ -249,13 +254,15 @@ operating point of the kit's resistor model (doc/failures.rst, note 4).
 The mirror's main devices are four fingers of W 3.5 um, L 11 um each
 (154 um2), in ABBAABBA order. The cascode gates share the main gate node,
 which keeps the main devices' VSD between 0.27 and 0.40 V at every corner
-and tracks the real 3 uA. The block benches and their tables are in
-bench/core, bench/bias, bench/ota and bench/sh.
+and tracks the real 3 uA. The core is drawn in Magic (36,128 um2), and its
+layout is described with its testbenches in bench/core. The block benches
+and their tables are in bench/core, bench/bias, bench/ota and bench/sh.
 
 6 Not yet done
 ==============
 
 The following parts of the specification are not built yet, and each
-stands in signoff/pending: the drawn and extracted core, the real-number
-model and its comparison, the sequencer's self-checking bench and stock
-flow run, and the planted faults.
+stands in signoff/pending: the real-number model and its comparison, the
+sequencer's self-checking bench and stock flow run, and the planted
+circuit and logic faults. The bias, integrator and sample-and-hold blocks
+are not drawn.

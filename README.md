@@ -12,52 +12,40 @@ vasgate is a duty-cycled read-out macro in SKY130 for a suspended-gate FET press
 
 ## 1 Results
 
-The figures below are from `signoff run signoff/vasgate.toml`, as run by `.ci/run` in a fresh clone of commit 1c3cccb on 2026-12-24 (build/signoff/vasgate/spec/table.md of that run). Every figure is from the schematic, with junction areas and estimated wire loads; the core is not drawn yet, so none is from an extracted layout, and the model rows are not measured because the model is not built yet. The pending list, signoff/pending, holds every row and part still open, with its reason, so the run ends SIGNOFF OPEN and the macro is not signed off.
+The figures below are from `signoff run signoff/vasgate.toml`, as run by `.ci/run` in a fresh clone of commit 8dbb2a7 on 2026-12-25, next to a copy of the shared documents, with an empty HOME (build/signoff/vasgate/spec/table.md and values.csv of that run). Build and sign-off took 1291 s of wall time on 8 cores. The core (mirror, drain regulators, reset switches) is drawn, and every bench that contains it simulates its extraction (capacitance only). The bias, integrator and sample-and-hold blocks are not drawn, so those parts of each bench are the schematic, with junction areas and estimated wire loads between blocks. The last column says which. The model and sequencer rows are not measured because those parts are not built yet. The pending list, signoff/pending, holds every row and part still open, with its reason, so the run ends SIGNOFF OPEN and the macro is not signed off. The same run signed off the core alone (signoff/vasgate_core.toml): SIGNOFF PASS, with zero DRC errors, an LVS match, the mirror error row met and the planted layout fault caught.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output span, 0 to 500 kPa | at least 400 | 451.92 | mV | ff_hot | 451.92 | 553.04 | met on the schematic |
-| Output ramp slope lost in the last quarter of integration at 500 kPa (clipping) | at most 3 | 0.1141 | % | ss_cold | 0.017207 | 0.1141 | met on the schematic |
-| Output at 250 kPa against the sensor difference current, typical | at most 2 | 0.12001 | % | tt | 0.12001 | 0.12001 | met on the schematic |
-| Output at 250 kPa against the sensor difference current | at most 2 | 0.37529 | % | ss_cold | 0.0388 | 0.37529 | met on the schematic |
-| Wake-up, enable to output within 1% of span of its settled value | at most 20 | 18.401 | us | ss_cold | 10.4 | 18.401 | met on the schematic |
-| Zero-pressure offset before trim, referred to pressure | at least -40, at most 40 | 21.926 | kPa | tt, 3sigma of 30 samples | -21.007 | 21.926 | met on the schematic |
-| Drain-regulation loop phase margin, worse of the two loops | at least 55 | 62.836 | deg | ss_cold | 62.836 | 66.96 | met on the schematic |
-| Integrator amplifier phase margin, in reset and in integration | at least 55 | 74.187 | deg | tt | 74.187 | 74.415 | met on the schematic |
-| Output buffer phase margin, into its load | at least 55 | 78.361 | deg | ff_hot | 78.361 | 79.281 | met on the schematic |
-| Bias start-up from zero current, worse of an enable step and a supply ramp | at most 5 | 2.6733 | us | ss_cold | 1.7255 | 2.6733 | met on the schematic |
-| Active supply current, sensor currents included | at most 35 | 28.411 | uA | tt | 28.411 | 28.411 | met on the schematic |
-| Power-down current, sensor gate bias removed, sequencer excluded | at most 1 | 0.0077963 | uA | ff_hot | 0.0077963 | 0.0077963 | met on the schematic |
-| Model span against transistors | at most 3 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench | at most 0 |  | failures |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Sequencer routing and DRC violations | at most 0 |  | violations |  |  |  | not measured |
-| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Input-referred noise, rms, an estimate from .noise | at most 1 | 0.29388 | kPa | ff_hot | 0.21802 | 0.29388 | met on the schematic (stretch) |
-| Read-out nonlinearity against sensor difference current, % of full scale (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
-| Subtracting mirror systematic error, output at VCM | at least -0.2, at most 0.2 | 0.0083285 | % | ff_hot | 0.0062637 | 0.0083285 | met on the schematic |
-| Mirror follower loop phase margin | at least 55 | 66.309 | deg | ss_cold | 66.309 | 67.456 | met on the schematic |
-| Sample switch least conductance over 0.6 to 1.4 V | at least 50 | 81.855 | uS | ss_cold | 81.855 | 2071.4 | met on the schematic |
-| Held output droop over a 20 us hold from 1.4 V with the integrator at VCM | at most 5 | 3.905 | mV | ff_hot | 0.09 | 3.905 | met on the schematic |
+The margin is the distance from the worst figure to the limit, at the corner that gives it.
 
-The following table gives the CPU time of each bench in that run, one ngspice thread a run. The whole sign-off took 692 s of wall time on 8 cores.
+| Row | Limit | Worst | Where | Margin | Netlist |
+|---|---|---|---|---|---|
+| Output span, 0 to 500 kPa | at least 400 mV | 451.4 mV | ff_hot | 51.4 mV | core extracted, rest schematic |
+| Output ramp slope lost in the last quarter of integration at 500 kPa | at most 3 % | 0.142 % | ss_cold | 2.86 % | core extracted, rest schematic |
+| Output at 250 kPa against the sensor difference current, typical | at most 2 % | 0.141 % | tt | 1.86 % | core extracted, rest schematic |
+| Output at 250 kPa against the sensor difference current | at most 2 % | 0.451 % | ss_cold | 1.55 % | core extracted, rest schematic |
+| Wake-up, REQ to the VALID of the first conversion within 1% of span | at most 20 us | 16.40 us | ss_cold | 3.60 us | core extracted, rest schematic |
+| Zero-pressure offset before trim, 3 sigma of 30 samples | within ±40 kPa | 18.15 kPa | tt | 21.85 kPa | core extracted, rest schematic |
+| Drain-regulation loop phase margin | at least 55 deg | 63.5 deg | ss_cold | 8.5 deg | core extracted, rest schematic |
+| Integrator amplifier phase margin | at least 55 deg | 74.0 deg | tt | 19.0 deg | core extracted, rest schematic |
+| Output buffer phase margin | at least 55 deg | 78.4 deg | ff_hot | 23.4 deg | core extracted, rest schematic |
+| Bias start-up from zero current | at most 5 us | 2.67 us | ss_cold | 2.33 us | schematic (bias only) |
+| Active supply current, sensor currents included | at most 35 uA | 28.88 uA | tt | 6.12 uA | core extracted, rest schematic |
+| Power-down current, sequencer excluded | at most 1 uA | 0.0079 uA | ff_hot | 0.992 uA | core extracted, rest schematic |
+| Model span against transistors | at most 3 % | not measured | | | pending, no model |
+| Sequencer rows (self-checking bench, reset, flow, setup, hold) | as locked | not measured | | | pending, not built |
+| Input-referred noise, rms (stretch) | at most 1 kPa | 0.294 kPa | ff_hot | 0.706 kPa | core extracted, rest schematic |
+| Read-out nonlinearity (stretch, model) | at most 1 % | not measured | | | pending, no model |
+| Subtracting mirror systematic error | within ±0.2 % | 0.0080 % | tt | 0.192 % | core extracted |
+| Mirror follower loop phase margin | at least 55 deg | 66.3 deg | ss_cold | 11.3 deg | schematic mirror (the bench breaks the loop in its own copy) |
+| Sample switch least conductance over 0.6 to 1.4 V | at least 50 uS | 81.9 uS | ss_cold | 31.9 uS | schematic (sample-and-hold only) |
+| Held output droop over a 20 us hold from 1.4 V | at most 5 mV | 3.91 mV | ff_hot | 1.10 mV | schematic (sample-and-hold only) |
+| First conversion from cold and after a 1 us sleep against the settled one | at most 1 % of span | 0.058 % | ss_cold | 0.94 % | core extracted, rest schematic |
+| Output when VALID rises against the end of the hold | at most 0.2 % of span | 0.095 % | ff_hot | 0.105 % | core extracted, rest schematic |
+| Least voltage on SUM, DS and DR after a stop in an integration | at least -0.1 V | -0.0039 V | ss_cold | 0.096 V | core extracted, rest schematic |
+| Result error for a 10 mV VDDA step in an integration | within ±1 mV | -0.924 mV | ss_cold | 0.077 mV | core extracted, rest schematic |
 
-| Bench | Runs | Longest run, s | Total, s |
-|---|---|---|---|
-| channel | 3 | 692 | 2022 |
-| supply | 2 | 259 | 517 |
-| offset | 30 | 9 | 241 |
-| loop | 3 | 41 | 117 |
-| startup | 3 | 20 | 55 |
-| core_loop | 3 | 2 | 5 |
-| sh_hold | 3 | 2 | 5 |
-| noise | 3 | 1 | 3 |
-| sh_switch | 3 | 1 | 3 |
-| core_dc | 3 | 1 | 1 |
+The last four rows are the project's own, added after the review of the first channel (doc/design_review.rst, section 2). The supply step has the least margin. The channel bench also prints the lag of SAMPLE_N behind SAMPLE at every opening of the sample switch: 63 to 80 ps at tt, 147 to 170 ps at ss_cold and 69 to 82 ps at ff_hot, so SAMPLE always leads.
 
-The channel bench is the longest because it runs the sequencer's kit cells at a tight tolerance (doc/failures.rst, note 1). The integrator and held output at tt are plotted in doc/plots/channel_tt.png, which `make plots` generates (with gnuplot) from a `signoff sim` run of the channel bench at tt; the committed plot came from such a run on the netlists of commit 1c3cccb.
-
+The crossings of the specification's ranges beyond these three corners are run outside CI by `make crossings` and recorded in doc/crossings.rst. The integrator and held output at tt are plotted in doc/plots/channel_tt.png (`make plots`, from a channel run on the netlists of commit 1c3cccb, before the repairs), and the core layout in doc/plots/core_layout.png (`make plot-layout`).
 
 ## 2 Use
 
@@ -68,11 +56,13 @@ make channel          # or: make bench BENCH=loop CORNER=ss_cold
 make test
 ```
 
-`.ci/run` builds the sequencer netlist, runs `signoff run` on every configuration in signoff/, prints signoff/pending and then runs `make test`.
+`make layout` draws the core into build/layout/vasgate_core.gds, and `make crossings` runs the range crossings (51 min of wall time with `CROSSING_JOBS=7`).
+
+`.ci/run` builds the sequencer netlist and the core layout, runs `signoff run` on every configuration in signoff/, prints signoff/pending and then runs `make test`.
 
 ## 3 Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, signoff/pending, with its reason. The other tools are ngspice, Yosys (with read_slang), Icarus Verilog, tclsh and make, and the SKY130 PDK under PDK_ROOT.
+The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, signoff/pending, with its reason. The other tools are ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, tclsh and make, and the SKY130 PDK under PDK_ROOT.
 
 ## 4 Contents
 
@@ -81,9 +71,11 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level vasgate.spice |
+| layout/ | the Magic script of the drawn core and its plot script |
 | rtl/ | the sequencer vasgate_seq.sv |
 | scripts/ | sequencer synthesis (synth_seq.tcl, seq2spice.tcl) and the bench measurements (measure.tcl) |
 | bench/ | channel benches, the sensor array model, and one folder of block benches each with its results |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
-| tests/ | tests of the measurement code |
+| signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| crossings/ | the configuration and results script of the range crossings, run outside CI |
+| doc/ | datasheet, design review, design failures, crossings results |
+| tests/ | tests of the measurement and crossings code, the Icarus REQ test of the sequencer, planted faults |

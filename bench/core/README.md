@@ -71,6 +71,21 @@ Each figure below was printed by `signoff sim signoff/vasgate.toml BENCH --corne
 
 The worst drain margin in each corner comes from bias at 1.5 of typical, where the crossover is highest. At typical bias the drain margins are 67.7, 61.9 and 70.0 degrees (tt, ss_cold, ff_hot), and at 0.55 of typical they are 70.9, 64.3 and 72.7 degrees.
 
+The table above is from the schematic of the first channel. The sign-off run of commit 8dbb2a7 (`.ci/run`, 2026-12-25) ran the same benches on the extracted core, after the PMOS cascode bias of vasgate_ota_p had been resized for a faster wake. Its figures are given in the following table.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mirror_error_pct | 0.0080 | 0.0062 | 0.0077 |
+| mirror_error_top_pct | -0.021 | -0.025 | -0.064 |
+| drain_s_0kpa_mv | -0.001 | -0.025 | 0.026 |
+| mirror_vsd_in_v | 0.334 | 0.276 | 0.399 |
+| idd_core_ua | 12.47 | 12.50 | 12.44 |
+| pm_drain_deg (worst of the bias sweep) | 63.0 | 58.6 | 65.2 |
+| fc_drain_mhz | 0.70 | 0.94 | 0.55 |
+| pm_mirror_deg (schematic mirror) | 67.5 | 66.3 | 67.2 |
+
+The drain loop margins are 1.6, 0.5 and 2.0 degrees below the table above (tt, ss_cold, ff_hot), which also predates the OTA change, so the wiring and the OTA change are not separated here. pm_mirror_deg stays a schematic figure, because core_loop breaks the follower loop in its own copy of the mirror.
+
 The mismatch run, `signoff sim signoff/vasgate.toml core_dc --corner tt --samples 30`, gave the following statistics over 30 samples.
 
 | Figure | Mean | Sigma |
