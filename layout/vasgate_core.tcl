@@ -453,22 +453,15 @@ foreach row $placed {
                 [expr {$cx + 0.2}] [expr {$cy - [dict get $o gate] + 0.115}]
         set sd [dict get $o sd]
         set top [expr {$cy + [dict get $o top] - 0.16}]
-        set up_s [list [expr {$cx - $sd}] $top $s [expr {2 * $k + 1}]]
-        set up_d [list [expr {$cx + $sd}] $top $d [expr {2 * $k + 1}]]
-        set down_g [list $cx [expr {$cy + [dict get $o gate]}] $g [expr {2 * $k}]]
-        set down_b [list [expr {$cx + [dict get $o tap]}] [expr {$cy + [dict get $o ring]}] $b [expr {2 * $k}]]
-        foreach stub [list $up_s $up_d] {
-            lassign $stub px py net channel
-            via1 $px $py y
+        set up_s [list [expr {$cx - $sd}] $top $s [expr {2 * $k + 1}] y]
+        set up_d [list [expr {$cx + $sd}] $top $d [expr {2 * $k + 1}] y]
+        set down_g [list $cx [expr {$cy + [dict get $o gate]}] $g [expr {2 * $k}] x]
+        set down_b [list [expr {$cx + [dict get $o tap]}] [expr {$cy + [dict get $o ring]}] $b [expr {2 * $k}] x]
+        foreach stub [list $up_s $up_d $down_g $down_b] {
+            lassign $stub px py net channel m1dir
+            via1 $px $py $m1dir
             set ty $track_y($channel,$net)
-            rect m2 [expr {$px - 0.13}] $py [expr {$px + 0.13}] $ty
-            via2 $px $ty
-        }
-        foreach stub [list $down_g $down_b] {
-            lassign $stub px py net channel
-            via1 $px $py x
-            set ty $track_y($channel,$net)
-            rect m2 [expr {$px - 0.13}] $ty [expr {$px + 0.13}] $py
+            rect m2 [expr {$px - 0.13}] [expr {min($py, $ty)}] [expr {$px + 0.13}] [expr {max($py, $ty)}]
             via2 $px $ty
         }
     }
