@@ -16,7 +16,7 @@ xrefc   cn   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5     l=4   ad=1.45    a
 xdioc1  cn   cn  cnm   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; weak stacked diode, fold nodes 0.18 to 0.34 V
 xdioc2  cnm  cn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; second half of the stacked diode
 xsinkc  cp   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2     l=16  ad=0.58    as=0.58    pd=4.58   ps=4.58   ; one unit, pulls cp down within 2 us of wake
-xdiop   cp   cp  cpm   VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=1   ad=0.4872  as=0.4872  pd=3.94   ps=3.94   ; same L as the PMOS cascodes, tracks their VSG
+xdiop   cp   cp  cpm   VDDA  sky130_fd_pr__pfet_01v8  w=1.68  l=1   ad=0.4872  as=0.4872  pd=3.94   ps=3.94   ; same L as the PMOS cascodes, tracks their VSG; W keeps the density at the xsinkc current
 xdiopt  cpm  cp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=0.42  l=5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; self-cascode top sets the load VSD, short for little gate load on cp
 
 * tail
