@@ -7,7 +7,7 @@ CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all seq layout plot-layout test channel bench plots signoff crossings clean
+.PHONY: all seq layout plot-layout test channel bench plots plot-offset plot-transfer model seqbench seqflow signoff crossings clean
 
 all: seq layout
 
@@ -47,7 +47,31 @@ bench: all
 plots: all
 	signoff sim $(CONFIG) channel --corner tt --out build/plots
 	tclsh scripts/plot_channel.tcl build/plots/spec/channel/tt doc/plots/channel_tt.png \
-	    "vasgate channel at tt: 500, 0 and 250 kPa (schematic)"
+	    "vasgate channel at tt: 500, 0 and 250 kPa (core extracted)"
+
+# offset histogram from the mismatch samples of a sign-off run
+OFFSET_RUN ?= build/signoff/vasgate/spec/offset
+plot-offset:
+	tclsh scripts/plot_offset.tcl $(OFFSET_RUN) doc/plots/offset_tt.png \
+	    "vasgate offset at tt, 30 mismatch samples (core extracted)"
+
+# VOUT against pressure from the model bench folders of a sign-off run
+MODEL_RUN ?= build/signoff/vasgate/spec/model
+plot-transfer:
+	tclsh scripts/plot_transfer.tcl doc/plots/transfer.png \
+	    "vasgate VOUT against pressure: model and top-level transistor runs" \
+	    $(MODEL_RUN)/tt $(MODEL_RUN)/ss_cold $(MODEL_RUN)/ff_hot
+
+# model bench at one corner: block runs, fit, model against the top level
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# sequencer bench and stock flow, as sign-off runs them
+seqbench: seq
+	signoff sim $(CONFIG) seqbench
+
+seqflow: seq
+	signoff sim $(CONFIG) seqflow
 
 signoff: all
 	signoff run $(CONFIG)

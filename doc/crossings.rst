@@ -32,18 +32,18 @@ The run is identified in the following table. The commit and its changes
 were recorded as the run started, and the times are those of the signoff
 folders.
 
-=============================  ====================================
+=============================  ===========================================================================================================================================================================================================================================================================================================================================================
 Item                           Value
-=============================  ====================================
+=============================  ===========================================================================================================================================================================================================================================================================================================================================================
 Command                        ``make crossings``
 Configuration                  crossings/vasgate_crossings.toml
-Commit                         c69cdf2
-Uncommitted changes            none in the files that the run reads
+Commit                         cba6d6e
+Uncommitted changes            Makefile (modified); bench/sh/README.md (modified); scripts/measure.tcl (modified); scripts/plot_channel.tcl (modified); signoff/vasgate.toml (modified); spice/vasgate_sh.spice (modified: xchold, xdumn, xdump, xswn, xswp); bench/model/ (untracked); bench/seq/ (untracked); scripts/plot_offset.tcl (untracked); scripts/plot_transfer.tcl (untracked)
 Commits since the start        none
-Started                        2026-12-25 04:10 UTC
-Wall time                      51 min
-Files changed since the start  bench/core/README.md
-=============================  ====================================
+Started                        2026-12-25 07:10 UTC
+Wall time                      48 min
+Files changed since the start  bench/model/README.md, bench/model/fit.tcl
+=============================  ===========================================================================================================================================================================================================================================================================================================================================================
 
 3 Crossings
 ===========
@@ -54,16 +54,16 @@ that each ran and the wall time of its own run.
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 Crossing              Process  VDD, V  Temp, C  Resistors  Capacitors  xrdeg l, um  Run, min
 ====================  =======  ======  =======  =========  ==========  ===========  ========
-ss_cold_hv            ss       1.98    -40      high       low         13           31.2
-ss_hot_lv             ss       1.62    125      typical    typical     13           27.7
-ff_hot_lv             ff       1.62    125      low        high        13           26.4
-tt_cold_lv            tt       1.62    -40      typical    typical     13           31.5
-ss_cold_px            ss       1.62    -40      low        high        13           31.1
-ff_hot_px             ff       1.98    125      high       low         13           28.7
-ss_cold_rtc           ss       1.62    -40      high       low         14.3841      30.9
-ff_hot_rtc            ff       1.98    125      low        high        11.4471      20.6
-ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      23.0
-ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      21.3
+ss_cold_hv            ss       1.98    -40      high       low         13           29.4
+ss_hot_lv             ss       1.62    125      typical    typical     13           26.0
+ff_hot_lv             ff       1.62    125      low        high        13           24.9
+tt_cold_lv            tt       1.62    -40      typical    typical     13           29.7
+ss_cold_px            ss       1.62    -40      low        high        13           29.7
+ff_hot_px             ff       1.98    125      high       low         13           26.8
+ss_cold_rtc           ss       1.62    -40      high       low         14.3841      30.4
+ff_hot_rtc            ff       1.98    125      low        high        11.4471      19.0
+ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      22.3
+ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      20.0
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 
 At the rtc crossings the body of xrdeg (l less 0.0592 um) is scaled by 1 +
@@ -110,38 +110,38 @@ and a stretch row is printed but gates nothing.
 
 The figures at these crossings are given in the following table.
 
-===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
-Row                  Limit                       Unit        ss_cold_hv  ss_hot_lv   ff_hot_lv    tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
-===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
-span                 at least 400                mV          561.49      498.39      445.97       490.88      439.52      569.8       439.52      met
-span_unclipped       at most 3                   %           0.047956    0.042705    0.032497     0.053294    0.03019     0.041896    0.053294    met
-function_tt          at most 2                   %           (0.37442)   (0.023297)  (0.024798)   (0.41744)   (0.3068)    (0.091478)  ..          not judged
-function_corners     at most 2                   %           0.37442     0.023297    0.024798     0.41744     0.3068      0.091478    0.41744     met
-wake                 at most 20                  us          16.401      16.401      16.401       16.401      16.401      16.4        16.401      met
-offset               at least -40, at most 40    kPa         not run     not run     not run      not run     not run     not run     ..          not judged
-pm_drain             at least 55                 deg         62.84       63.873      64.588       64.631      66.031      61.826      61.826      met
-pm_integrator        at least 55                 deg         73.151      74.512      75.186       75.078      76.304      72.326      72.326      met
-pm_buffer            at least 55                 deg         78.597      79.059      78.823       79.09       79.23       78.558      78.558      met
-startup              at most 5                   us          2.4061      2.1574      1.8525       2.3644      2.1082      2.1809      2.4061      met
-idd_active           at most 35                  uA          not run     not run     not run      not run     not run     not run     ..          not judged
-idd_sleep            at most 1                   uA          not run     not run     not run      not run     not run     not run     ..          not judged
-model_span           at most 3                   %           not run     not run     not run      not run     not run     not run     ..          not judged
-seq_bench            at most 0                   failures    not run     not run     not run      not run     not run     not run     ..          not judged
-seq_reset            at most 0                   outputs     not run     not run     not run      not run     not run     not run     ..          not judged
-seq_violations       at most 0                   violations  not run     not run     not run      not run     not run     not run     ..          not judged
-seq_setup            at least 0                  ns          not run     not run     not run      not run     not run     not run     ..          not judged
-seq_hold             at least 0                  ns          not run     not run     not run      not run     not run     not run     ..          not judged
-noise                at most 1                   kPa         (0.21608)   (0.28861)   (0.29507)    (0.21956)   (0.22173)   (0.28312)   0.29507     met (stretch)
-linearity            at most 1                   %           not run     not run     not run      not run     not run     not run     ..          stretch
-mirror_error         at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934    0.0055926   0.0062421   0.007679    0.016514    met
-mirror_follower      at least 55                 deg         66.389      68.513      67.096       67.163      70.656      62.5        62.5        met
-sample_switch        at least 50                 uS          1201        974.22      1434.6       202.45      81.52       1746        81.52       met
-hold_droop           at most 5                   mV          0.099       MISS 5.049  MISS 60.821  0.091       0.081       4.886       60.821      missed
-first_conversion     at most 1                   %           0.048973    0.052112    0.051238     0.01336     0.014198    0.050116    0.052112    met
-valid_settled        at most 0.2                 %           0.0084609   0.099192    0.10011      0.0077886   0.0088658   0.097807    0.10011     met
-stop_in_integration  at least -0.1               V           -0.0036956  -0.0020228  -0.0018115   -0.0040903  -0.0040387  -0.001694   -0.0040903  met
-supply_step          at least -1, at most 1      mV          -0.806      -0.878      -0.7705      -0.925      -0.9285     -0.676      -0.9285     met
-===================  ==========================  ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========  =============
+===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
+Row                  Limit                       Unit        ss_cold_hv  ss_hot_lv   ff_hot_lv   tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
+===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
+span                 at least 400                mV          558.86      496.56      444.48      488.52      437.45      567.52      437.45      met
+span_unclipped       at most 3                   %           0.053486    0.054293    0.042961    0.028404    0.05931     0.055813    0.05931     met
+function_tt          at most 2                   %           (0.5202)    (0.058802)  (0.013947)  (0.5077)    (0.44861)   (0.064815)  ..          not judged
+function_corners     at most 2                   %           0.5202      0.058802    0.013947    0.5077      0.44861     0.064815    0.5202      met
+wake                 at most 20                  us          16.401      16.401      16.401      16.401      16.401      16.4        16.401      met
+offset               at least -40, at most 40    kPa         not run     not run     not run     not run     not run     not run     ..          not judged
+pm_drain             at least 55                 deg         62.841      63.874      64.589      64.632      66.032      61.827      61.827      met
+pm_integrator        at least 55                 deg         77.293      79.207      79.941      79.027      80.109      77.041      77.041      met
+pm_buffer            at least 55                 deg         78.629      79.089      78.861      79.126      79.275      78.585      78.585      met
+startup              at most 5                   us          2.4061      2.1574      1.8525      2.3644      2.1082      2.1809      2.4061      met
+idd_active           at most 35                  uA          not run     not run     not run     not run     not run     not run     ..          not judged
+idd_sleep            at most 1                   uA          not run     not run     not run     not run     not run     not run     ..          not judged
+model_span           at most 3                   %           not run     not run     not run     not run     not run     not run     ..          not judged
+seq_bench            at most 0                   failures    not run     not run     not run     not run     not run     not run     ..          not judged
+seq_reset            at most 0                   outputs     not run     not run     not run     not run     not run     not run     ..          not judged
+seq_violations       at most 0                   violations  not run     not run     not run     not run     not run     not run     ..          not judged
+seq_setup            at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
+seq_hold             at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
+noise                at most 1                   kPa         (0.21559)   (0.29906)   (0.30711)   (0.22051)   (0.22336)   (0.28886)   0.30711     met (stretch)
+linearity            at most 1                   %           not run     not run     not run     not run     not run     not run     ..          stretch
+mirror_error         at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934   0.0055926   0.0062421   0.007679    0.016514    met
+mirror_follower      at least 55                 deg         66.389      68.513      67.096      67.163      70.656      62.5        62.5        met
+sample_switch        at least 50                 uS          1107.9      853.82      1205.8      137.36      73.738      1892.6      73.738      met
+hold_droop           at most 5                   mV          0.067       3.257       2.954       0.062       0.055       3.651       3.651       met
+first_conversion     at most 1                   %           0.065704    0.042047    0.0404      0.016962    0.013145    0.040106    0.065704    met
+valid_settled        at most 0.2                 %           0.006696    0.076007    0.073959    0.0064355   0.0087359   0.074069    0.076007    met
+stop_in_integration  at least -0.1               V           -0.0036257  -0.0019941  -0.0020442  -0.0040542  -0.0040093  -0.0019774  -0.0040542  met
+supply_step          at least -1, at most 1      mV          -0.802      -0.877      -0.7875     -0.919      -0.9195     -0.677      -0.9195     met
+===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
 
 4.2 Bias resistor moved with temperature
 ----------------------------------------
@@ -151,15 +151,15 @@ The figures at these crossings are given in the following table.
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 Row                  Limit                       Unit        ss_cold_rtc  ff_hot_rtc  ss_cold_rtc_combined  ff_hot_rtc_combined  Worst       Verdict
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
-span                 at least 400                mV          546.95       453.57      543.15                455.09               453.57      met
-span_unclipped       at most 3                   %           0.16144      0.024932    0.18019               0.023328             0.18019     met
-function_tt          at most 2                   %           (0.68862)    (0.080899)  (0.90355)             (0.087948)           ..          not judged
-function_corners     at most 2                   %           0.68862      0.080899    0.90355               0.087948             0.90355     met
+span                 at least 400                mV          543.41       452.13      539.16                453.74               452.13      met
+span_unclipped       at most 3                   %           0.086937     0.034943    0.077411              0.032561             0.086937    met
+function_tt          at most 2                   %           (0.94756)    (0.053718)  (1.2177)              (0.062003)           ..          not judged
+function_corners     at most 2                   %           0.94756      0.053718    1.2177                0.062003             1.2177      met
 wake                 at most 20                  us          16.401       16.4        16.401                16.4                 16.401      met
 offset               at least -40, at most 40    kPa         not run      not run     not run               not run              ..          not judged
-pm_drain             at least 55                 deg         63.926       63.165      64.205                62.355               62.355      met
-pm_integrator        at least 55                 deg         74.255       74.006      74.265                73.776               73.776      met
-pm_buffer            at least 55                 deg         79.307       78.262      79.335                78.177               78.177      met
+pm_drain             at least 55                 deg         63.926       63.166      64.205                62.355               62.355      met
+pm_integrator        at least 55                 deg         78.142       78.796      78.115                78.708               78.115      met
+pm_buffer            at least 55                 deg         79.338       78.305      79.366                78.221               78.221      met
 startup              at most 5                   us          2.8986       1.5647      3.0554                1.4487               3.0554      met
 idd_active           at most 35                  uA          not run      not run     not run               not run              ..          not judged
 idd_sleep            at most 1                   uA          not run      not run     not run               not run              ..          not judged
@@ -169,50 +169,22 @@ seq_reset            at most 0                   outputs     not run      not ru
 seq_violations       at most 0                   violations  not run      not run     not run               not run              ..          not judged
 seq_setup            at least 0                  ns          not run      not run     not run               not run              ..          not judged
 seq_hold             at least 0                  ns          not run      not run     not run               not run              ..          not judged
-noise                at most 1                   kPa         (0.21836)    (0.2977)    (0.21899)             (0.30101)            0.30101     met (stretch)
+noise                at most 1                   kPa         (0.21882)    (0.30639)   (0.21944)             (0.3096)             0.3096      met (stretch)
 linearity            at most 1                   %           not run      not run     not run               not run              ..          stretch
 mirror_error         at least -0.2, at most 0.2  %           0.0062421    0.007679    0.0062421             0.007679             0.007679    met
 mirror_follower      at least 55                 deg         66.341       67.186      66.341                67.186               66.341      met
-sample_switch        at least 50                 uS          81.855       2050.2      81.855                2050.2               81.855      met
-hold_droop           at most 5                   mV          0.106        3.905       0.108                 3.905                3.905       met
-first_conversion     at most 1                   %           0.20351      0.048689    0.41771               0.048015             0.41771     met
-valid_settled        at most 0.2                 %           0.024513     0.094809    0.029903              0.094437             0.094809    met
-stop_in_integration  at least -0.1               V           -0.0039273   -0.0018202  -0.0039151            -0.0018157           -0.0039273  met
-supply_step          at least -1, at most 1      mV          -0.901       -0.6815     -0.878                -0.685               -0.901      met
+sample_switch        at least 50                 uS          74.075       2034.5      74.075                2034.5               74.075      met
+hold_droop           at most 5                   mV          0.072        2.917       0.074                 2.918                2.918       met
+first_conversion     at most 1                   %           0.19173      0.039238    0.42936               0.038554             0.42936     met
+valid_settled        at most 0.2                 %           0.020146     0.07236     0.024827              0.072058             0.07236     met
+stop_in_integration  at least -0.1               V           -0.0038897   -0.002066   -0.0038777            -0.0020616           -0.0038897  met
+supply_step          at least -1, at most 1      mV          -0.9         -0.682      -0.856                -0.6865              -0.9        met
 ===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 
 5 Misses
 ========
 
-The misses are listed in the following table, with the cause seen in the
-waveforms where one was analysed.
-
-==========  =========  =========  =========  ================
-Row         Crossing   Figure     Limit      Bench
-==========  =========  =========  =========  ================
-hold_droop  ss_hot_lv  5.049 mV   at most 5  sh_hold.droop_mv
-hold_droop  ff_hot_lv  60.821 mV  at most 5  sh_hold.droop_mv
-==========  =========  =========  =========  ================
-
-The causes follow.
-
-- hold_droop at ss_hot_lv: Most of the droop is junction leakage of the
-  hold-node devices at 125 C (about 0.21 nA, as at ff_hot), here on the
-  typical Chold of 1.0 pF in place of the 1.13 pF of the high cap corner. In
-  a copy of sh_hold with device currents, xswp added 0.043 nA, about 0.9 mV,
-  because its gate at 1.62 V is only 0.22 V above the 1.4 V hold node. Held
-  at 1.094 V, near the 500 kPa output of the channel at this crossing (1.146
-  V), the droop was 4.24 mV.
-
-- hold_droop at ff_hot_lv: The off pfet of the sample switch (xswp) leaks
-  the hold node. Its gate is SAMPLE_N at VDDA, 1.62 V, only 0.22 V above the
-  1.4 V that sh_hold holds, so at ff and 125 C it conducts in weak
-  inversion. In a copy of sh_hold with device currents, the droop of 60.7 mV
-  on 1.13 pF over 20 us is 3.4 nA, of which xswp carried 3.25 nA and
-  junction leakage the rest. Held at 1.094 V, the 500 kPa output of the
-  channel at this crossing (VCM plus the 446 mV span), xswp carried 7 pA and
-  the droop was 3.9 mV, as at ff_hot. The 1.4 V of the row lies above what
-  the channel reaches at 1.62 V.
+No judged figure missed its limit.
 
 6 Benches left out
 ==================
@@ -254,22 +226,22 @@ The figures at these crossings are given in the following table.
 Bench        Figure                    ss_cold_hv              ss_hot_lv               ff_hot_lv               tt_cold_lv              ss_cold_px              ff_hot_px
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
 channel      wake_conversion           1                       1                       1                       1                       1                       1
-channel      first_error_pct           0.048973                0.052112                0.051238                0.01336                 0.0079427               0.050116
-channel      sleep_error_pct           0.015986                0.012765                0.01063                 0.012635                0.014198                0.011243
-channel      sample_skew_min_ns        0.063692                0.080548                0.080529                0.114                   0.14731                 0.068333
-channel      sample_skew_max_ns        0.08251                 0.10573                 0.097692                0.13013                 0.16218                 0.084576
-loop         sense_ugf_khz             431.18                  502.06                  541.66                  414.36                  443.64                  521.98
-loop         sense_pm_deg              63.129                  64.106                  64.776                  64.879                  66.242                  62.125
-loop         reference_ugf_khz         431.44                  501.21                  540.61                  414.1                   443.24                  521.26
-loop         reference_pm_deg          62.84                   63.873                  64.588                  64.631                  66.031                  61.826
-loop         sense_full_ugf_khz        431.44                  503.49                  543.49                  414.56                  443.94                  523.55
-loop         sense_full_pm_deg         63.976                  65.607                  66.4                    65.704                  67.13                   63.672
-loop         reset_ugf_khz             4596.9                  5340                    5948.4                  4363.8                  4571.8                  5760.5
-loop         reset_pm_deg              73.151                  74.512                  75.186                  75.078                  76.304                  72.326
-loop         integrate_ugf_khz         4503.7                  5279.2                  5874.8                  4287.6                  4511.3                  5656.7
-loop         integrate_pm_deg          73.766                  75.25                   75.821                  75.702                  76.959                  73.004
-loop         buffer_ugf_khz            1199.3                  1468.9                  1779.6                  1223.7                  1396.5                  1450.5
-loop         buffer_pm_deg             78.597                  79.059                  78.823                  79.09                   79.23                   78.558
+channel      first_error_pct           0.065704                0.042047                0.0404                  0.016962                0.0027053               0.040106
+channel      sleep_error_pct           0.015163                0.011768                0.0097616               0.011733                0.013145                0.010297
+channel      sample_skew_min_ns        0.064296                0.078514                0.081871                0.12432                 0.16451                 0.068817
+channel      sample_skew_max_ns        0.10084                 0.13001                 0.11744                 0.15442                 0.19074                 0.10593
+loop         sense_ugf_khz             431.17                  502.04                  541.64                  414.34                  443.63                  521.96
+loop         sense_pm_deg              63.132                  64.109                  64.779                  64.882                  66.244                  62.128
+loop         reference_ugf_khz         431.43                  501.21                  540.6                   414.09                  443.23                  521.25
+loop         reference_pm_deg          62.841                  63.874                  64.589                  64.632                  66.032                  61.827
+loop         sense_full_ugf_khz        431.42                  503.46                  543.47                  414.53                  443.92                  523.53
+loop         sense_full_pm_deg         63.98                   65.61                   66.402                  65.708                  67.134                  63.675
+loop         reset_ugf_khz             3441                    3972.7                  4389.9                  3243.4                  3381.3                  4292.7
+loop         reset_pm_deg              77.293                  79.207                  79.941                  79.027                  80.109                  77.041
+loop         integrate_ugf_khz         3363.1                  3912.3                  4322.5                  3178.4                  3326.1                  4203.5
+loop         integrate_pm_deg          77.77                   79.9                    80.498                  79.549                  80.669                  77.606
+loop         buffer_ugf_khz            1198.2                  1467.4                  1777.5                  1222.4                  1394.9                  1449.2
+loop         buffer_pm_deg             78.629                  79.089                  78.861                  79.126                  79.275                  78.585
 startup      ibs_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibr_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibi_ua                    0.69632                 1.2943                  1.554                   0.7459                  0.87025                 1.2073
@@ -277,8 +249,8 @@ startup      ibb_ua                    0.24799                 0.45931          
 startup      ibf_ua                    0.17546                 0.32606                 0.39145                 0.18809                 0.21944                 0.30399
 startup      en_start_us               2.4061                  2.1574                  1.8525                  2.3644                  2.1082                  2.1809
 startup      ramp_start_us             1.9375                  1.4175                  1.2275                  2.0125                  1.8075                  1.4975
-noise        input_noise_na            0.49533                 0.6754                  0.69129                 0.50404                 0.50949                 0.66189
-noise        circuit_noise_kpa         0.20639                 0.28142                 0.28804                 0.21002                 0.21229                 0.27579
+noise        input_noise_na            0.50119                 0.70614                 0.72576                 0.51338                 0.52042                 0.68123
+noise        circuit_noise_kpa         0.20883                 0.29423                 0.3024                  0.21391                 0.21684                 0.28385
 core_dc      drain_s_0kpa_mv           -0.0035366              0.0010754               0.0071559               -0.027515               -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.0032008              0.0013314               0.0074909               -0.027349               -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.49543                -0.12061                -0.092801               -0.16778                -0.18726                -0.23037
@@ -303,27 +275,27 @@ core_loop    pm_drain_s_deg            58.5                    63.685           
 core_loop    pm_drain_r_deg            58.242                  63.393                  65.414                  60.822                  63.154                  60.761
 core_loop    pm_drain_deg              58.242                  63.393                  65.414                  60.822                  63.154                  60.761
 core_loop    fc_drain_mhz              0.95404                 0.59801                 0.54581                 0.85635                 0.78399                 0.66508
-sh_switch    sw_gmin_at_v              1.19                    0.91                    1                       0.93                    0.91                    1.35
+sh_switch    sw_gmin_at_v              1.17                    0.86                    0.86                    0.95                    0.95                    0.77
 sh_hold      v_track                   1.3999                  1.3997                  1.3997                  1.3999                  1.3999                  1.3999
-sh_hold      v_start                   1.3953                  1.3926                  1.3892                  1.3947                  1.395                   1.3937
-sh_hold      v_end                     1.3952                  1.3875                  1.3283                  1.3946                  1.3949                  1.3888
+sh_hold      v_start                   1.3944                  1.3916                  1.3925                  1.3939                  1.3944                  1.3922
+sh_hold      v_end                     1.3943                  1.3883                  1.3896                  1.3938                  1.3943                  1.3885
 sh_hold      v_track0                  0.79198                 0.64799                 0.64799                 0.648                   0.648                   0.79197
-sh_hold      v_start0                  0.79355                 0.6478                  0.64752                 0.64889                 0.64884                 0.79159
+sh_hold      v_start0                  0.79292                 0.64745                 0.64724                 0.64851                 0.64851                 0.79089
 sh_hold      idd_sh                    -2.5008e-06             -4.6181e-06             -5.5263e-06             -2.662e-06              -3.1175e-06             -4.3015e-06
-sh_hold      pedestal_mv               1.5669                  -0.186                  -0.467                  0.894                   0.8433                  -0.3775
-sh_hold      pedestal_fs_mv            -4.588                  -7.122                  -10.489                 -5.15                   -4.869                  -6.172
+sh_hold      pedestal_mv               0.9333                  -0.5416                 -0.7405                 0.5132                  0.5136                  -1.0831
+sh_hold      pedestal_fs_mv            -5.577                  -8.13                   -7.133                  -6.025                  -5.515                  -7.728
 sh_hold      idd_ua                    2.5008                  4.6181                  5.5263                  2.662                   3.1175                  4.3015
-stop         sum_least_v               -0.0036956              -0.0020228              -0.0018115              -0.0040903              -0.0040387              -0.001694
-stop         ds_least_v                -0.00063269             -0.00058038             -0.00060211             -0.00060594             -0.00062218             -0.00060211
-stop         dr_least_v                -0.00061459             -0.00057256             -0.00055501             -0.00060543             -0.00062514             -0.00053165
-stop         ramp_v                    1.0583                  0.88641                 0.86138                 0.87829                 0.85435                 1.0663
-supply_step  out2                      1.3545                  1.1445                  1.0916                  1.1388                  1.0869                  1.3593
-supply_step  out3                      1.3578                  1.1477                  1.0949                  1.142                   1.0901                  1.3628
-supply_step  out4                      1.3588                  1.1487                  1.0958                  1.1431                  1.0912                  1.3635
+stop         sum_least_v               -0.0036257              -0.0019941              -0.0020442              -0.0040542              -0.0040093              -0.0019774
+stop         ds_least_v                -0.00063209             -0.00058034             -0.00060165             -0.00060599             -0.00062245             -0.00060346
+stop         dr_least_v                -0.00061505             -0.00057255             -0.00055496             -0.00060544             -0.00062512             -0.00053265
+stop         ramp_v                    1.0563                  0.88497                 0.86021                 0.87641                 0.85276                 1.0648
+supply_step  out2                      1.3513                  1.1424                  1.0901                  1.1361                  1.0845                  1.3569
+supply_step  out3                      1.3547                  1.1457                  1.0934                  1.1393                  1.0878                  1.3603
+supply_step  out4                      1.3556                  1.1467                  1.0943                  1.1404                  1.0889                  1.3611
 supply_step  sup2                      1.98                    1.62                    1.62                    1.62                    1.62                    1.98
 supply_step  sup3                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
 supply_step  sup4                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
-supply_step  step_error_raw_mv         1.194                   1.122                   1.2295                  1.075                   1.0715                  1.324
+supply_step  step_error_raw_mv         1.198                   1.123                   1.2125                  1.081                   1.0805                  1.323
 bias         tran_ibi                  -6.9632e-07             -1.2943e-06             -1.554e-06              -7.459e-07              -8.7025e-07             -1.2073e-06
 bias         tran_vd                   0.27725                 0.22643                 0.22639                 0.22652                 0.22634                 0.27718
 bias         sleep                     -2.7787e-11             -1.5043e-09             -1.9015e-09             -1.756e-11              -1.7531e-11             -1.9356e-09
@@ -398,21 +370,21 @@ ota_n        ota_n_buf_out_max_v       1.8378                  1.4167           
 ota_n        ota_n_integ_out_max_v     1.8021                  1.3546                  1.3437                  1.4394                  1.4329                  1.7217
 core_sleep   vdda_avg_a                -6.2995e-11             -2.058e-09              -2.2402e-09             -4.5545e-11             -4.5472e-11             -2.2995e-09
 core_sleep   idd_sleep_core_na         0.062995                2.058                   2.2402                  0.045545                0.045472                2.2995
-sh_buffer    err_07_mv                 -0.0069875              -0.020909               -0.021981               -0.010607               -0.0066127              -0.021154
+sh_buffer    err_07_mv                 -0.0069878              -0.020963               -0.022033               -0.010607               -0.0066132              -0.021185
 sh_buffer    ib_ua                     0.24799                 0.45931                 0.54783                 0.26459                 0.31008                 0.42546
-sh_buffer    err_13_mv                 -0.059528               -0.13437                -0.12811                -0.085459               -0.078268               -0.084793
+sh_buffer    err_13_mv                 -0.059528               -0.13438                -0.12812                -0.085459               -0.078268               -0.0848
 sh_buffer    idd_ua                    2.4998                  4.6196                  5.5293                  2.6611                  3.1166                  4.3004
-sh_buffer    f_unity                   1.1796e+06..1.3038e+06  1.4878e+06..1.6142e+06  1.8015e+06..1.9463e+06  1.2424e+06..1.372e+06   1.4196e+06..1.5679e+06  1.4326e+06..1.5526e+06
-sh_buffer    ph_unity                  -102.63..-100.41        -102.04..-100.52        -102.19..-100.74        -102.67..-100.51        -102.51..-100.4         -102.12..-100.58
-sh_buffer    pm_deg                    77.369                  77.964                  77.813                  77.326                  77.491                  77.878
+sh_buffer    f_unity                   1.1796e+06..1.3038e+06  1.4877e+06..1.6142e+06  1.8014e+06..1.9463e+06  1.2424e+06..1.372e+06   1.4196e+06..1.5679e+06  1.4326e+06..1.5526e+06
+sh_buffer    ph_unity                  -102.63..-100.41        -102.04..-100.53        -102.19..-100.76        -102.68..-100.52        -102.51..-100.41        -102.12..-100.59
+sh_buffer    pm_deg                    77.368                  77.964                  77.811                  77.325                  77.489                  77.876
 sh_buffer    v_high                    1.2999                  1.2999                  1.2999                  1.2999                  1.2999                  1.2999
 sh_buffer    v_low                     0.69999                 0.69998                 0.69998                 0.69999                 0.69999                 0.69998
-sh_buffer    t_rise                    2.1881e-05              2.1099e-05              2.0914e-05              2.1787e-05              2.1504e-05              2.1182e-05
-sh_buffer    t_fall                    4.1634e-05              4.1124e-05              4.0951e-05              4.1569e-05              4.1315e-05              4.1192e-05
-sh_buffer    settle_rise_us            1.8813                  1.0987                  0.91441                 1.7866                  1.5038                  1.1822
-sh_buffer    settle_fall_us            1.6338                  1.124                   0.95111                 1.5691                  1.3151                  1.1923
-sh_buffer    idd_off                   -2.1829e-11             -1.3705e-09             -1.4593e-09             -1.4405e-11             -1.4393e-11             -1.4882e-09
-sh_buffer    idd_sleep_na              0.021829                1.3705                  1.4593                  0.014405                0.014393                1.4882
+sh_buffer    t_rise                    2.1881e-05              2.1099e-05              2.0915e-05              2.1787e-05              2.1504e-05              2.1182e-05
+sh_buffer    t_fall                    4.1634e-05              4.1124e-05              4.0951e-05              4.1568e-05              4.1316e-05              4.1192e-05
+sh_buffer    settle_rise_us            1.8813                  1.0989                  0.91468                 1.7871                  1.5045                  1.1822
+sh_buffer    settle_fall_us            1.6345                  1.124                   0.95115                 1.5679                  1.3158                  1.1918
+sh_buffer    idd_off                   -2.1828e-11             -1.3705e-09             -1.4593e-09             -1.4405e-11             -1.4392e-11             -1.4882e-09
+sh_buffer    idd_sleep_na              0.021828                1.3705                  1.4593                  0.014405                0.014392                1.4882
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
 
 7.2 Bias resistor moved with temperature
@@ -424,22 +396,22 @@ The figures at these crossings are given in the following table.
 Bench        Figure                    ss_cold_rtc             ff_hot_rtc              ss_cold_rtc_combined    ff_hot_rtc_combined
 ===========  ========================  ======================  ======================  ======================  ======================
 channel      wake_conversion           1                       1                       1                       1
-channel      first_error_pct           0.20351                 0.048689                0.35004                 0.048015
-channel      sleep_error_pct           0.10701                 0.010063                0.41771                 0.0096779
-channel      sample_skew_min_ns        0.14673                 0.068856                0.14749                 0.068735
-channel      sample_skew_max_ns        0.16873                 0.082252                0.16923                 0.082052
-loop         sense_ugf_khz             350.53                  641.11                  327.94                  701
-loop         sense_pm_deg              64.2                    63.343                  64.471                  62.516
-loop         reference_ugf_khz         350.62                  639.96                  328.11                  699.54
-loop         reference_pm_deg          63.926                  63.165                  64.205                  62.355
-loop         sense_full_ugf_khz        350.56                  643.87                  327.92                  704.53
-loop         sense_full_pm_deg         64.878                  65.231                  65.1                    64.574
-loop         reset_ugf_khz             3675.9                  7138.1                  3460.7                  7763.2
-loop         reset_pm_deg              74.255                  74.006                  74.265                  73.776
-loop         integrate_ugf_khz         3605.1                  7044.3                  3392.9                  7664.4
-loop         integrate_pm_deg          74.99                   74.597                  74.967                  74.372
-loop         buffer_ugf_khz            957.02                  2163.5                  900.56                  2376.6
-loop         buffer_pm_deg             79.307                  78.262                  79.335                  78.177
+channel      first_error_pct           0.19173                 0.039238                0.28647                 0.038554
+channel      sleep_error_pct           0.1096                  0.0091869               0.42936                 0.0088494
+channel      sample_skew_min_ns        0.16508                 0.068403                0.16506                 0.06859
+channel      sample_skew_max_ns        0.20446                 0.097991                0.20416                 0.09833
+loop         sense_ugf_khz             350.52                  641.09                  327.93                  700.98
+loop         sense_pm_deg              64.203                  63.345                  64.475                  62.518
+loop         reference_ugf_khz         350.62                  639.96                  328.1                   699.53
+loop         reference_pm_deg          63.926                  63.166                  64.205                  62.355
+loop         sense_full_ugf_khz        350.53                  643.84                  327.89                  704.51
+loop         sense_full_pm_deg         64.883                  65.234                  65.106                  64.576
+loop         reset_ugf_khz             2756.6                  5257                    2594.8                  5724.3
+loop         reset_pm_deg              78.142                  78.796                  78.115                  78.708
+loop         integrate_ugf_khz         2695.4                  5174.6                  2536.7                  5636.7
+loop         integrate_pm_deg          78.733                  79.311                  78.701                  79.243
+loop         buffer_ugf_khz            956.16                  2161                    899.76                  2373.7
+loop         buffer_pm_deg             79.338                  78.305                  79.366                  78.221
 startup      ibs_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibr_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibi_ua                    0.57312                 1.8566                  0.53581                 2.0559
@@ -447,8 +419,8 @@ startup      ibb_ua                    0.20427                 0.6542           
 startup      ibf_ua                    0.14454                 0.46741                 0.13513                 0.51756
 startup      en_start_us               2.8986                  1.5647                  3.0554                  1.4487
 startup      ramp_start_us             2.5275                  1.1775                  2.6775                  1.1325
-noise        input_noise_na            0.50105                 0.69776                 0.50261                 0.7059
-noise        circuit_noise_kpa         0.20877                 0.29073                 0.20942                 0.29412
+noise        input_noise_na            0.50919                 0.724                   0.51073                 0.73183
+noise        circuit_noise_kpa         0.21216                 0.30167                 0.2128                  0.30493
 core_dc      drain_s_0kpa_mv           -0.025497               0.025706                -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.025351               0.026278                -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.18726                -0.23037                -0.18726                -0.23037
@@ -473,27 +445,27 @@ core_loop    pm_drain_s_deg            58.878                  65.512           
 core_loop    pm_drain_r_deg            58.623                  65.23                   58.623                  65.23
 core_loop    pm_drain_deg              58.623                  65.23                   58.623                  65.23
 core_loop    fc_drain_mhz              0.93957                 0.55197                 0.93957                 0.55197
-sh_switch    sw_gmin_at_v              0.91                    1.35                    0.91                    1.35
+sh_switch    sw_gmin_at_v              0.95                    0.76                    0.95                    0.76
 sh_hold      v_track                   1.3999                  1.3999                  1.3999                  1.3999
-sh_hold      v_start                   1.394                   1.3946                  1.394                   1.3946
-sh_hold      v_end                     1.3939                  1.3907                  1.3939                  1.3907
+sh_hold      v_start                   1.3931                  1.3935                  1.3931                  1.3935
+sh_hold      v_end                     1.393                   1.3906                  1.393                   1.3906
 sh_hold      v_track0                  0.648                   0.79198                 0.648                   0.79198
-sh_hold      v_start0                  0.64906                 0.79153                 0.64906                 0.79153
+sh_hold      v_start0                  0.64865                 0.79103                 0.64865                 0.79103
 sh_hold      idd_sh                    -2.0518e-06             -6.6236e-06             -1.9182e-06             -7.3373e-06
-sh_hold      pedestal_mv               1.0605                  -0.4488                 1.0599                  -0.4499
-sh_hold      pedestal_fs_mv            -5.916                  -5.284                  -5.913                  -5.286
+sh_hold      pedestal_mv               0.6507                  -0.9497                 0.6504                  -0.9504
+sh_hold      pedestal_fs_mv            -6.77                   -6.427                  -6.768                  -6.428
 sh_hold      idd_ua                    2.0518                  6.6235                  1.9182                  7.3373
-stop         sum_least_v               -0.0039273              -0.0018202              -0.0039151              -0.0018157
-stop         ds_least_v                -0.00058352             -0.00061664             -0.00057908             -0.0006099
-stop         dr_least_v                -0.00058676             -0.00049492             -0.00058356             -0.00046634
-stop         ramp_v                    0.90205                 1.0112                  0.89974                 1.0128
-supply_step  out2                      1.1952                  1.2432                  1.1915                  1.2447
-supply_step  out3                      1.1986                  1.2466                  1.1948                  1.2481
-supply_step  out4                      1.1997                  1.2474                  1.1959                  1.2489
+stop         sum_least_v               -0.0038897              -0.002066               -0.0038777              -0.0020616
+stop         ds_least_v                -0.00058336             -0.00061631             -0.00057894             -0.00060974
+stop         dr_least_v                -0.00058702             -0.00049485             -0.00058372             -0.00046637
+stop         ramp_v                    0.89915                 1.0103                  0.89609                 1.0119
+supply_step  out2                      1.1914                  1.2417                  1.1871                  1.2433
+supply_step  out3                      1.1947                  1.2451                  1.1905                  1.2467
+supply_step  out4                      1.1958                  1.2458                  1.1916                  1.2474
 supply_step  sup2                      1.62                    1.98                    1.62                    1.98
 supply_step  sup3                      1.63                    1.99                    1.63                    1.99
 supply_step  sup4                      1.63                    1.99                    1.63                    1.99
-supply_step  step_error_raw_mv         1.099                   1.3185                  1.122                   1.315
+supply_step  step_error_raw_mv         1.1                     1.318                   1.144                   1.3135
 bias         tran_ibi                  -5.7312e-07             -1.8566e-06             -5.3581e-07             -2.0559e-06
 bias         tran_vd                   0.22658                 0.27698                 0.22658                 0.27698
 bias         sleep                     -1.7532e-11             -1.9363e-09             -1.7532e-11             -1.9364e-09
@@ -568,21 +540,21 @@ ota_n        ota_n_buf_out_max_v       1.4824                  1.7618           
 ota_n        ota_n_integ_out_max_v     1.445                   1.6912                  1.4457                  1.6827
 core_sleep   vdda_avg_a                -4.5473e-11             -2.2995e-09             -4.5473e-11             -2.2995e-09
 core_sleep   idd_sleep_core_na         0.045473                2.2995                  0.045473                2.2995
-sh_buffer    err_07_mv                 -0.010008               -0.015529               -0.010583               -0.014296
+sh_buffer    err_07_mv                 -0.010008               -0.01556                -0.010584               -0.014327
 sh_buffer    ib_ua                     0.20427                 0.6542                  0.19098                 0.72441
-sh_buffer    err_13_mv                 -0.086476               -0.073683               -0.087619               -0.07105
+sh_buffer    err_13_mv                 -0.086476               -0.073691               -0.08762                -0.071058
 sh_buffer    idd_ua                    2.051                   6.6223                  1.9174                  7.336
-sh_buffer    f_unity                   9.7211e+05..1.0763e+06  2.1392e+06..2.3102e+06  9.1469e+05..1.0133e+06  2.3501e+06..2.5355e+06
-sh_buffer    ph_unity                  -102.54..-100.31        -102.33..-100.86        -102.54..-100.29        -102.38..-100.93
-sh_buffer    pm_deg                    77.463                  77.674                  77.459                  77.621
+sh_buffer    f_unity                   9.7211e+05..1.0763e+06  2.1392e+06..2.3101e+06  9.1469e+05..1.0133e+06  2.3501e+06..2.5355e+06
+sh_buffer    ph_unity                  -102.54..-100.31        -102.33..-100.87        -102.54..-100.3         -102.38..-100.94
+sh_buffer    pm_deg                    77.462                  77.671                  77.458                  77.618
 sh_buffer    v_high                    1.2999                  1.2999                  1.2999                  1.2999
 sh_buffer    v_low                     0.69999                 0.69998                 0.69999                 0.69999
-sh_buffer    t_rise                    2.2319e-05              2.0751e-05              2.2486e-05              2.0675e-05
-sh_buffer    t_fall                    4.2017e-05              4.0759e-05              4.2162e-05              4.0682e-05
-sh_buffer    settle_rise_us            2.3187                  0.75111                 2.486                   0.67496
-sh_buffer    settle_fall_us            2.0168                  0.75916                 2.1616                  0.68212
-sh_buffer    idd_off                   -1.4393e-11             -1.4882e-09             -1.4393e-11             -1.4882e-09
-sh_buffer    idd_sleep_na              0.014393                1.4882                  0.014393                1.4882
+sh_buffer    t_rise                    2.2319e-05              2.0751e-05              2.2487e-05              2.0675e-05
+sh_buffer    t_fall                    4.2018e-05              4.0759e-05              4.2162e-05              4.0682e-05
+sh_buffer    settle_rise_us            2.3194                  0.75131                 2.4868                  0.67505
+sh_buffer    settle_fall_us            2.0185                  0.75947                 2.1619                  0.68243
+sh_buffer    idd_off                   -1.4392e-11             -1.4882e-09             -1.4392e-11             -1.4882e-09
+sh_buffer    idd_sleep_na              0.014392                1.4882                  0.014392                1.4882
 ===========  ========================  ======================  ======================  ======================  ======================
 
 A signoff summary lists 30 figures at most, so the tables lack the last
@@ -623,22 +595,17 @@ listed below.
 
 The following was seen in the run, outside its rows.
 
-- This run is the second of the crossings. The first ran on the schematic
-  core of commit c079f8e, before the PMOS cascode bias of vasgate_ota_p was
-  resized and WAKE went from 10 to 14 cycles, and it had the same two
-  misses. This run simulates the extracted core.
+- This run is the third of the crossings. The second, on the extracted core
+  of commit c69cdf2, missed hold_droop at ff_hot_lv (60.821 mV) and
+  ss_hot_lv (5.049 mV). The sample switch and Chold were resized for this
+  run (design failures, note 12), and both now meet the row, with 2.954 mV
+  and 3.257 mV.
 
 - The wake is slowest where the bias current is lowest. At
   ss_cold_rtc_combined, with the bias resistor 18% above its
-  room-temperature value, the first conversion reads 0.42% of span from the
-  settled one, against 0.058% at ss_cold in the sign-off run. It is the
-  least margin of that row over every corner run.
+  room-temperature value, the first conversion reads 0.43% of span from the
+  settled one. It is the least margin of that row over every corner run.
 
 - core_dc, core_sleep and sh_switch take their bias from ideal sources, so
   mirror_error, idd_sleep_core_na and sample_switch do not move with xrdeg.
   Each is the same at both rtc crossings of one temperature end.
-
-- hold_droop at ff_hot_px is met with little margin. It is taken to be the
-  junction leakage of ff_hot (3.905 mV on 1.13 pF, about 0.22 nA) on the
-  0.89 pF Chold of the low cap corner, which gives 4.96 mV. This is an
-  estimate and was not simulated apart.

@@ -116,9 +116,8 @@ The following table lists every finding.
        pulse of any width ends the hold and the next rising edge starts a
        new conversion. VALID is also gated by the raw REQ, so it drops at
        once.
-     - an Icarus run of the RTL with 300 ns REQ pulses, outside CI; the
-       self-checking sequencer bench with REQ edges at arbitrary clock
-       phases is not built yet and is listed as pending
+     - row seq_bench (sequencer testbench), REQ low pulses of 0.1 to 2
+       clock periods at seven phases in every state of both modes
 
 2 Review of the first whole channel
 ===================================
@@ -166,9 +165,10 @@ The following table lists the findings with their fixes and cover.
      - A low REQ clears the registered VALID at once, and a flag set by any
        low REQ keeps VALID low until a conversion started after it has
        been held.
-     - Icarus test tests/seq_req.test in make test, 345 cases of 0.1, 0.3
-       and 2 clock periods at several phases in every state and both
-       modes; it fails 341 of them on the sequencer before the repair
+     - row seq_bench (sequencer testbench), 784 REQ pulse cases on the RTL
+       and on the gate netlist; the 345 cases of the first Icarus REQ test,
+       which failed 341 of them on the sequencer before the repair, are
+       among them
    * - L4
      - A stop in an integration drove SUM to -0.333 V at ff_hot.
      - serious
@@ -187,8 +187,10 @@ The following table lists the findings with their fixes and cover.
      - The integrator's gain is about 4% below Tint/Cint, which a model
        of the ideal equation would miss.
      - model
-     - Taken into the model, which is not built yet.
-     - row model_span, pending with the model
+     - The model takes the shift of SUM against the difference current,
+       linear and cubic, from a block run of the integrator at the same
+       corner. At tt it takes 5.4% off the span.
+     - row model_span (model bench against the top level at tt)
    * - L7
      - SAMPLE and SAMPLE_N came from two flip-flops with an unmeasured
        skew.

@@ -182,3 +182,40 @@ the schematic. 14 cycles were taken. REQ to the first VALID is 16.4 us, above th
 12 us that was aimed for. A shorter wake needs the cascode gate to start
 near its working level, which a precharge from a reference that exists in
 sleep could give; none is built.
+
+12 Held output droop at 1.62 V and 125 C
+========================================
+
+The range crossings (``make crossings`` on c69cdf2) missed the hold droop
+row at two of them: 60.821 mV at ff_hot_lv and 5.049 mV at ss_hot_lv,
+against at most 5 mV over 20 us from 1.4 V. At 1.62 V the gate of the
+sample switch's pfet sits only 0.22 V above a 1.4 V hold, and at L 0.15
+that leaves 3.25 nA of subthreshold current into the integrator, which is
+reset to VCM in HOLD. At ss_hot_lv the junctions of the nfet switch and
+its dummy added most of the rest.
+
+Three sizings were run on the sample-and-hold benches alone (sh_hold at
+ff_hot_lv and ss_hot_lv from the crossings configuration, sh_switch and
+sh_hold at tt, ss_cold and ff_hot, on a copy of the tree):
+
+1. pfet and its dummy at L 0.3 with twice the width (W 24 and 20), Chold
+   1 pF. The droop at ff_hot_lv fell to 5.03 mV, but the least switch
+   conductance at ss_cold fell from 81.9 to 25.5 uS, against at least
+   50, and the droop at ff_hot rose to 5.00 mV.
+2. pfet at L 0.2, W 16, dummy W 13.3, Chold 1 pF. Droops 4.31, 4.74 and
+   4.26 mV at ff_hot_lv, ss_hot_lv and ff_hot, but 49.1 uS at ss_cold.
+   The pfet at L 0.15 had carried about a third of the conductance at
+   0.91 V, where the nfet is weakest. A wider nfet (W 7, 8) bought the
+   conductance back at the price of junction leakage, and ss_hot_lv went
+   over 5 mV again.
+3. Taken: the nfet switch and its dummy at L 0.35 (W 6 and 3), the pfet
+   at L 0.2 (W 16, dummy W 14.3) and Chold 1.5 pF. The kit's
+   nfet_01v8_lvt has a lower threshold at L 0.35 than at L 0.15, so the
+   longer nfet conducts 74 uS at 0.95 V at ss_cold with the same
+   junction area. The droop is 2.95 mV at ff_hot_lv, 3.26 mV at
+   ss_hot_lv and at most 3.65 mV (ff_hot_px) over every crossing, and the
+   pedestal at VCM stays within 1.1 mV. The sample-and-hold benches were
+   run at all ten crossings with this sizing.
+
+The larger Chold takes 0.2 uA from the integrator at full scale, against
+0.13 uA before, and the model's fit of the SUM shift follows it.

@@ -533,10 +533,10 @@ proc measure::main {arguments} {
         offset  { print [offset $table] }
         supply  { print [supply $table] }
         noise   {
-            # kT/C of Chold (1 pF) and of Cint (9 pF at reset), read at
+            # kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at
             # 1.06 mV/kPa, added to the circuit noise
             set kt [expr {1.380649e-23 * 300.15}]
-            set sampled [expr {sqrt($kt / 1e-12 + $kt / 9e-12) / 1.06e-3}]
+            set sampled [expr {sqrt($kt / 1.5e-12 + $kt / 9e-12) / 1.06e-3}]
             print [noise $table 4e-6 $sampled]
         }
         default { error "unknown bench '$bench'" }

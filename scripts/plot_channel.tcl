@@ -12,8 +12,21 @@ if {![file readable $data]} {
     exit 1
 }
 
-# columns of wrdata: time vout valid req reset_sw sample_sw integ ims imr
-set script [string map [list @DATA@ $data @OUT@ $output @TITLE@ $title] {
+# columns by the names that wrdata writes in its first line
+set handle [open $data]
+set names [gets $handle]
+close $handle
+foreach name {vout valid integ} {
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        puts stderr "plot_channel: no column $name in $data"
+        exit 1
+    }
+    set column($name) [expr {$index + 1}]
+}
+
+set script [string map [list @DATA@ $data @OUT@ $output @TITLE@ $title \
+    @VOUT@ $column(vout) @VALID@ $column(valid) @INTEG@ $column(integ)] {
 set terminal pngcairo size 900,420 font ",10"
 set output "@OUT@"
 set title "@TITLE@"
@@ -22,9 +35,9 @@ set ylabel "V"
 set key top left
 set grid
 set yrange [0:1.9]
-plot "@DATA@" every ::1 using ($1*1e6):7 with lines lw 1 title "integrator output", \
-     "" every ::1 using ($1*1e6):2 with lines lw 2 title "VOUT", \
-     "" every ::1 using ($1*1e6):($3*0.2) with lines lw 1 title "VALID (x0.2)"
+plot "@DATA@" every ::1 using ($1*1e6):@INTEG@ with lines lw 1 title "integrator output", \
+     "" every ::1 using ($1*1e6):@VOUT@ with lines lw 2 title "VOUT", \
+     "" every ::1 using ($1*1e6):($@VALID@*0.2) with lines lw 1 title "VALID (x0.2)"
 }]
 set gnuplot [open "|gnuplot" w]
 puts $gnuplot $script

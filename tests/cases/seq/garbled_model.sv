@@ -1,0 +1,5 @@
+module vasgate (
+  input  real  vdda,
+  input  logic clk
+  output real  vout
+endmodule

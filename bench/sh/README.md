@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-vasgate_sh samples the integrator output (IN) onto a hold node and buffers it to OUT. The sample switch is an nfet_01v8_lvt (W 6 um, L 0.15 um) in parallel with a pfet_01v8 (W 12 um, L 0.15 um). The pfet n-well is tied to the hold node, so the pfet has no body effect while it conducts and the switch stays above 80 uS over 0.6 to 1.4 V at ss_cold, where a plain transmission gate is off between about 0.8 and 1.1 V. The well is never tied to IN: in HOLD the integrator is reset to VCM while the hold node stays up to 0.6 V higher, and a well on IN would forward-bias the hold-side p+ junction and discharge Chold.
+vasgate_sh samples the integrator output (IN) onto a hold node and buffers it to OUT. The sample switch is an nfet_01v8_lvt (W 6 um, L 0.35 um) in parallel with a pfet_01v8 (W 16 um, L 0.2 um). The pfet n-well is tied to the hold node, so the pfet has no body effect while it conducts and the switch stays above 74 uS over 0.6 to 1.4 V at ss_cold, where a plain transmission gate is off between about 0.8 and 1.1 V. Neither device is at minimum length. The kit's lvt threshold falls with length up to about 0.35 um, so the longer nfet conducts more in the middle of the window for the same junction area. The pfet at L 0.15 leaked 3.25 nA off the hold node at 1.62 V and 125 C, where its gate is only 0.22 V above a 1.4 V hold (design failures, note 12). The well is never tied to IN: in HOLD the integrator is reset to VCM while the hold node stays up to 0.6 V higher, and a well on IN would forward-bias the hold-side p+ junction and discharge Chold.
 
-Chold is a cap_mim_m3_1 of 22.3 um by 22.3 um (1.0 pF at tt, 0.89 pF and 1.13 pF at the cap corners). The buffer is a vasgate_ota_n connected as a follower by the parent (FB tied to OUT), with its bias current on IB and the 2 pF pin load at OUT.
+Chold is a cap_mim_m3_1 of 27.3 um by 27.3 um (1.5 pF at tt). The buffer is a vasgate_ota_n connected as a follower by the parent (FB tied to OUT), with its bias current on IB and the 2 pF pin load at OUT.
 
-Charge injection is cancelled by dummies on the hold node, with source and drain shorted and gates driven in antiphase. The nfet dummy is half the width of the switch nfet (W 3 um). The pfet dummy is W 10 um rather than half width, because the whole gate-to-well charge of the switch pfet reaches the hold node through its well. The width was set in simulation to null the pedestal at VCM, which is the 0 kPa level that sets the offset. The cancellation holds only if SAMPLE_N does not lead SAMPLE when the switch opens. In a separate run at tt, a lead of 0.2 ns gave a pedestal of -4.4 mV, while lags of 0.05 ns to 0.4 ns gave 0.5 mV to 0.9 mV. SAMPLE_N is the inverse of the SAMPLE register in the sequencer, not a flip-flop of its own, so SAMPLE always leads. The channel bench prints the lag of the SAMPLE_N rise behind the SAMPLE fall at every opening of the switch (sample_skew_min_ns and sample_skew_max_ns). In `signoff sim` runs of the channel bench on commit c079f8e it was 63 ps to 80 ps at tt, 148 ps to 170 ps at ss_cold and 69 ps to 82 ps at ff_hot, inside the range of lags that gave a pedestal under 1 mV.
+Charge injection is cancelled by dummies on the hold node, with source and drain shorted and gates driven in antiphase. The nfet dummy is half the width of the switch nfet (W 3 um, L 0.35 um). The pfet dummy is W 14.3 um (L 0.2 um) rather than half width, because the whole gate-to-well charge of the switch pfet reaches the hold node through its well. The width was set in simulation to null the pedestal at VCM, which is the 0 kPa level that sets the offset. The cancellation holds only if SAMPLE_N does not lead SAMPLE when the switch opens. In a separate run at tt with the first sizing (L 0.15 switches, 1 pF), a lead of 0.2 ns gave a pedestal of -4.4 mV, while lags of 0.05 ns to 0.4 ns gave 0.5 mV to 0.9 mV. This run was not repeated with the present sizing. SAMPLE_N is the inverse of the SAMPLE register in the sequencer, not a flip-flop of its own, so SAMPLE always leads. The channel bench prints the lag of the SAMPLE_N rise behind the SAMPLE fall at every opening of the switch (sample_skew_min_ns and sample_skew_max_ns). In `signoff sim` runs of the channel bench on commit c079f8e it was 63 ps to 80 ps at tt, 148 ps to 170 ps at ss_cold and 69 ps to 82 ps at ff_hot, inside the range of lags that gave a pedestal under 1 mV.
 
 In sleep (EN low) the buffer is off and pulls OUT to VSS, and the switch is held open by the sequencer (SAMPLE low, SAMPLE_N high). The hold node then floats.
 
@@ -50,28 +50,28 @@ The figures are defined as follows.
 
 ## 4 Results
 
-Each figure below was printed by `signoff sim signoff/vasgate.toml BENCH --corner CORNER` on the schematic, with the vasgate_ota_n and vasgate_bias of the checkout.
+Each figure below was printed by `signoff sim signoff/vasgate.toml sh_switch sh_hold sh_buffer --corner CORNER` on the schematic, with the sizing of design failures note 12 and the vasgate_ota_n and vasgate_bias of the checkout.
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| sw_gmin_us | 1493 (at 1.09 V) | tt | sh_switch |
-| sw_gmin_us | 81.9 (at 0.91 V) | ss_cold | sh_switch |
-| sw_gmin_us | 2071 (at 1.35 V) | ff_hot | sh_switch |
-| droop_mv | 0.090 | tt | sh_hold |
-| droop_mv | 0.104 | ss_cold | sh_hold |
-| droop_mv | 3.91 | ff_hot | sh_hold |
-| pedestal_mv | 0.61 | tt | sh_hold |
-| pedestal_mv | 1.06 | ss_cold | sh_hold |
-| pedestal_mv | -0.45 | ff_hot | sh_hold |
-| pedestal_fs_mv | -5.36 | tt | sh_hold |
-| pedestal_fs_mv | -5.92 | ss_cold | sh_hold |
-| pedestal_fs_mv | -5.29 | ff_hot | sh_hold |
+| sw_gmin_us | 1156 (at 1.04 V) | tt | sh_switch |
+| sw_gmin_us | 74.1 (at 0.95 V) | ss_cold | sh_switch |
+| sw_gmin_us | 2035 (at 0.76 V) | ff_hot | sh_switch |
+| droop_mv | 0.061 | tt | sh_hold |
+| droop_mv | 0.070 | ss_cold | sh_hold |
+| droop_mv | 2.92 | ff_hot | sh_hold |
+| pedestal_mv | 0.18 | tt | sh_hold |
+| pedestal_mv | 0.65 | ss_cold | sh_hold |
+| pedestal_mv | -0.95 | ff_hot | sh_hold |
+| pedestal_fs_mv | -6.40 | tt | sh_hold |
+| pedestal_fs_mv | -6.77 | ss_cold | sh_hold |
+| pedestal_fs_mv | -6.42 | ff_hot | sh_hold |
 | err_07_mv | -0.013 | tt | sh_buffer |
 | err_07_mv | -0.009 | ss_cold | sh_buffer |
-| err_07_mv | -0.018 | ff_hot | sh_buffer |
+| err_07_mv | -0.017 | ff_hot | sh_buffer |
 | err_13_mv | -0.073 | tt | sh_buffer |
 | err_13_mv | -0.085 | ss_cold | sh_buffer |
-| err_13_mv | -0.078 | ff_hot | sh_buffer |
+| err_13_mv | -0.077 | ff_hot | sh_buffer |
 | pm_deg | 77.5 | tt | sh_buffer |
 | pm_deg | 77.5 | ss_cold | sh_buffer |
 | pm_deg | 77.7 | ff_hot | sh_buffer |
@@ -88,6 +88,8 @@ Each figure below was printed by `signoff sim signoff/vasgate.toml BENCH --corne
 | idd_sleep_na | 0.014 | ss_cold | sh_buffer |
 | idd_sleep_na | 1.49 | ff_hot | sh_buffer |
 
+The same three benches were run at the ten range crossings of crossings/vasgate_crossings.toml (`signoff sim crossings/vasgate_crossings.toml sh_hold sh_switch sh_buffer --corner CROSSING`). The largest droop was 3.65 mV (ff_hot_px), the least conductance 73.7 uS (ss_cold_px) and the pedestal at VCM stayed within -1.08 mV to 0.93 mV.
+
 The buffer bias current (ib_ua) was 0.354 uA at tt, 0.227 uA at ss_cold and 0.576 uA at ff_hot, with unity-gain frequencies of 1.4 MHz to 1.6 MHz, 1.1 MHz to 1.2 MHz and 1.9 MHz to 2.1 MHz.
 
-The droop at ff_hot comes from about 0.24 nA of junction leakage off the hold node. A DC run of the hold-node devices alone, with the hold node at 1.39 V and IN at VCM, gave 68 pA in the switch nfet, 72 pA in the nfet dummy and 97 pA in the IN-side p+ of the switch pfet. Over the 1 us HOLD of continuous mode it is 0.2 mV. The full-scale pedestal is a gain error of about -0.9% of the 0.68 V step, not an offset, and it moves the span rather than the zero.
+The droop at ff_hot comes from junction leakage off the hold node. With the first sizing, a DC run of the hold-node devices alone, with the hold node at 1.39 V and IN at VCM, gave 68 pA in the switch nfet, 72 pA in the nfet dummy and 97 pA in the IN-side p+ of the switch pfet. That run was not repeated with the present sizing. Over the 1 us HOLD of continuous mode the droop is 0.15 mV. The full-scale pedestal is a gain error of about -0.95% of the 0.68 V step, not an offset, and it moves the span rather than the zero.

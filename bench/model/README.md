@@ -1,0 +1,150 @@
+# vasgate real-number model
+
+## 1 Design
+
+model/vasgate.sv is a real-number SystemVerilog model of the whole channel for chip simulation in Icarus Verilog (`iverilog -g2012`). It instantiates the sequencer rtl/vasgate_seq.sv unchanged as `seq`, so EN, RESET, SAMPLE, SAMPLE_N and VALID follow the real logic cycle for cycle. The analog path is a set of equations whose terms come from block runs of the transistor netlists at the corner being modelled. The command bench bench/model/model.tcl makes those runs, fits the terms, writes the parameter file and compares the model with a transistor run of the channel.
+
+The model's ports are listed in the following table.
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| vdda | input | real, V | analog supply |
+| clk | input | logic | system clock, 2 MHz |
+| rst_n | input | logic | asynchronous sequencer reset, active low |
+| req | input | logic | conversion request |
+| cont | input | logic | continuous mode |
+| ids | input | real, A | current drawn by the sensing array |
+| idr | input | real, A | current drawn by the reference array |
+| vout | output | real, V | held output |
+| valid | output | logic | VALID from the sequencer |
+
+Icarus Verilog 13 takes the real ports exactly in this form.
+
+## 2 Equations
+
+The difference current that reaches Cint is the sensing current less the mirror copy of the reference current. VCM is a linear function of VDDA while EN is high.
+
+    dI    = Ids - Idr (1 + mirror_error)
+    VCM   = vcm_ratio VDDA + vcm_offset
+
+While RESET is closed the integrator output sits at VCM less the drop that the integrator amplifier needs to deliver dI. When the reset opens at t0, Cint starts from the level that the opening leaves on it, and SUM moves below VCM by about dI / gm (the gain loss of about 4% at tt in finding L6 of the vasgate design review, section 2).
+
+    reset:      Vint = VCM + reset + reset_r dI
+    integrate:  Vsum = VCM + sum_shift + sum_r dI + sum_cubic dI^3
+                Vint = Vsum + open + open_r dI(t0) + (1 / Cint) integral from t0 of (dI + leak + Iwake) dt
+                Iwake = (wake_zero + wake_gain dI) exp(-(t - tEN - wake_reference) / wake_tau)
+
+Vint is clipped to the integrator window, from integ_floor up to VDDA less integ_headroom. The hold node follows Vint while SAMPLE is high. When the sample switch opens, the pedestal and the gain of the sample-and-hold are applied once, with x = Vint - VCM at that instant.
+
+    Vhold = VCM + sh_pedestal + sh_gain x + sh_curvature x^2
+    VOUT  = Vhold, clipped from vout_floor up to VDDA less vout_headroom
+
+For constant currents and a settled wake the held output is therefore
+
+    VOUT = VCM + sh_pedestal + sh_gain x + sh_curvature x^2
+    x    = sum_shift + open + (sum_r + open_r) dI + sum_cubic dI^3 + (dI + leak) Tint / Cint
+
+where Tint is the time from the reset opening to the sample switch opening, 8 clock cycles. The wake current describes an integration that starts before the drain loops, the mirror and the bias have settled. Its error decays with the time since EN rose.
+
+In sleep (EN low) the buffer is off and its output clamp pulls VOUT to VSS, so the model gives 0 V. VCM and the integrator output are 0 V as well, and Cint is discharged. The hold node floats and keeps its value, so after a wake VOUT shows the old held value, limited by the buffer window, until the sample switch closes again.
+
+The charge on Cint is integrated exactly between events, with the current of the previous event. An event is any change of ids, idr, vdda or a sequencer output, and VOUT follows the ramp in steps of 10 ns.
+
+## 3 Parameters
+
+The parameter file holds one `name = number` line for each of the 23 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name or a line that is not `name = number` stops the simulation with $fatal.
+
+The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. Each column was written by `signoff sim signoff/vasgate.toml model --corner CORNER`, with the sample-and-hold sizing of design failures note 12, which leaves the file as spec/model/CORNER/vasgate.params under the out folder (build/me/model_tt2 and build/me/model2_CORNER here). The core is the extracted layout and the other blocks are the schematic.
+
+| Name | Meaning | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vcm_ratio | VCM against VDDA, V/V | dc | 0.40197 | 0.40365 | 0.40121 |
+| vcm_offset_mv | VCM at VDDA = 0 | dc | -4.072 | -6.646 | -3.121 |
+| mirror_error_pct | mirror output against Ir, at 3 uA | dc | 0.0080 | 0.0056 | 0.0085 |
+| cint_pf | effective Cint, from the ramp | integ | 9.064 | 8.023 | 10.163 |
+| leak_na | current into Cint at zero dI | integ | -0.0037 | 0.0178 | -0.0033 |
+| sum_shift_mv | SUM less VCM in integration, zero dI | integ | -0.007 | -0.021 | -0.017 |
+| sum_kohm | slope of the same against dI | integ | -23.508 | -32.481 | -17.748 |
+| sum_cubic_mv_per_ua3 | cubic term of the same | integ | -0.534 | -2.429 | -0.135 |
+| open_mv | Cint voltage at the reset opening, zero dI | integ | 0.127 | 0.005 | 0.138 |
+| open_kohm | slope of the same against dI | integ | 0.823 | 1.359 | 0.760 |
+| reset_mv | integrator output less VCM in reset, zero dI | integ | 0.095 | 0.443 | 0.012 |
+| reset_kohm | slope of the same against dI | integ | -19.159 | -27.729 | -14.126 |
+| integ_headroom_mv | integrator ceiling below VDDA | integ | 32.7 | 36.2 | 48.1 |
+| integ_floor_mv | integrator floor | integ | 52.1 | 1.1 | 53.0 |
+| sh_pedestal_mv | held output less VCM, sample at VCM | sh | 0.099 | 0.789 | -1.386 |
+| sh_gain | held output against sample, V/V | sh | 0.99133 | 0.98908 | 0.99012 |
+| sh_curvature_per_v | second-order term of the same | sh | -0.0016 | 0.0034 | 0.0007 |
+| vout_headroom_mv | buffer ceiling below VDDA | sh | 33.6 | 27.3 | 42.5 |
+| vout_floor_mv | buffer floor | sh | 265.9 | 348.3 | 498.4 |
+| wake_reference_us | time after EN at which the wake current is given | (set) | 10 | 10 | 10 |
+| wake_zero_pa | wake error current then, zero dI | wake | -24.1 | 535.9 | -15.4 |
+| wake_gain_ppm | wake error current then, per unit of dI | wake | -11.7 | 220.9 | -3.8 |
+| wake_tau_us | time constant of the wake error | wake | 1.061 | 0.866 | 1.020 |
+
+At tt the linear SUM shift (sum_kohm) takes 28.2 mV, or 5.7% of the span, off the full-scale output, which is more than the 4% of the design review because the integrator amplifier also charges Chold through the sample switch. The figure follows from the fitted values and was not run as a separate model.
+
+## 4 Testbenches
+
+Every run is an ngspice deck in this folder. model.tcl writes each into the run folder behind the corner's header, the netlist of the listed cells (bias, core, integrator, sample-and-hold and sequencer) and the array model bench/sgfet_array.spice. In the block runs the switch controls come from bench sources through sky130_fd_sc_hd buffers with 1 kOhm and 2 ns edges, in the sequencer's phases. The reference run is the top level itself, copied into the deck without its .include lines, so that its wiring, its wire loads and its sequencer are those of the product. Its flip-flops need a tighter tolerance (reltol 3e-5), which makes it the longest run of the bench. The runs are described in the following table.
+
+| Deck | Circuit | Result |
+|---|---|---|
+| dc.sp | bias and core, both arrays at 0 kPa, SUM held at VCM; VDDA swept over 0.9 to 1.1 of the corner supply; a third array swept from 0 to 500 kPa in 21 steps at the VD of the operating point | VCM against VDDA, mirror error, array currents |
+| integ.sp | bias, core, integrator and sample-and-hold, arrays replaced by 3 uA current sinks with 2 pF; five conversions at dI of 0 to 1.2 uA, then 8 us integrations at +1.8 uA and -1.8 uA | Cint from the ramp of V(OUT) - V(SUM), SUM shift, reset and opening levels, integrator window |
+| sh.sp | bias and sample-and-hold, IN ramped through 1 kOhm as the integrator ramps, to 0 to 0.6 V above 0.4 VDDA, then to 0.1 V and to VDDA | held output 2 us after the switch opens, against IN at the opening; buffer window |
+| wake.sp | two channels in reset with the sample switch closed, sensing arrays at 500 kPa and at 0 kPa, EN rising at 1 us, Gear integration | net current that the core draws from SUM |
+| channel.sp | the top level (spice/vasgate.spice) as built, its sequencer in kit cells, in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
+
+The wake error of an integration that starts t after EN is taken as the mean net current over the following 4 us, less its settled value. Its decaying tail, from the last sign change to the point where it falls under 2 ppm of full scale, is fitted with an exponential, and the error current is given at 10 us after EN, where the sequencer starts the first integration.
+
+The model is then run by bench/model/model_tb.sv in Icarus with the fitted file, the corner's VDDA, a 2 MHz clock and REQ with CONT high. It converts the transistor pair (0 kPa, then 500 kPa, from a cold start) and then each of the 21 array currents of the sweep, with the reference at its 0 kPa current. Each pair of currents is applied 1.2 us after the sample switch of the conversion before opens, and each output is read 2 us after its own opening, while VALID is high.
+
+## 5 Results
+
+The figures of the bench are defined in the following table.
+
+| Figure | Definition |
+|---|---|
+| span_error_pct | abs(span_model - span_transistor) / span_transistor x 100, both at 0 and 500 kPa with the same array currents |
+| span_error_signed_pct | the same with its sign |
+| inl_pct | worst distance of the model's VOUT from the line through its 0 and 500 kPa outputs, over the 21 sweep points, against Ids - Idr, as a percentage of that span (endpoint line) |
+| span_model_mv, span_transistor_mv | the two spans |
+| zero_error_mv | model VOUT less transistor VOUT at 0 kPa |
+| full_scale_na | Ids - Idr at 500 kPa |
+
+The results at the three corners are given in the following table, from the same runs as the parameters, on the working tree of commit cba6d6e with this bench, the model, the top-level reference and the sample-and-hold as committed next (the core extracted, the other blocks schematic). The run time is the wall time of `signoff sim` on one core, most of it in the reference run, from an earlier set of the same runs before the sample-and-hold was resized.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| span_error_pct | 0.0033 | 0.0473 | 0.0418 |
+| span_error_signed_pct | -0.0033 | -0.0473 | -0.0418 |
+| inl_pct | 0.091 | 0.241 | 0.012 |
+| span_model_mv | 496.86 | 549.12 | 449.74 |
+| span_transistor_mv | 496.87 | 549.38 | 449.93 |
+| zero_error_mv | 0.279 | 0.661 | 0.117 |
+| full_scale_na | 1200.5 | 1194.3 | 1206.3 |
+| run time, min | 5.8 | 5.7 | 5.7 |
+
+The model_span row (at most 3%, at tt) and the stretch row linearity (at most 1%) judge span_error_pct and inl_pct. Most of the nonlinearity is the cubic term of the SUM shift, which grows at ss_cold because the integrator amplifier's tail current falls there.
+
+The fitting code is tested by `tclsh tests/model.test`, with known-answer records of every block, worst-of checks in both orders, and missing or garbled inputs. The same file runs the model in Icarus against known answers and checks that it stops on a missing, incomplete or garbled parameter file.
+
+## 6 Use in a chip simulation
+
+A chip simulation compiles the model with the sequencer and passes a parameter file for its corner.
+
+    iverilog -g2012 -o chip.vvp chip_tb.sv model/vasgate.sv rtl/vasgate_seq.sv
+    make model CORNER=tt
+    vvp -n chip.vvp +vasgate_params=build/signoff/vasgate.sim.model/spec/model/tt/vasgate.params
+
+The parameter file is made by the model bench at the corner wanted (`make model` leaves it under build/signoff/vasgate.sim.model) and is not committed. The testbench drives vdda and the two array currents as reals, in volts and amperes, and clk, rst_n, req and cont as logic. The array currents are those drawn at VD (0.14 VDDA), and bench/sgfet_array.spice gives them against pressure. The model uses timeunit 1 ns.
+
+## 7 Limitations
+
+- At ss_cold the drain loops still ring 6 us to 11 us after EN, and the windowed wake error changes sign four times there. The exponential tail gives the right size of the first conversion's error (about 0.02% of span) but not its sign. An integration that starts earlier than the sequencer allows is modelled by that tail alone.
+- The droop of the hold node (0.061 mV at tt and 2.92 mV at ff_hot over 20 us, from the sh_hold bench) is not modelled.
+- The feedthrough of the integrator's reset step into the hold node is folded into the gain and pedestal at the opening.
+- VOUT falls to 0 V at once when EN falls, where the transistors discharge the 2 pF load through the buffer's output clamp in about a microsecond.
+- VCM follows VDDA at once, where the divider's decoupling gives it a pole near 0.2 MHz.
+- The arrays enter as currents, so their drain-voltage dependence and the drain loops' offsets are not modelled. The model holds no noise and no mismatch.
