@@ -19,16 +19,17 @@ enters a cascoded pfet_01v8 mirror whose gates are driven from its input
 by an nfet_01v8_lvt source follower, and the mirror output sources the
 same current into the sum node. Only the difference current leaves the sum
 node, into the virtual ground of a switched integrator at VCM. After
-exactly eight clock cycles the integrator output is sampled onto Chold and
-buffered to VOUT.
+exactly eight clock cycles the integrator output is sampled onto Chold
+(1.5 pF) and buffered to VOUT.
 
     VOUT = VCM + (Is - Ir) Tint / Cint
 
 With Tint = 4 us and Cint = 9.06 pF, the full-scale difference current of
-1.2 uA gives 0.53 V. VD (0.14 VDDA) and VCM (0.40 VDDA) come from one
-res_xhigh_po divider that is open in sleep. A SystemVerilog sequencer,
-synthesised into sky130_fd_sc_hd cells, runs the phases from the system
-clock.
+1.2 uA gives 0.53 V, less about 6% that the integrator amplifier needs at
+its input to deliver the current (section 9). VD (0.14 VDDA) and VCM
+(0.40 VDDA) come from one res_xhigh_po divider that is open in sleep. A
+SystemVerilog sequencer, synthesised into sky130_fd_sc_hd cells, runs the
+phases from the system clock.
 
 2 Pins
 ======
@@ -52,6 +53,9 @@ VALID      output     high while VOUT holds a finished conversion
 3 Operation
 ===========
 
+3.1 Sequence
+------------
+
 A rising edge of REQ, synchronised to CLK, starts a conversion. The phases
 are given in the following table, in cycles of a 2 MHz clock.
 
@@ -67,14 +71,36 @@ HOLD        2 or    sample open; the reset switch closes one cycle into HOLD,
             more    after Chold is isolated, and VALID rises one cycle later
 ==========  ======  ==========================================================
 
+The timing of a single-mode conversion is drawn below, one character a
+clock cycle, with cycle 0 at the rise of EN. The state row reads S for
+SLEEP, W for WAKE, T for SETTLE, I for INTEGRATE and H for HOLD.
+
+::
+
+    state    SSSWWWWWWWWWWWWWWTTTTTTIIIIIIIIHHHHHHHHSS
+    cycle       |    .    |    .    |    .    |    .
+    REQ      _#####################################___
+    EN       ___####################################__
+    RESET    ___####################_________#######__
+    SAMPLE   ____________________###########__________
+    SAMPLE_N ####################___________##########
+    VALID    _________________________________#####___
+
+EN rises on the second or third clock edge after REQ, so the first VALID
+comes 16.0 to 16.5 us after the REQ edge, depending on the phase of REQ
+against CLK. The reset switch opens 10 us after EN, once the bias, the
+drain loops and the mirror have settled, so the first conversion after a
+wake is a settled one at every corner (row first_conversion).
+
+3.2 Modes
+---------
+
 In single mode (CONT low) the output is held while REQ stays high, and the
-macro sleeps when REQ falls. In continuous mode HOLD lasts two cycles and
-is followed by SETTLE, so a conversion is finished every 8 us, and VALID
-stays high from the end of HOLD until the sample switch closes again,
-1.5 us later. The first VALID comes 16.0 to 16.5 us after the REQ edge,
-depending on the phase of REQ against CLK, and that first conversion is a
-settled one at every corner (row first_conversion). Every conversion in
-single mode is such a first conversion.
+macro sleeps when REQ falls. Every single-mode reading is a first
+conversion after a wake. In continuous mode HOLD lasts two cycles and is
+followed by SETTLE, so a conversion is finished every 8 us, and VALID stays
+high from two cycles into HOLD until the sample switch closes again,
+1.5 us later.
 
 VALID falls with REQ. A low level on REQ of any width clears the first
 synchroniser stage and the registered VALID at once, and VALID stays low
@@ -84,22 +110,33 @@ released starts a conversion. If REQ falls during a conversion, the macro
 goes to sleep on the next clock edge and Cint is shorted while EN is low,
 so every node stays inside the rails (row stop_in_integration).
 
-The held output droops by junction leakage of the sample switch. The hold
-is specified for 20 us, over which the droop is held to 5 mV (hold_droop).
+3.3 Hold time
+-------------
+
+The held output droops by the leakage of the hold node. The hold is
+specified for 20 us from the rise of VALID, over which the droop is at
+most 2.92 mV at ff_hot in the sign-off run and 3.65 mV at the worst range crossing (ff_hot_px) (row hold_droop, from 1.4 V). That is about 2.8 kPa at
+1.06 mV/kPa. Over the 1 us HOLD of continuous mode it is below 0.2 mV. A
+host that reads VOUT later than 20 us after VALID accepts a droop that
+grows in proportion, about 0.15 mV/us at ff_hot.
 
 4 Results
 =========
 
-The figures below are those of the sign-off run named in the README
-(commit 8dbb2a7, .ci/run in a fresh clone), at the corners of the sign-off
-configuration: tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high
-resistance and low capacitance; ff_hot at 1.98 V, 125 C, low resistance and
-high capacitance. The core is simulated from its extracted layout, and the
-other blocks from the schematic with junction areas and estimated wire
-loads between blocks.
+Every figure in this section comes from the sign-off run of commit 902b88a
+(``.ci/run`` in a fresh clone, next to a copy of the shared documents, with
+an empty HOME), unless another run is named. Both configurations ended
+SIGNOFF PASS, and build and sign-off took 1532 s on 8 cores. The corners
+are tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high resistance and low
+capacitance; ff_hot at 1.98 V, 125 C, low resistance and high capacitance.
+The core is simulated from its extracted layout (capacitance only), and the
+bias, integrator and sample-and-hold from the schematic with junction areas
+and estimated wire loads between blocks.
 
-The following table gives the worst figure of each row, where it occurs and
-which netlist gave it.
+The following table gives the worst figure of each row, where it occurs,
+its distance from the limit and the netlist or model that gave it. The
+first twenty rows are the specification's and the lock's, the last eight
+the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -108,161 +145,398 @@ which netlist gave it.
      - Limit
      - Worst
      - Where
-     - Netlist
+     - Margin
+     - Source
    * - Output span, 0 to 500 kPa
      - at least 400 mV
-     - 451.4 mV
+     - 449.8 mV
      - ff_hot
+     - 49.8 mV
      - core extracted, rest schematic
    * - Output ramp slope lost in the last quarter of integration at 500 kPa
      - at most 3 %
-     - 0.142 %
+     - 0.101 %
      - ss_cold
+     - 2.90 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current, typical
      - at most 2 %
-     - 0.141 %
+     - 0.209 %
      - tt
+     - 1.79 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current
      - at most 2 %
-     - 0.451 %
+     - 0.656 %
      - ss_cold
+     - 1.34 %
      - core extracted, rest schematic
    * - Wake-up, REQ to the VALID of the first conversion within 1% of span
      - at most 20 us
      - 16.40 us
      - ss_cold
+     - 3.60 us
      - core extracted, rest schematic
-   * - Zero-pressure offset before trim, 3 sigma of 30 samples
+   * - Zero-pressure offset before trim, mean and 3 sigma of 30 samples
      - within ±40 kPa
-     - 18.15 kPa
+     - -18.27 kPa
      - tt
+     - 21.73 kPa
      - core extracted, rest schematic
    * - Drain-regulation loop phase margin
      - at least 55 deg
      - 63.5 deg
      - ss_cold
+     - 8.5 deg
      - core extracted, rest schematic
    * - Integrator amplifier phase margin
      - at least 55 deg
-     - 74.0 deg
-     - tt
+     - 78.2 deg
+     - ss_cold
+     - 23.2 deg
      - core extracted, rest schematic
    * - Output buffer phase margin
      - at least 55 deg
      - 78.4 deg
      - ff_hot
+     - 23.4 deg
      - core extracted, rest schematic
    * - Bias start-up from zero current
      - at most 5 us
      - 2.67 us
      - ss_cold
+     - 2.33 us
      - schematic (bias only)
    * - Active supply current, sensor currents included
      - at most 35 uA
      - 28.88 uA
      - tt
+     - 6.12 uA
      - core extracted, rest schematic
    * - Power-down current, sequencer excluded
      - at most 1 uA
-     - 0.0079 uA
+     - 0.0078 uA
      - ff_hot
+     - 0.992 uA
      - core extracted, rest schematic
    * - Model span against transistors
      - at most 3 %
-     - not measured
-     - 
-     - pending, no model
-   * - Sequencer rows (self-checking bench, reset, flow, setup, hold)
-     - as locked
-     - not measured
-     - 
-     - pending, not built
+     - 0.0033 %
+     - tt
+     - 2.997 %
+     - model against the top level, core extracted
+   * - Sequencer self-checking bench
+     - 0 failures
+     - 0
+     - (logic)
+     -
+     - RTL and gate netlist in Icarus
+   * - Sequencer outputs unknown after reset
+     - 0 outputs
+     - 0
+     - (logic)
+     -
+     - RTL and gate netlist in Icarus
+   * - Sequencer routing and DRC violations
+     - 0
+     - 0
+     - (flow)
+     -
+     - stock flow, sky130hd
+   * - Sequencer worst setup slack, 5% derate
+     - at least 0 ns
+     - 2.829 ns
+     - slow
+     - 2.829 ns
+     - stock flow, routed, OpenRCX
+   * - Sequencer worst hold slack, 5% derate
+     - at least 0 ns
+     - 0.108 ns
+     - fast
+     - 0.108 ns
+     - stock flow, routed, OpenRCX
    * - Input-referred noise, rms (stretch)
      - at most 1 kPa
-     - 0.294 kPa
+     - 0.303 kPa
      - ff_hot
-     - core extracted, rest schematic
-   * - Read-out nonlinearity (stretch, model)
+     - 0.697 kPa
+     - .noise estimate, core extracted, rest schematic
+   * - Read-out nonlinearity (stretch)
      - at most 1 %
-     - not measured
-     - 
-     - pending, no model
+     - 0.241 %
+     - ss_cold
+     - 0.759 %
+     - model
    * - Subtracting mirror systematic error
      - within ±0.2 %
      - 0.0080 %
      - tt
+     - 0.192 %
      - core extracted
    * - Mirror follower loop phase margin
      - at least 55 deg
      - 66.3 deg
      - ss_cold
+     - 11.3 deg
      - schematic mirror (the bench breaks the loop in its own copy)
    * - Sample switch least conductance over 0.6 to 1.4 V
      - at least 50 uS
-     - 81.9 uS
+     - 74.1 uS
      - ss_cold
+     - 24.1 uS
      - schematic (sample-and-hold only)
    * - Held output droop over a 20 us hold from 1.4 V
      - at most 5 mV
-     - 3.91 mV
+     - 2.92 mV
      - ff_hot
+     - 2.08 mV
      - schematic (sample-and-hold only)
    * - First conversion from cold and after a 1 us sleep against the settled one
      - at most 1 % of span
-     - 0.058 %
+     - 0.052 %
      - ss_cold
+     - 0.95 %
      - core extracted, rest schematic
    * - Output when VALID rises against the end of the hold
      - at most 0.2 % of span
-     - 0.095 %
+     - 0.073 %
      - ff_hot
+     - 0.127 %
      - core extracted, rest schematic
    * - Least voltage on SUM, DS and DR after a stop in an integration
      - at least -0.1 V
      - -0.0039 V
      - ss_cold
+     - 0.096 V
      - core extracted, rest schematic
    * - Result error for a 10 mV VDDA step in an integration
      - within ±1 mV
-     - -0.924 mV
+     - -0.916 mV
      - ss_cold
+     - 0.084 mV
      - core extracted, rest schematic
 
-The crossings of the supply, temperature and passive ranges beyond these
-corners are given in the crossings results document, with the two misses of
-the hold droop at 1.62 V and 125 C that remain open.
+The range crossings beyond these three corners (ten pairings of process,
+supply, temperature and passives) were run once outside CI by ``make
+crossings`` on 902b88a's netlists and are given in the crossings results
+document. Every row is met there. The least margins are the first
+conversion at ss_cold_rtc_combined (0.43% of span, with the bias resistor
+18% above its room-temperature value) and the hold droop at ff_hot_px
+(3.65 mV).
 
-5 Block notes
-=============
+The channel at tt is plotted below (``make plots``, a channel run at tt on
+the same netlists). It shows the single-mode conversion from cold, the
+1 us sleep and the continuous conversions at 500, 0 and 250 kPa.
 
-5.1 Bias
---------
+.. image:: plots/channel_tt.png
+
+5 Supply
+========
+
+The active supply current is 28.88 uA at 1.8 V, 27 C and tt, from VDDA and
+VDDD together with both sensor currents, over the active window of a
+single-mode conversion at 500 kPa. At ff_hot the same bench gives
+42.89 uA. In sleep, with the sensor gate bias removed and the sequencer
+excluded, VDDA draws 0.13 nA at tt and 7.8 nA at ff_hot. Every gate is
+pulled to its off rail in sleep, and the divider is open.
+
+VCM follows VDDA (VCM = 0.402 VDDA - 4.1 mV at tt, 0.404 VDDA - 6.6 mV at
+ss_cold and 0.401 VDDA - 3.1 mV at ff_hot, from the model's block run of the
+bias). The zero-pressure output is therefore ratiometric to VDDA, while the
+span is set by Tint, Cint and the sensor currents and does not follow VDDA.
+A reading must be referred to 0.40 VDDA, or the VDDA of the conversion
+must be known. For a 10 mV step of VDDA halfway through an integration the
+result moved by -0.68 to -0.92 mV against 0.40 VDDA over the three corners
+(row supply_step). The output window reaches from about 0.27 V to VDDA
+less 34 mV at tt.
+
+6 Noise
+=======
+
+ngspice has no periodic noise analysis, so the input-referred noise is an
+estimate. The channel is held in its integrating state by a noiseless
+10 MOhm across Cint, the output noise density of .noise is referred to a
+current at the sensing drain, and the density is weighted by the
+integrator's window, a sinc squared of 4 us (noise bandwidth 125 kHz). The
+kT/C noise of Chold (1.5 pF) and of Cint at reset is added. The result is
+0.248 kPa rms at tt, 0.218 kPa at ss_cold and 0.303 kPa at ff_hot, of which
+the read-out's own devices give 0.242, 0.211 and 0.298 kPa.
+
+The sensor arrays are noiseless bench models, so their own noise is not in
+these figures. Both arrays work in weak inversion, so each carries about
+the full shot noise 2qI. Over the same 125 kHz the two arrays give
+0.49 nA rms at 0 kPa (6.0 uA in all) and 0.54 nA at 500 kPa (7.2 uA),
+0.20 to 0.22 kPa at 2.4 nA/kPa. This is a hand estimate and was not
+simulated. Added in quadrature, the estimate at ff_hot is about 0.37 kPa.
+
+7 Offset
+========
+
+The zero-pressure offset before trim was run as 30 mismatch samples with
+fixed seeds at tt, one conversion at 0 kPa from a cold wake and one at
+500 kPa each. The offset of a sample is its output at 0 kPa less VCM, over
+its own span per 500 kPa. The mean is -0.22 kPa and the sample standard
+deviation 6.02 kPa, so mean and 3 sigma reach -18.27 kPa and 17.83 kPa,
+against ±40 kPa. The spread is plotted below (``make plot-offset`` on the
+samples of the sign-off run).
+
+.. image:: plots/offset_tt.png
+
+A one-point trim with the reference array is later work.
+
+8 Model
+=======
+
+model/vasgate.sv is a real-number model of the channel for chip
+simulation. It instantiates the sequencer RTL, so its VALID and switch
+timing are those of the product, and it computes VOUT from the difference
+current with the terms that the transistors show: the VCM line against
+VDDA, the mirror error, the effective Cint, the shift of SUM below VCM
+while the integrator amplifier delivers the current (5.7% of the span at
+tt), the levels at reset and at its opening, the sample-and-hold's
+pedestal, gain and curvature, both output windows and a wake error that
+decays with the time since EN. Its 23 parameters come from block runs that
+the model bench makes at the corner wanted. The bench then compares the
+model's span with a transistor run of the top level as built, from a cold
+start, and computes the read-out's nonlinearity from the model over 21
+pressures.
+
+The model bench's figures are given in the following table.
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+Span, model, mV                        496.86    549.12    449.74
+Span, top-level transistors, mV        496.87    549.38    449.93
+Span error, %                          -0.0033   -0.0473   -0.0418
+Output at 0 kPa, model less run, mV    0.279     0.661     0.117
+Nonlinearity, endpoint line, %         0.091     0.241     0.012
+=====================================  ========  ========  ========
+
+VOUT against pressure is plotted below for the model at the three corners,
+with the transistor points at 0 and 500 kPa. The curve against pressure
+follows the sensor's capacitance law. Against the difference current the
+read-out is straight within the nonlinearity above.
+
+.. image:: plots/transfer.png
+
+The model's parameters, their runs and its limits are described with the
+model bench (bench/model). The hold droop, the divider's pole and noise
+are not modelled.
+
+9 Sequencer
+===========
+
+The sequencer is checked in two ways. A self-checking testbench around the
+model and the sequencer RTL runs 1161 cases (REQ low pulses of 0.1 to 2
+clock periods at seven phases in every state of both modes, RST_N in every
+state, REQ rises at 16 phases, CONT changes including HOLD, and random
+sequences), once on the RTL and once on the gate netlist in
+sky130_fd_sc_hd cells. It checks EN, RESET, SAMPLE, SAMPLE_N and VALID
+cycle by cycle against a reference of the sequence, and that VALID marks
+only a settled result of a conversion that began after the last REQ rise.
+It found no failure. A reset test in Icarus asserts RST_N from an unknown
+power-up state and in every state, and found no unknown output on either
+view.
+
+The sequencer was also taken through the stock OpenROAD flow for sky130hd
+(91 cells, 1027 um2), routed with no router DRC, KLayout DRC, antenna or
+electrical violation, and timed alone at a slow corner (ss, -40 C, 1.60 V)
+and a fast one (ff, -40 C, 1.95 V) with a 5% derate. The worst setup slack
+is 2.829 ns and the worst hold slack 0.108 ns. The kit's libraries stop at
+1.60 and 1.95 V, 20 mV below and 30 mV short of the supply range. The flow,
+its constraints and their reasons are described with the flow (flow).
+
+10 Planted faults
+=================
+
+Each fault is a patch applied by sign-off to a copy of the project, and
+must turn a passing row into a failing one. All four were caught in the
+sign-off run, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure under the fault
+   * - top_sample_swap
+     - SAMPLE and SAMPLE_N swapped at the sample-and-hold pins of the top level
+     - model_span
+     - 48245 % at tt
+   * - sh_switch_well
+     - the sample switch pfet's n-well tied to IN instead of the hold node
+     - hold_droop
+     - 82 to 155 mV
+   * - seq_valid_early
+     - VALID one cycle into HOLD instead of two
+     - seq_bench
+     - 13858 failures
+   * - core_layout_mirror_side
+     - one output unit of the mirror drawn on the input side (vasgate_core configuration)
+     - LVS of the core
+     - widths differ
+
+The first fault leaves every block as it was, so the model, whose
+parameters come from block runs, keeps its span while the top level loses
+it.
+
+11 Block notes
+==============
+
+11.1 Bias
+---------
 
 The beta multiplier runs its NMOS pair in weak inversion, degenerated by
 96 kOhm of res_xhigh_po, and its start-up holds no static current. Note
 that ngspice drops the resistor's temperature coefficient, so in silicon
-the bias currents will move further over temperature than simulated. Every
+the bias currents will move further over temperature than simulated. The
+rtc crossings move the resistor to the corner's temperature by hand. Every
 consumer was sized to meet its need at 0.55 of its typical current. In
 sleep the top of the divider is clamped to VSS, which removes a false
-operating point of the kit's resistor model (doc/failures.rst, note 4).
+operating point of the kit's resistor model (design failures, note 4).
 
-5.2 Core
---------
+11.2 Core
+---------
 
 The mirror's main devices are four fingers of W 3.5 um, L 11 um each
 (154 um2), in ABBAABBA order. The cascode gates share the main gate node,
 which keeps the main devices' VSD between 0.27 and 0.40 V at every corner
-and tracks the real 3 uA. The core is drawn in Magic (36,128 um2), and its
-layout is described with its testbenches in bench/core. The block benches
-and their tables are in bench/core, bench/bias, bench/ota and bench/sh.
+and tracks the real 3 uA. The core is drawn in Magic (36,128 um2), with
+zero DRC errors and an LVS match in the sign-off run, and its layout is
+described with its testbenches in bench/core.
 
-6 Not yet done
-==============
+.. image:: plots/core_layout.png
 
-The following parts of the specification are not built yet, and each
-stands in signoff/pending: the real-number model and its comparison, the
-sequencer's self-checking bench and stock flow run, and the planted
-circuit and logic faults. The bias, integrator and sample-and-hold blocks
-are not drawn.
+11.3 Sample-and-hold
+--------------------
+
+The sample switch is an nfet_01v8_lvt (W 6 um, L 0.35 um) beside a
+pfet_01v8 (W 16 um, L 0.2 um) whose well is tied to the hold node, with
+antiphase dummies and a 1.5 pF Chold. Neither device is at minimum
+length. The longer nfet conducts more in the middle of the window, and the
+longer pfet leaks less at 1.62 V and 125 C (design failures, note 12).
+
+12 Not verified
+===============
+
+The following is not verified, or verified only in part.
+
+- The bias, integrator and sample-and-hold are not drawn, so those parts
+  of every bench are the schematic with estimated wire loads.
+- The sequencer's routed layout has no LVS, and no sign-off DRC deck beyond
+  the flow's own was run on it. The kit has no timing library at 1.62 V or
+  1.98 V.
+- The sequencer testbench never moves REQ or CONT within 2% of a period
+  of a clock edge, so the synchronisers' metastability is not exercised.
+- The noise figures are estimates from .noise, and the sensor's own noise
+  is a hand estimate.
+- The model does not hold the droop of the hold node, the divider's pole
+  or noise. At ss_cold its wake term gives the size of the first
+  conversion's error but not its sign.
+- REQ to the first VALID is 16.4 us. A wake near 12 us would need a
+  precharge of the drain OTAs' cascode gates, which is not built.
+- The temperature coefficient of res_xhigh_po differs between the kit's
+  ngspice model files and its combined library, and ngspice drops it. Both
+  were tried as range crossings.

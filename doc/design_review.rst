@@ -189,7 +189,7 @@ The following table lists the findings with their fixes and cover.
      - model
      - The model takes the shift of SUM against the difference current,
        linear and cubic, from a block run of the integrator at the same
-       corner. At tt it takes 5.4% off the span.
+       corner. At tt it takes 5.7% off the span.
      - row model_span (model bench against the top level at tt)
    * - L7
      - SAMPLE and SAMPLE_N came from two flip-flops with an unmeasured

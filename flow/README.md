@@ -89,7 +89,7 @@ Neither the Liberty nor the SDC sets a fanout limit, so the fanout part of elect
 
 ## 6 Results
 
-The figures below come from `NUM_CORES=2 signoff sim signoff/vasgate.toml seqflow --out build/h_flow/sim`, on the flow's first version. Four such runs on 2 cores took 55 to 66 s each, with identical figures.
+The figures below come from `NUM_CORES=2 signoff sim signoff/vasgate.toml seqflow --out build/h_flow/sim`, on the flow's first version. Four such runs on 2 cores took 55 to 66 s each, with identical figures, and the sign-off run of commit 902b88a (`.ci/run`, 8 cores) printed the same figures.
 
 | Figure | Value |
 |---|---|

@@ -126,6 +126,8 @@ The results at the three corners are given in the following table, from the same
 | full_scale_na | 1200.5 | 1194.3 | 1206.3 |
 | run time, min | 5.8 | 5.7 | 5.7 |
 
+The sign-off run of commit 902b88a (`.ci/run` in a fresh clone) printed the same figures and parameters at all three corners.
+
 The model_span row (at most 3%, at tt) and the stretch row linearity (at most 1%) judge span_error_pct and inl_pct. Most of the nonlinearity is the cubic term of the SUM shift, which grows at ss_cold because the integrator amplifier's tail current falls there.
 
 The fitting code is tested by `tclsh tests/model.test`, with known-answer records of every block, worst-of checks in both orders, and missing or garbled inputs. The same file runs the model in Icarus against known answers and checks that it stops on a missing, incomplete or garbled parameter file.

@@ -66,7 +66,7 @@ tests/seqbench.test checks the parsing of the logs against the known answers in 
 
 ## 6 Results
 
-The figures below were printed by `signoff sim signoff/vasgate.toml seqbench --out build/h_seq/sim` on the working tree based on commit cba6d6e, with model/vasgate.sv and the netlist of `make seq`. The run took 40 s on one core.
+The figures below were printed by the seqbench command in the sign-off run of commit 902b88a (`.ci/run` in a fresh clone), with model/vasgate.sv and the netlist of `make seq`. A `signoff sim` run of the same bench took 40 s on one core.
 
 | Run | Cases | Failed cases | Checks made | Failures | Reset unknowns |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The calibration case recorded VOUT from 0.720 V at level 0 to 1.232 V at level 1
 
 ## 7 Planted fault
 
-tests/faults/seq_valid_early.patch sets VALID_DELAY_CYCLES to 1, so VALID rises on the edge that closes the reset switch, one cycle early. Applied with `patch -p1` to a copy of the project outside the tree, the bench printed failures = 6929 with the netlist left as built (all from the RTL run: 2299 pins, 2299 valid_pin, 2318 valid_timing, 13 no_valid), and failures = 13858 after `make seq` rebuilt the netlist from the patched RTL. 1156 of the 1161 cases failed in each run. reset_unknowns stayed at 0.
+tests/faults/seq_valid_early.patch sets VALID_DELAY_CYCLES to 1, so VALID rises on the edge that closes the reset switch, one cycle early. Applied with `patch -p1` to a copy of the project outside the tree, the bench printed failures = 6929 with the netlist left as built (all from the RTL run: 2299 pins, 2299 valid_pin, 2318 valid_timing, 13 no_valid), and failures = 13858 after `make seq` rebuilt the netlist from the patched RTL. The sign-off run of 902b88a plants it with `make seq` as its build and gave the same 13858. 1156 of the 1161 cases failed in each run. reset_unknowns stayed at 0.
 
 ## 8 Limits
 
