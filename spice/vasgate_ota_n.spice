@@ -12,10 +12,10 @@ xinvn  enn  EN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.145  as=
 xbias   IB   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10    l=2   ad=2.9     as=2.9     pd=20.58  ps=20.58  ; PMOS unit, IB pin stays above 0.4 V at ss_cold
 xrefn   bn   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10    l=2   ad=2.9     as=2.9     pd=20.58  ps=20.58  ; one unit into the NMOS reference
 xdion   bn   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=4     l=2   ad=1.16    as=1.16    pd=8.58   ps=8.58   ; NMOS unit, same as a tail unit
-xrefc   cn   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10    l=8   ad=2.9     as=2.9     pd=20.58  ps=20.58  ; about a fifth of a unit
+xrefc   cn   IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10    l=8   ad=2.9     as=2.9     pd=20.58  ps=20.58  ; a quarter of a unit, W/L 1.25 against 5
 xdioc1  cn   cn  cnm   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; weak stacked diode, mirror drains 0.2 to 0.4 V
 xdioc2  cnm  cn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42  l=16  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; second half of the stacked diode
-xsinkc  cp   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2     l=8   ad=0.58    as=0.58    pd=4.58   ps=4.58   ; about a fifth of a unit
+xsinkc  cp   bn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2     l=8   ad=0.58    as=0.58    pd=4.58   ps=4.58   ; an eighth of a unit, W/L 0.25 against 2
 xdiop   cp   cp  cpm   VDDA  sky130_fd_pr__pfet_01v8  w=1     l=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   ; same L and density as the PMOS cascodes
 xdiopt  cpm  cp  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1     l=12  ad=0.29    as=0.29    pd=2.58   ps=2.58   ; self-cascode top sets the folding source VSD
 
