@@ -506,6 +506,85 @@ proc measure::noise {table window extra_kpa} {
 }
 
 # ------------------------------------------------------------------
+# Over-range
+# ------------------------------------------------------------------
+
+namespace eval measure {
+    # pressure of each conversion of the over-range bench, in kPa, in order
+    variable overrange_continuous {500 0 500 600 700 800 1000 500 500 1000 0 0 800 0}
+    variable overrange_single     {500 600 700 800 1000}
+}
+
+# Least step between consecutive readings, in mV.
+proc measure::least_step {readings} {
+    need $readings 2 "readings"
+    set least ""
+    foreach lower [lrange $readings 0 end-1] upper [lrange $readings 1 end] {
+        set step [expr {1000.0 * ($upper - $lower)}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+        }
+    }
+    return $least
+}
+
+# Conversions 3 to 7 of continuous mode and the five single-mode ones are
+# the rising series 500 to 1000 kPa. Each return into range (8 after 1000,
+# 11 after 1000, 14 after 800) is held against the next conversion at the
+# same pressure, or against 12 for the last one.
+proc measure::overrange {table} {
+    variable overrange_continuous
+    variable overrange_single
+    set list [conversions $table]
+    set count [expr {[llength $overrange_continuous] + [llength $overrange_single]}]
+    if {[llength $list] != $count} {
+        error "[llength $list] conversions found, $count expected"
+    }
+    set k 0
+    foreach conversion $list {
+        set out([incr k]) [dict get $conversion vout]
+    }
+
+    set figures [dict create]
+    set span [expr {$out(9) - $out(12)}]
+    if {$span <= 0} {
+        error "the output at 500 kPa is not above the one at 0 kPa"
+    }
+    dict set figures span_mv [expr {1000.0 * $span}]
+
+    set continuous {}
+    foreach k {3 4 5 6 7} {
+        set pressure [lindex $overrange_continuous [expr {$k - 1}]]
+        dict set figures continuous_${pressure}_v $out($k)
+        lappend continuous $out($k)
+    }
+    set single {}
+    set offset [llength $overrange_continuous]
+    foreach pressure $overrange_single {
+        set value $out([incr offset])
+        dict set figures single_${pressure}_v $value
+        lappend single $value
+    }
+    set continuous_step [least_step $continuous]
+    set single_step [least_step $single]
+    dict set figures continuous_step_mv $continuous_step
+    dict set figures single_step_mv $single_step
+    dict set figures least_step_mv [expr {min($continuous_step, $single_step)}]
+
+    set worst 0.0
+    foreach {name first settled} {after_1000_500 8 9 after_1000_0 11 12 after_800_0 14 12} {
+        set error [expr {100.0 * ($out($first) - $out($settled)) / $span}]
+        dict set figures ${name}_v $out($first)
+        dict set figures ${name}_pct $error
+        set worst [expr {max($worst, abs($error))}]
+    }
+    dict set figures settled_500_v $out(9)
+    dict set figures settled_0_v $out(12)
+    dict set figures recovery_pct $worst
+    return $figures
+}
+
+# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 
@@ -531,6 +610,7 @@ proc measure::main {arguments} {
     switch -- $bench {
         channel { print [channel $table] }
         offset  { print [offset $table] }
+        overrange { print [overrange $table] }
         supply  { print [supply $table] }
         noise   {
             # kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at

@@ -2,7 +2,7 @@
 * vasgate_ota_n.spice  folded-cascode OTA with NMOS input pair
 * ------------------------------------------------------------------
 
-.subckt vasgate_ota_n VDDA VSS EN INP INN OUT IB
+.subckt vasgate_ota_n VDDA VSS EN INP INN OUT IB FOLD
 
 * enable inverter
 xinvp  enn  EN  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; logic only, no static current
@@ -27,21 +27,21 @@ xtail4  tail  bn  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4  l=2  ad=1.16  as=1.16 
 xtail5  tail  bn  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4  l=2  ad=1.16  as=1.16  pd=8.58  ps=8.58  ; tail unit
 
 * input pair
-xinp  fp  INP  tail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2  ad=5.8  as=5.8  pd=40.58  ps=40.58  ; weak inversion, 40 um2 for 1 to 2 mV offset
+xinp  FOLD  INP  tail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2  ad=5.8  as=5.8  pd=40.58  ps=40.58  ; weak inversion, 40 um2 for 1 to 2 mV offset
 xinn  fn  INN  tail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2  ad=5.8  as=5.8  pd=40.58  ps=40.58  ; matches xinp
 
 * folding sources
-xtopp1  fp  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; four units, 4 x IB a side
-xtopp2  fp  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
-xtopp3  fp  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
-xtopp4  fp  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
+xtopp1  FOLD  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; four units, 4 x IB a side
+xtopp2  FOLD  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
+xtopp3  FOLD  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
+xtopp4  FOLD  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
 xtopn1  fn  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
 xtopn2  fn  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
 xtopn3  fn  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
 xtopn4  fn  IB  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58  ; source unit
 
 * cascodes
-xcaspp  dp   cp  fp  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  ; weak inversion, small VSD so OUT reaches VDDA - 0.25 V
+xcaspp  dp   cp  FOLD  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  ; weak inversion, small VSD so OUT reaches VDDA - 0.25 V
 xcaspn  OUT  cp  fn  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  ; matches xcaspp
 xcasnp  dp   cn  ap  VSS   sky130_fd_pr__nfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   ; weak inversion, low VGS
 xcasnn  OUT  cn  an  VSS   sky130_fd_pr__nfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   ; matches xcasnp

@@ -34,6 +34,6 @@ xdump  hold  SAMPLE    hold  hold  sky130_fd_pr__pfet_01v8      w=14.3 l=0.2  ad
 xchold  hold  VSS  sky130_fd_pr__cap_mim_m3_1  w=27.3  l=27.3  ; 1.5 pF at tt, droop under 3.7 mV in 20 us at every crossing
 
 * output buffer
-xbuf  VDDA  VSS  EN  hold  FB  OUT  IB  vasgate_ota_n
+xbuf  VDDA  VSS  EN  hold  FB  OUT  IB  fold  vasgate_ota_n
 
 .ends vasgate_sh

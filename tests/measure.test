@@ -454,6 +454,71 @@ test noise-double "twice the window halves the noise power" -body {
 } -result 1
 
 # ------------------------------------------------------------------
+# Over-range
+# ------------------------------------------------------------------
+
+# Conversions of 8 us from 10 us on, VALID high for the last 0.8 us of
+# each hold; outputs: held VOUT of each conversion.
+proc overrange_record {outputs} {
+    set table [dict create]
+    foreach name {time valid reset_sw sample_sw vout} {
+        dict set table $name {}
+    }
+    set count [llength $outputs]
+    set last [expr {int((10e-6 + 8e-6 * $count) / 100e-9)}]
+    for {set n 0} {$n <= $last} {incr n} {
+        set t [expr {$n * 100e-9}]
+        set valid 0.0
+        set reset 1.8
+        set sample 1.8
+        set vout 0.72
+        for {set k 0} {$k < $count} {incr k} {
+            set start [expr {10e-6 + 8e-6 * $k - 50e-9}]
+            set stop [expr {$start + 4e-6}]
+            set end [expr {$stop + 1.5e-6}]
+            if {$t >= $start && $t < $stop} {
+                set reset 0.0
+            }
+            if {$t >= $stop && $t < $end} {
+                set sample 0.0
+                set vout [lindex $outputs $k]
+            }
+            if {$t >= $stop + 0.5e-6 && $t < $end} {
+                set valid 1.8
+            }
+        }
+        foreach name {time valid reset_sw sample_sw vout} value [list $t $valid $reset $sample $vout] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# continuous 500 0 500 600 700 800 1000 500 500 1000 0 0 800 0 kPa, then
+# single 500 600 700 800 1000 kPa
+set overrange_good {1.20 0.70 1.20 1.40 1.55 1.58 1.58 1.201 1.20 1.58 0.70 0.70 1.58 0.702
+                    1.20 1.40 1.55 1.58 1.58}
+
+test overrange-monotonic "a series that rises and clips has a least step of zero" -body {
+    figure [measure::overrange [overrange_record $overrange_good]] least_step_mv
+} -result 0
+
+test overrange-fold "a series that folds back at 1000 kPa in single mode steps down" -body {
+    set outputs [lreplace $overrange_good end end 1.50]
+    figure [measure::overrange [overrange_record $outputs]] least_step_mv
+} -result -80
+
+test overrange-recovery "1 mV after 1000 kPa and 2 mV after 800 kPa at 0.5 V span" -body {
+    set figures [measure::overrange [overrange_record $overrange_good]]
+    list [format %.3f [dict get $figures after_1000_500_pct]] \
+         [format %.3f [dict get $figures recovery_pct]]
+} -result {0.200 0.400}
+
+test overrange-count "a record with a conversion missing fails" -body {
+    measure::overrange [overrange_record [lrange $overrange_good 0 end-1]]
+} -returnCodes error -match glob -result "18 conversions found, 19 expected"
+
+# ------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------
 

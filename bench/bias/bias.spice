@@ -27,8 +27,8 @@ xota_s  VDDA_LOAD 0 EN VD fb_s out_s IBS  vasgate_ota_p
 vls_s   out_s fb_s 0.4
 xota_r  VDDA_LOAD 0 EN VD fb_r out_r IBR  vasgate_ota_p
 vls_r   out_r fb_r 0.4
-xinteg  VDDA_LOAD 0 EN VCM out_i out_i IBI  vasgate_ota_n
-xbuf    VDDA_LOAD 0 EN VCM out_b out_b IBB  vasgate_ota_n
+xinteg  VDDA_LOAD 0 EN VCM out_i out_i IBI fold_i vasgate_ota_n
+xbuf    VDDA_LOAD 0 EN VCM out_b out_b IBB fold_b vasgate_ota_n
 xfollow IBF IBF VDDA_LOAD VDDA_LOAD  sky130_fd_pr__pfet_01v8  w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends loaded
 

@@ -23,7 +23,7 @@ vload_ibf vdda_bias ibf 0
 
 * integrator amplifier, IB = IBI, input at VCM
 vdd_integ vdda_integ 0 {vdd}
-xinteg    vdda_integ 0 vdda_integ vcm y_integ out_integ ibi  vasgate_ota_n
+xinteg    vdda_integ 0 vdda_integ vcm y_integ out_integ ibi fold_integ vasgate_ota_n
 cl_integ  out_integ 0 1p
 iload     out_integ 0 dc 0
 vshift    out_integ x_integ 0
@@ -33,7 +33,7 @@ iprobe_i  0 x_integ dc 0 ac 0
 * output buffer, IB = IBB, input from a source
 vdd_buf   vdda_buf 0 {vdd}
 vin_buf   in_buf 0 {0.4*vdd}
-xbuf      vdda_buf 0 vdda_buf in_buf y_buf out_buf ibb  vasgate_ota_n
+xbuf      vdda_buf 0 vdda_buf in_buf y_buf out_buf ibb fold_buf vasgate_ota_n
 cl_buf    out_buf 0 1p
 vprobe_b  y_buf out_buf dc 0 ac 0
 iprobe_b  0 out_buf dc 0 ac 0
@@ -44,8 +44,8 @@ iprobe_b  0 out_buf dc 0 ac 0
 
 vdd_sleep vdda_sleep 0 {vdd}
 xbias_off vdda_sleep 0 0 vd_off vcm_off ibs_off ibr_off ibi_off ibb_off ibf_off  vasgate_bias
-xinteg_off vdda_sleep 0 0 vcm_off out_ioff out_ioff ibi_off  vasgate_ota_n
-xbuf_off  vdda_sleep 0 0 vcm_off out_boff out_boff ibb_off  vasgate_ota_n
+xinteg_off vdda_sleep 0 0 vcm_off out_ioff out_ioff ibi_off fold_ioff vasgate_ota_n
+xbuf_off  vdda_sleep 0 0 vcm_off out_boff out_boff ibb_off fold_boff vasgate_ota_n
 
 .control
 set num_threads=1
