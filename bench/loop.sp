@@ -10,9 +10,16 @@ vasgate loop: drain, integrator and buffer loop gains at their real loads
 .include sgfet_array.spice
 
 * Each probe is vp_NAME from y_NAME (loop input) to x_NAME (driving side)
-* with ip_NAME into x_NAME. Three copies of the channel hold the three
-* operating points: A at 0 kPa in reset, B at 500 kPa in reset, C at 0 kPa
-* integrating, with a noiseless 10 MOhm across Cint as its only DC path.
+* with ip_NAME into x_NAME. Four copies of the channel hold the operating
+* points: A at 0 kPa in reset, B at 500 kPa in reset, C at 0 kPa
+* integrating, with a noiseless 10 MOhm across Cint as its only DC path,
+* and D at 500 kPa integrating.
+*
+* D carries the full 1.2 uA difference current, so its DC path across Cint
+* is 430 kOhm. That holds INTEG about 0.5 V above VCM, near where a 500 kPa
+* conversion ends and inside the output window at tt and ss_cold. With Cint
+* it gives a corner near 41 kHz, some sixty times below the integrator's
+* crossover, where Cint alone sets the feedback.
 
 vdda vdda 0 {vdd}
 von  on   0 {vdd}
@@ -42,14 +49,16 @@ ip_buffer    0           x_buffer    dc 0 ac 0
 * copy B
 xbias_b  vdda 0 on vd_b vcm_b ibs_b ibr_b ibi_b ibb_b ibf_b vasgate_bias
 xcore_b  vdda 0 on vd_b ibs_b ibr_b ibf_b x_sense_full y_sense_full dr_b dr_b
-+        sum_b integ_b on vasgate_core
-xinteg_b vdda 0 on ibi_b vcm_b sum_b sum_b integ_b vasgate_integ
++        x_reset_full integ_b on vasgate_core
+xinteg_b vdda 0 on ibi_b vcm_b y_reset_full x_reset_full integ_b vasgate_integ
 xsh_b    vdda 0 on ibb_b integ_b on off vout_b vout_b vasgate_sh
 xs_b     x_sense_full gate 0 kpa500 sgfet_array
 xr_b     dr_b         gate 0 kpa0   sgfet_array
 cload_b  vout_b 0 2p
 vp_sense_full y_sense_full x_sense_full dc 0 ac 0
 ip_sense_full 0            x_sense_full dc 0 ac 0
+vp_reset_full y_reset_full x_reset_full dc 0 ac 0
+ip_reset_full 0            x_reset_full dc 0 ac 0
 
 * copy C
 xbias_c  vdda 0 on vd_c vcm_c ibs_c ibr_c ibi_c ibb_c ibf_c vasgate_bias
@@ -64,11 +73,24 @@ rdc_c    integ_c x_integrate 10meg noisy=0
 vp_integrate y_integrate x_integrate dc 0 ac 0
 ip_integrate 0           x_integrate dc 0 ac 0
 
+* copy D
+xbias_d  vdda 0 on vd_d vcm_d ibs_d ibr_d ibi_d ibb_d ibf_d vasgate_bias
+xcore_d  vdda 0 on vd_d ibs_d ibr_d ibf_d ds_d ds_d dr_d dr_d
++        x_integrate_full integ_d off vasgate_core
+xinteg_d vdda 0 on ibi_d vcm_d y_integrate_full x_integrate_full integ_d vasgate_integ
+xsh_d    vdda 0 on ibb_d integ_d on off vout_d vout_d vasgate_sh
+xs_d     ds_d gate 0 kpa500 sgfet_array
+xr_d     dr_d gate 0 kpa0   sgfet_array
+cload_d  vout_d 0 2p
+rdc_d    integ_d x_integrate_full 430k noisy=0
+vp_integrate_full y_integrate_full x_integrate_full dc 0 ac 0
+ip_integrate_full 0                x_integrate_full dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach name sense reference sense_full reset integrate buffer
+foreach name sense reference sense_full reset integrate reset_full integrate_full buffer
   alter vp_$name acmag=1
   ac dec 20 10 1g
   let x_re = real(v(x_$name))
@@ -84,5 +106,6 @@ foreach name sense reference sense_full reset integrate buffer
 end
 op
 print v(x_sense) v(x_reference) v(x_sense_full) v(vd_a) v(x_reset) v(vcm_a) v(integ_c)
+print v(x_reset_full) v(integ_b) v(vcm_d) v(x_integrate_full) v(integ_d)
 .endc
 .end

@@ -66,13 +66,14 @@ cload  vout 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(valid) v(reset) v(sample) v(vcm)
+save v(vout) v(valid) v(reset) v(sample) v(vcm) v(vdda)
 tran 5n 26u
 let valid = v(valid)
 let reset_sw = v(reset)
 let sample_sw = v(sample)
 let vout = v(vout)
 let vcm = v(vcm)
-wrdata offset.dat vout valid reset_sw sample_sw vcm
+let vdda = v(vdda)
+wrdata offset.dat vout valid reset_sw sample_sw vcm vdda
 .endc
 .end

@@ -11,6 +11,12 @@ namespace eval measure {
     # full-scale difference current over the full pressure range
     variable full_scale_ua  1.2
     variable full_scale_kpa 500.0
+
+    # the host's zero, as a share of VDDA
+    variable zero_ratio 0.40
+
+    # poly resistors of vasgate_bias that .noise leaves silent
+    variable noise_resistors {rtop1 rtop2 rtop3 rtop4 rmid1 rmid2 rbot rdeg}
 }
 
 # ------------------------------------------------------------------
@@ -304,22 +310,34 @@ proc measure::sample_skew {table} {
 # Offset
 # ------------------------------------------------------------------
 
-# conversion 1 is at 0 kPa from a cold start, conversion 2 at 500 kPa
+# Conversion 1 is at 0 kPa from a cold start, conversion 2 at 500 kPa. The
+# offset is taken at the pins, against 0.40 of VDDA over the hold of
+# conversion 1, and also against VCM for comparison.
 proc measure::offset {table} {
     variable full_scale_kpa
+    variable zero_ratio
     set time [column $table time]
     set list [conversions $table]
     need $list 2 "conversions"
     set zero [dict get [lindex $list 0] vout]
     set full [dict get [lindex $list 1] vout]
     set held [lindex $list 0]
-    set common [mean $time [column $table vcm] [dict get $held valid] [dict get $held end]]
+    set start [dict get $held valid]
+    set stop [dict get $held end]
+    set supply [mean $time [column $table vdda] $start $stop]
+    set common [mean $time [column $table vcm] $start $stop]
+    if {$supply <= 0} {
+        error "VDDA is $supply V over the hold"
+    }
     if {$full - $zero <= 0} {
         error "the output at 500 kPa is not above the one at 0 kPa"
     }
     set per_kpa [expr {($full - $zero) / $full_scale_kpa}]
-    return [dict create offset_kpa [expr {($zero - $common) / $per_kpa}] \
-                offset_mv [expr {1000.0 * ($zero - $common)}]]
+    set pin [expr {$zero_ratio * $supply}]
+    return [dict create offset_kpa [expr {($zero - $pin) / $per_kpa}] \
+                offset_mv [expr {1000.0 * ($zero - $pin)}] \
+                offset_vcm_kpa [expr {($zero - $common) / $per_kpa}] \
+                offset_vcm_mv [expr {1000.0 * ($zero - $common)}]]
 }
 
 # ------------------------------------------------------------------
@@ -448,7 +466,7 @@ proc measure::loop_response {voltage_table current_table} {
 proc measure::loop {folder} {
     set groups {
         pm_drain_deg      {sense reference sense_full}
-        pm_integrator_deg {reset integrate}
+        pm_integrator_deg {reset integrate reset_full integrate_full}
         pm_buffer_deg     {buffer}
     }
     set figures [dict create]
@@ -494,15 +512,75 @@ proc measure::window_noise {frequency density window} {
     return [expr {sqrt($total)}]
 }
 
-proc measure::noise {table window extra_kpa} {
+# corner temperature in kelvin, from SIGNOFF_TEMP in degrees Celsius
+proc measure::corner_kelvin {} {
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set"
+    }
+    set celsius [string trim $::env(SIGNOFF_TEMP)]
+    if {![string is double -strict $celsius] || $celsius < -273.15} {
+        error "SIGNOFF_TEMP '$::env(SIGNOFF_TEMP)' is not a temperature in degrees Celsius"
+    }
+    return [expr {$celsius + 273.15}]
+}
+
+# kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at 1.06 mV/kPa
+proc measure::sampled_noise_kpa {kelvin} {
+    set kt [expr {1.380649e-23 * $kelvin}]
+    return [expr {sqrt($kt / 1.5e-12 + $kt / 9e-12) / 1.06e-3}]
+}
+
+# Thermal noise of the kit's poly resistors, referred to the input current.
+# The bodies of res_xhigh_po are silent in .noise, so the deck gives, for
+# each resistor, the transfer from a current across its body to INTEG and
+# the body's resistance at the operating point; input holds the transfer
+# from the input current. Returns the density on the input's frequencies.
+proc measure::resistor_density {input resistors kelvin} {
+    if {[dict size $resistors] == 0} {
+        error "no resistor transfers"
+    }
+    set frequency [column $input frequency]
+    set power [lrepeat [llength $frequency] 0.0]
+    dict for {name table} $resistors {
+        if {[column $table frequency] ne $frequency} {
+            error "the transfer of $name has other frequencies than the input's"
+        }
+        set sum {}
+        foreach p $power gain [column $table gain] resistance [column $table resistance] {
+            if {$resistance <= 0} {
+                error "$name is $resistance Ohm at the operating point"
+            }
+            lappend sum [expr {$p + 4.0 * 1.380649e-23 * $kelvin / $resistance * $gain * $gain}]
+        }
+        set power $sum
+    }
+    set density {}
+    foreach p $power gain [column $input gain] {
+        if {$gain <= 0} {
+            error "the input transfer is $gain V/A"
+        }
+        lappend density [expr {sqrt($p) / $gain}]
+    }
+    return $density
+}
+
+# Circuit noise from .noise, resistor noise added by hand and kT/C, each
+# weighted by the window and added in power.
+proc measure::noise {table input resistors window kelvin} {
     variable full_scale_ua
     variable full_scale_kpa
-    set current [window_noise [column $table frequency] [column $table inoise] $window]
+    set frequency [column $table frequency]
+    if {[column $input frequency] ne $frequency} {
+        error "the input transfer has other frequencies than the noise run's"
+    }
     set per_kpa [expr {$full_scale_ua * 1e-6 / $full_scale_kpa}]
+    set current [window_noise $frequency [column $table inoise] $window]
     set circuit [expr {$current / $per_kpa}]
-    set total [expr {sqrt($circuit * $circuit + $extra_kpa * $extra_kpa)}]
+    set resistor [expr {[window_noise $frequency [resistor_density $input $resistors $kelvin] $window] / $per_kpa}]
+    set sampled [sampled_noise_kpa $kelvin]
+    set total [expr {sqrt($circuit ** 2 + $resistor ** 2 + $sampled ** 2)}]
     return [dict create input_noise_na [expr {$current * 1e9}] circuit_noise_kpa $circuit \
-                input_noise_kpa $total]
+                resistor_noise_kpa $resistor sampled_noise_kpa $sampled input_noise_kpa $total]
 }
 
 # ------------------------------------------------------------------
@@ -533,11 +611,14 @@ proc measure::main {arguments} {
         offset  { print [offset $table] }
         supply  { print [supply $table] }
         noise   {
-            # kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at
-            # 1.06 mV/kPa, added to the circuit noise
-            set kt [expr {1.380649e-23 * 300.15}]
-            set sampled [expr {sqrt($kt / 1.5e-12 + $kt / 9e-12) / 1.06e-3}]
-            print [noise $table 4e-6 $sampled]
+            variable noise_resistors
+            set folder [file dirname $path]
+            set input [read_table [file join $folder noise_input.dat]]
+            set resistors [dict create]
+            foreach name $noise_resistors {
+                dict set resistors $name [read_table [file join $folder noise_$name.dat]]
+            }
+            print [noise $table $input $resistors 4e-6 [corner_kelvin]]
         }
         default { error "unknown bench '$bench'" }
     }

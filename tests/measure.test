@@ -274,15 +274,42 @@ test channel-short "eight conversions are too few" -body {
 # Offset and supply
 # ------------------------------------------------------------------
 
-test offset-known "10 mV above VCM at 0.54 V span is 9.26 kPa" -body {
-    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
-    figure [measure::offset [channel_record $outputs $sense]] offset_kpa
-} -result 9.259
+# channel record with VDDA and VCM held at the given levels
+proc offset_record {outputs supply common} {
+    set table [channel_record $outputs $::sense]
+    set count [llength [dict get $table time]]
+    dict set table vdda [lrepeat $count $supply]
+    dict set table vcm [lrepeat $count $common]
+    return $table
+}
 
-test offset-below "an output below VCM gives a negative offset" -body {
+test offset-known "10 mV above 0.40 VDDA at 0.54 V span is 9.26 kPa" -body {
+    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    set figures [measure::offset [offset_record $outputs 1.8 0.72]]
+    list [figure $figures offset_kpa] [figure $figures offset_mv] [figure $figures offset_vcm_kpa]
+} -result {9.259 10 9.259}
+
+test offset-below "an output below 0.40 VDDA gives a negative offset" -body {
     set outputs {0.71 1.25 1.25 1.25 1.25 0.71 0.71 0.71 0.71}
-    figure [measure::offset [channel_record $outputs $sense]] offset_kpa
+    figure [measure::offset [offset_record $outputs 1.8 0.72]] offset_kpa
 } -result -9.259
+
+test offset-pins "a high VCM counts at the pins, not against VCM" -body {
+    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    set figures [measure::offset [offset_record $outputs 1.8 0.725]]
+    list [figure $figures offset_kpa] [figure $figures offset_vcm_kpa] [figure $figures offset_vcm_mv]
+} -result {9.259 4.63 5}
+
+test offset-supply "the zero follows VDDA, 1.75 V puts it at 0.70 V" -body {
+    set outputs {0.72 1.26 1.26 1.26 1.26 0.72 0.72 0.72 0.72}
+    set figures [measure::offset [offset_record $outputs 1.75 0.72]]
+    list [figure $figures offset_kpa] [figure $figures offset_vcm_kpa]
+} -result {18.52 0}
+
+test offset-no-supply "a record without VDDA fails" -body {
+    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    measure::offset [channel_record $outputs $sense]
+} -returnCodes error -match glob -result "no column vdda*"
 
 proc supply_record {analog digital leak} {
     set table [dict create]
@@ -390,7 +417,8 @@ proc write_loop {folder name gain first second} {
 proc loop_folder {sense reference} {
     set folder [makeDirectory loop_[join [concat $sense $reference] _]]
     foreach {name poles} [list sense $sense reference $reference sense_full $sense \
-                              reset {1e3 1e8} integrate {1e3 1e8} buffer {1e3 1e8}] {
+                              reset {1e3 1e8} integrate {1e3 1e8} reset_full {1e3 1e8} \
+                              integrate_full {1e3 1e8} buffer {1e3 1e8}] {
         write_loop $folder $name 1000 {*}$poles
     }
     return $folder
@@ -452,6 +480,106 @@ test noise-double "twice the window halves the noise power" -body {
     set ratio [expr {[measure::window_noise $frequency $density 4e-6] / [measure::window_noise $frequency $density 8e-6]}]
     expr {abs($ratio - sqrt(2)) < 0.03}
 } -result 1
+
+# flat density of 1e-12 A/sqrt(Hz) to 25 MHz in 250 Hz steps
+proc white_table {column value} {
+    set table [dict create frequency {} $column {}]
+    for {set n 0} {$n <= 100000} {incr n} {
+        dict lappend table frequency [expr {$n * 250.0}]
+        dict lappend table $column $value
+    }
+    return $table
+}
+
+# transfer to INTEG of one current source, flat, with its resistance
+proc transfer_table {frequency gain resistance} {
+    set count [llength $frequency]
+    return [dict create frequency $frequency gain [lrepeat $count $gain] \
+                resistance [lrepeat $count $resistance]]
+}
+
+proc with_temperature {value script} {
+    set saved [array get ::env SIGNOFF_TEMP]
+    if {$value eq ""} {
+        unset -nocomplain ::env(SIGNOFF_TEMP)
+    } else {
+        set ::env(SIGNOFF_TEMP) $value
+    }
+    set code [catch {uplevel 1 $script} result]
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+    array set ::env $saved
+    return -code $code $result
+}
+
+test noise-kelvin "125 C is 398.15 K" -body {
+    format %.2f [with_temperature 125 { measure::corner_kelvin }]
+} -result 398.15
+
+test noise-kelvin-cold "-40 C is 233.15 K" -body {
+    format %.2f [with_temperature -40 { measure::corner_kelvin }]
+} -result 233.15
+
+test noise-kelvin-missing "no SIGNOFF_TEMP is an error, not 300 K" -body {
+    with_temperature "" { measure::corner_kelvin }
+} -returnCodes error -result "SIGNOFF_TEMP is not set"
+
+test noise-kelvin-garbled "a temperature that is not a number fails" -body {
+    with_temperature hot { measure::corner_kelvin }
+} -returnCodes error -match glob -result "*not a temperature*"
+
+test noise-sampled "kT/C of 1.5 pF and 9 pF at 27 C is 0.0536 kPa" -body {
+    figure [dict create sampled [measure::sampled_noise_kpa 300.15]] sampled
+} -result 0.05356
+
+test noise-sampled-hot "kT/C power scales with kelvin, 125 C against 27 C" -body {
+    set ratio [expr {[measure::sampled_noise_kpa 398.15] / [measure::sampled_noise_kpa 300.15]}]
+    format %.4f [expr {$ratio ** 2}]
+} -result 1.3265
+
+test noise-resistor-input "1 MOhm across the input adds 128.7 fA/sqrt(Hz) at 300 K" -body {
+    set frequency {10.0 100.0 1000.0}
+    set input [transfer_table $frequency 1e7 0]
+    set resistors [dict create across [transfer_table $frequency 1e7 1e6]]
+    set density [measure::resistor_density $input $resistors 300.0]
+    lmap value $density { format %.4g [expr {$value * 1e15}] }
+} -result {128.7 128.7 128.7}
+
+test noise-resistor-sum "two resistors add in power, each through its own transfer" -body {
+    set frequency {10.0 100.0}
+    set input [transfer_table $frequency 1e7 0]
+    set resistors [dict create first [transfer_table $frequency 2e5 1e6] \
+                       second [transfer_table $frequency 4e5 4e6]]
+    set density [measure::resistor_density $input $resistors 300.0]
+    format %.4g [expr {[lindex $density 0] * 1e15}]
+} -result 3.641
+
+test noise-resistor-negative "a negative body resistance is refused" -body {
+    set frequency {10.0 100.0}
+    set input [transfer_table $frequency 1e7 0]
+    set resistors [dict create rtop1 [transfer_table $frequency 1e5 -2e5]]
+    measure::resistor_density $input $resistors 300.0
+} -returnCodes error -match glob -result "rtop1 is -2e5 Ohm*"
+
+test noise-resistor-frequencies "a transfer on other frequencies is refused" -body {
+    set input [transfer_table {10.0 100.0} 1e7 0]
+    set resistors [dict create rbot [transfer_table {10.0 200.0} 1e5 2e5]]
+    measure::resistor_density $input $resistors 300.0
+} -returnCodes error -match glob -result "the transfer of rbot has other frequencies*"
+
+test noise-total "resistor noise of 1 pA/sqrt(Hz) is 0.147 kPa, added to kT/C" -body {
+    set table [white_table inoise 0.0]
+    set frequency [dict get $table frequency]
+    set input [transfer_table $frequency 1e7 0]
+    set kelvin 300.0
+    set resistance [expr {4.0 * 1.380649e-23 * $kelvin / 1e-24}]
+    set resistors [dict create across [transfer_table $frequency 1e7 $resistance]]
+    set figures [measure::noise $table $input $resistors 4e-6 $kelvin]
+    set expected [expr {1e-12 * sqrt(125e3) / 2.4e-9}]
+    set sampled [measure::sampled_noise_kpa $kelvin]
+    list [expr {abs([dict get $figures resistor_noise_kpa] / $expected - 1) < 0.02}] \
+        [figure $figures circuit_noise_kpa] \
+        [expr {abs([dict get $figures input_noise_kpa] ** 2 - $expected ** 2 - $sampled ** 2) < 0.04 * $expected ** 2}]
+} -result {1 0 1}
 
 # ------------------------------------------------------------------
 # Reading
