@@ -38,7 +38,7 @@ module vasgate (
   // The file named by +vasgate_params= holds one "name = number" line for
   // every name below, in the units of the name. Blank lines and lines
   // starting with # are skipped. Anything else stops the simulation.
-  localparam int COUNT = 23;
+  localparam int COUNT = 27;
 
   string names [COUNT] = '{
     "vcm_ratio",            // VCM against VDDA, V/V
@@ -49,17 +49,21 @@ module vasgate (
     "sum_shift_mv",         // SUM less VCM in integration, at zero current
     "sum_kohm",             // its slope against the difference current
     "sum_cubic_mv_per_ua3", // its cubic term
+    "sum_range_ua",         // largest current of the cubic fit
+    "sum_over_kohm",        // slope of the SUM shift beyond that current
     "open_mv",              // Cint voltage as the reset opens, at zero current
     "open_kohm",            // its slope against the difference current
     "reset_mv",             // integrator output less VCM in reset
     "reset_kohm",           // its slope against the difference current
     "integ_headroom_mv",    // integrator ceiling below VDDA
     "integ_floor_mv",       // integrator floor
+    "integ_knee_mv",        // width of the integrator's soft ceiling
     "sh_pedestal_mv",       // held output less VCM for a sample at VCM
     "sh_gain",              // held output against sample, V/V
     "sh_curvature_per_v",   // second-order term of the same
     "vout_headroom_mv",     // buffer ceiling below VDDA
     "vout_floor_mv",        // buffer floor
+    "vout_knee_mv",         // width of the buffer's soft ceiling
     "wake_reference_us",    // time after EN at which the wake current is given
     "wake_zero_pa",         // wake error current then, zero difference current
     "wake_gain_ppm",        // its share of the difference current
@@ -72,9 +76,9 @@ module vasgate (
 
   // in SI units, for the equations
   real vcm_ratio, vcm_offset, mirror_error, cint, leak;
-  real sum_shift, sum_r, sum_cubic, open_level, open_r, reset_level, reset_r;
-  real integ_headroom, integ_floor;
-  real sh_pedestal, sh_gain, sh_curvature, vout_headroom, vout_floor;
+  real sum_shift, sum_r, sum_cubic, sum_range, sum_over_r, open_level, open_r, reset_level, reset_r;
+  real integ_headroom, integ_floor, integ_knee;
+  real sh_pedestal, sh_gain, sh_curvature, vout_headroom, vout_floor, vout_knee;
   real wake_reference, wake_zero, wake_gain, wake_tau;
 
   function automatic int index_of(input string name);
@@ -117,6 +121,10 @@ module vasgate (
         $fatal(1, "vasgate: %s has no value for %s", path, names[i]);
     if (value[index_of("cint_pf")] <= 0.0 || value[index_of("wake_tau_us")] <= 0.0)
       $fatal(1, "vasgate: %s gives cint_pf and wake_tau_us that are not positive", path);
+    if (value[index_of("sum_range_ua")] <= 0.0)
+      $fatal(1, "vasgate: %s gives a sum_range_ua that is not positive", path);
+    if (value[index_of("integ_knee_mv")] < 0.0 || value[index_of("vout_knee_mv")] < 0.0)
+      $fatal(1, "vasgate: %s gives a negative integ_knee_mv or vout_knee_mv", path);
 
     vcm_ratio      = value[index_of("vcm_ratio")];
     vcm_offset     = value[index_of("vcm_offset_mv")] * 1e-3;
@@ -126,17 +134,21 @@ module vasgate (
     sum_shift      = value[index_of("sum_shift_mv")] * 1e-3;
     sum_r          = value[index_of("sum_kohm")] * 1e3;
     sum_cubic      = value[index_of("sum_cubic_mv_per_ua3")] * 1e-3 / 1e-18;
+    sum_range      = value[index_of("sum_range_ua")] * 1e-6;
+    sum_over_r     = value[index_of("sum_over_kohm")] * 1e3;
     open_level     = value[index_of("open_mv")] * 1e-3;
     open_r         = value[index_of("open_kohm")] * 1e3;
     reset_level    = value[index_of("reset_mv")] * 1e-3;
     reset_r        = value[index_of("reset_kohm")] * 1e3;
     integ_headroom = value[index_of("integ_headroom_mv")] * 1e-3;
     integ_floor    = value[index_of("integ_floor_mv")] * 1e-3;
+    integ_knee     = value[index_of("integ_knee_mv")] * 1e-3;
     sh_pedestal    = value[index_of("sh_pedestal_mv")] * 1e-3;
     sh_gain        = value[index_of("sh_gain")];
     sh_curvature   = value[index_of("sh_curvature_per_v")];
     vout_headroom  = value[index_of("vout_headroom_mv")] * 1e-3;
     vout_floor     = value[index_of("vout_floor_mv")] * 1e-3;
+    vout_knee      = value[index_of("vout_knee_mv")] * 1e-3;
     wake_reference = value[index_of("wake_reference_us")] * 1e-6;
     wake_zero      = value[index_of("wake_zero_pa")] * 1e-12;
     wake_gain      = value[index_of("wake_gain_ppm")] * 1e-6;
@@ -160,14 +172,32 @@ module vasgate (
   real time_en = 0.0;
   bit  integrating = 1'b0;
 
-  function automatic real clip(input real v, input real low, input real high);
-    return v < low ? low : (v > high ? high : v);
+  // An output stage loses gain as it nears its ceiling, so the ceiling is
+  // approached along an exponential over the last width volts, with slope
+  // 1 where it starts. A width of 0 gives a hard ceiling.
+  function automatic real clip(input real v, input real low, input real high,
+                               input real width);
+    real knee, limited;
+    knee = high - width;
+    if (v <= knee)
+      limited = v;
+    else if (width <= 0.0)
+      limited = high;
+    else
+      limited = high - width * $exp(-(v - knee) / width);
+    return limited < low ? low : limited;
   endfunction
 
   // SUM sits below VCM while the integrator amplifier delivers the
-  // difference current, by about difference / gm
+  // difference current, by about difference / gm. Beyond the currents of
+  // the cubic fit, past the top of the pressure range, the amplifier's own
+  // output current runs out and its over-range boost takes over; SUM then
+  // falls along a straight line of its own slope from the edge of the fit.
+  // Below the range the cubic holds, as fitted.
   function automatic real sum_offset(input real current);
-    return sum_shift + sum_r * current + sum_cubic * current ** 3;
+    real fitted;
+    fitted = current > sum_range ? sum_range : current;
+    return sum_shift + sum_r * fitted + sum_cubic * fitted ** 3 + sum_over_r * (current - fitted);
   endfunction
 
   // Charge of the wake error current from t1 to t2. The current decays
@@ -203,7 +233,7 @@ module vasgate (
       integ = vcm + reset_level + reset_r * difference;
     else
       integ = clip(vcm + sum_offset(difference) + cint_open + charge / cint,
-                   integ_floor, vdda - integ_headroom);
+                   integ_floor, vdda - integ_headroom, integ_knee);
 
     if (sample === 1'b1)
       hold = integ;
@@ -211,7 +241,7 @@ module vasgate (
     // In sleep the buffer is off and its output clamp pulls VOUT to VSS.
     // The hold node floats, and the buffer shows it again after a wake
     // until the sample switch closes.
-    vout = en === 1'b1 ? clip(hold, vout_floor, vdda - vout_headroom) : 0.0;
+    vout = en === 1'b1 ? clip(hold, vout_floor, vdda - vout_headroom, vout_knee) : 0.0;
   endtask
 
   // ------------------------------------------------------------------
@@ -246,7 +276,7 @@ module vasgate (
     if (en === 1'b1) begin
       sampled = integ - vcm;
       hold = vcm + sh_pedestal + sh_gain * sampled + sh_curvature * sampled ** 2;
-      vout = clip(hold, vout_floor, vdda - vout_headroom);
+      vout = clip(hold, vout_floor, vdda - vout_headroom, vout_knee);
     end
   end
 

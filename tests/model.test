@@ -294,6 +294,102 @@ test block-integrator-falling "a ramp that falls with the current fails" -body {
         {51e-6 59e-6} {63e-6 71e-6} 1.8
 } -returnCodes error -match glob -result "*does not rise*"
 
+# Over-range record with the timing of overrange.sp. Conversion k is in
+# reset until its start, then SUM stands at level plus slope times the
+# current beyond edge, and the output ramps on 9 pF to the ceiling, where
+# SUM jumps up by 0.2 V.
+proc over_record {slope ceiling} {
+    set vcm 0.72
+    set edge 1.2e-6
+    set level -0.03
+    set starts   {11e-6 19e-6 27e-6 35e-6 43e-6 51e-6}
+    set currents {1.6e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6}
+    set table [dict create time {} integ {} sum {} vcm {} vout {}]
+    foreach t [grid 56e-6 20e-9] {
+        set k 0
+        while {$k < 5 && $t >= [lindex $starts $k] + 4e-6} {
+            incr k
+        }
+        set start [lindex $starts $k]
+        set current [lindex $currents $k]
+        if {$t < $start || $t >= $start + 4e-6} {
+            set sum $vcm
+            set integ $vcm
+        } else {
+            set sum [expr {$vcm + $level + $slope * ($current - $edge)}]
+            set integ [expr {$sum + $current * ($t - $start) / 9e-12}]
+            if {$integ > $ceiling} {
+                # the amplifier has run out of output swing and lets SUM go
+                set integ $ceiling
+                set sum [expr {$sum + 0.2}]
+            }
+        }
+        dict lappend table time $t
+        dict lappend table integ $integ
+        dict lappend table sum $sum
+        dict lappend table vcm $vcm
+        dict lappend table vout $integ
+    }
+    return $table
+}
+
+set over_starts   {11e-6 19e-6 27e-6 35e-6 43e-6 51e-6}
+set over_currents {1.6e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6}
+
+test block-overrange "slope beyond the edge and the shift of each current" -body {
+    lassign [modelfit::overrange [over_record -15e3 1.767] $over_starts $over_currents \
+        1.2e-6 -0.03 1.767] result used levels
+    list [near [dict get $result sum_over_kohm] -15 1e-6] \
+        [near [dict get $result sum_range_ua] 1.2 1e-9] \
+        [near [lindex $levels 0] -0.036 1e-9] [near [lindex $levels end] -0.072 1e-9]
+} -result {ok ok ok ok}
+
+test block-overrange-ceiling "the part of a ramp near its ceiling is left out" -body {
+    lassign [modelfit::overrange [over_record -15e3 1.767] $over_starts $over_currents \
+        1.2e-6 -0.03 1.767] result used levels
+    # 4 uA on 9 pF from 0.648 V reaches 1.617 V, 0.15 V under the ceiling,
+    # 2.18 us into the integration and the ceiling 2.52 us in, where SUM
+    # jumps; the mean stops at the first
+    near [lindex $levels end] -0.072 1e-9
+} -result ok
+
+test block-overrange-early "a conversion that nears its ceiling within 1.5 us is left out" -body {
+    # with the ceiling at 1.2 V, 2.4 uA comes within 0.15 V of it 1.42 us
+    # into the integration, and every larger current sooner
+    lassign [modelfit::overrange [over_record -15e3 1.2] $over_starts $over_currents \
+        1.2e-6 -0.03 1.2] result used levels
+    list [near [dict get $result sum_over_kohm] -15 1e-6] $used
+} -result {ok {1.6e-6 2.0e-6}}
+
+test block-overrange-none "fewer than two conversions under the ceiling fail" -body {
+    modelfit::overrange [over_record -15e3 1.0] $over_starts $over_currents \
+        1.2e-6 -0.03 1.0
+} -returnCodes error -match glob -result "*0 conversions stay 150 mV under the ceiling*"
+
+test knee-clip "the soft ceiling below, at and beyond its knee" -body {
+    list [modelfit::soft_clip 1.5 1.8 0.1] [modelfit::soft_clip 1.7 1.8 0.1] \
+        [near [modelfit::soft_clip 1.8 1.8 0.1] [expr {1.8 - 0.1 * exp(-1)}] 1e-12] \
+        [modelfit::soft_clip 2.5 1.8 0]
+} -result {1.5 1.7 ok 1.8}
+
+test knee-width "a width is found again from points on its curve" -body {
+    set unlimited {1.5 1.65 1.72 1.8 1.9 2.1}
+    set measured {}
+    foreach v $unlimited {
+        lappend measured [modelfit::soft_clip $v 1.8 0.0625]
+    }
+    near [modelfit::knee_width $unlimited $measured 1.8] 0.0625 1e-12
+} -result ok
+
+test knee-hard "points on a hard ceiling give a width of 0" -body {
+    modelfit::knee_width {1.5 1.7 1.9 2.1} {1.5 1.7 1.8 1.8} 1.8
+} -result 0.0
+
+test block-overrange-inside "a current inside the fit fails" -body {
+    modelfit::overrange [over_record -15e3 1.767] $over_starts {1.0e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6} \
+        1.2e-6 -0.03 1.767
+} -returnCodes error -match glob -result "*is not above the edge*"
+
 # Sample-and-hold record with the timing of sh.sp. The input stands at
 # VCM + 0.1 V k until 0.5 us after opening k, and the output holds
 # VCM + pedestal + gain x + curvature x^2 from the opening on.
@@ -396,7 +492,7 @@ test params-write "every name is written in the model's order" -body {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     list [lindex $lines 0] [llength $lines] [lindex $lines 4]
-} -result {{# test} 24 {cint_pf                = 1.5}}
+} -result {{# test} 28 {cint_pf                = 1.5}}
 
 test params-write-missing "a missing value is refused" -body {
     modelfit::write_parameters [file join $scratch missing.params] [dict create cint_pf 9] "test"
@@ -454,6 +550,18 @@ test model-shifted "SUM 20 kOhm below VCM takes 20 mV off 1 uA" -body {
 test model-wake "a wake current lands on the first conversion alone" -body {
     run_model wake.params
 } -result {0.720098 1 1.120000 1 0.920000 1}
+
+test model-beyond "SUM falls 20 kOhm beyond 0.5 uA: 10 mV off 1 uA, none off 0.5 uA" -body {
+    run_model beyond.params
+} -result {0.720000 1 1.110000 1 0.920000 1}
+
+test model-knee "a 1 V soft ceiling at VDDA bends 1.12 V to 1.0739 V and 0.92 V to 0.9131 V" -body {
+    run_model knee.params
+} -result {0.720000 1 1.073851 1 0.913080 1}
+
+test model-edgeless "an edge of the cubic fit at 0 stops the model" -body {
+    run_model edgeless.params
+} -returnCodes error -match glob -result "*sum_range_ua that is not positive*"
 
 test model-no-plusarg "no parameter file stops the model" -body {
     run_model ""

@@ -351,6 +351,130 @@ proc modelfit::integrator {table starts currents high low vdda} {
 
 # Sample-and-hold transfer. opens: times at which the sample switch opens,
 # inside the window; below, above: the same for samples past each end.
+# SUM shift beyond the currents of the integrator fit. starts are the reset
+# openings of the over-range conversions and currents their difference
+# currents into Cint, all above edge, the largest current of the cubic fit,
+# where the cubic gives level. The shift is the mean of V(SUM) - V(VCM) from
+# 1 us after the opening to the end of the integration, or to the point
+# where the output comes within margin of ceiling if it gets there first.
+# A conversion whose part before that point is shorter than 0.5 us is left
+# out, and at least two must be left. The slope is fitted through the point
+# (edge, level). Returns the parameters, then the currents used and their
+# shifts, in V.
+proc modelfit::overrange {table starts currents edge level ceiling {margin 0.15}} {
+    variable tint
+    set times [column $table time]
+    set integ [column $table integ]
+    set shift [difference [column $table sum] [column $table vcm]]
+    if {[llength $starts] != [llength $currents]} {
+        error "overrange: [llength $starts] starts for [llength $currents] currents"
+    }
+    set used {}
+    set levels {}
+    set numerator 0.0
+    set denominator 0.0
+    foreach start $starts current $currents {
+        if {$current <= $edge} {
+            error "overrange: current [format %.4g $current] A is not above the edge of the fit, [format %.4g $edge] A"
+        }
+        set early [expr {$start + 1e-6}]
+        set late [expr {$start + $tint - 20e-9}]
+        foreach time $times value $integ {
+            if {$time > $early && $time < $late && $value > $ceiling - $margin} {
+                set late $time
+                break
+            }
+        }
+        if {$late - $early < 0.5e-6} {
+            continue
+        }
+        set mean [mean $times $shift $early $late]
+        lappend used $current
+        lappend levels $mean
+        set numerator [expr {$numerator + ($current - $edge) * ($mean - $level)}]
+        set denominator [expr {$denominator + ($current - $edge) ** 2}]
+    }
+    if {[llength $used] < 2} {
+        error "overrange: [llength $used] conversions stay [format %.0f [expr {1e3 * $margin}]] mV under the ceiling for 1.5 us, 2 or more needed"
+    }
+    return [list [dict create \
+        sum_range_ua  [expr {1e6 * $edge}] \
+        sum_over_kohm [expr {1e-3 * $numerator / $denominator}]] $used $levels]
+}
+
+# The model's soft ceiling: v up to high - width, then an exponential
+# approach to high with slope 1 where it starts
+proc modelfit::soft_clip {v high width} {
+    set knee [expr {$high - $width}]
+    if {$v <= $knee} {
+        return $v
+    }
+    if {$width <= 0} {
+        return $high
+    }
+    return [expr {$high - $width * exp(-($v - $knee) / $width)}]
+}
+
+# Width, in V from 0 to 0.4 in steps of 0.5 mV, that fits the soft ceiling
+# high to the pairs of unlimited and measured values with least squares
+proc modelfit::knee_width {unlimited measured high} {
+    set best {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set width [expr {0.5e-3 * $k}]
+        set sum 0.0
+        foreach v $unlimited m $measured {
+            set sum [expr {$sum + ([soft_clip $v $high $width] - $m) ** 2}]
+        }
+        if {$best eq "" || $sum < $best} {
+            set best $sum
+            set chosen $width
+        }
+    }
+    return $chosen
+}
+
+# Soft ceilings of the integrator and the buffer from the over-range
+# conversions, whose outputs run into both. The integrator output that an
+# unlimited amplifier would give at the sample switch's opening is the
+# ramp from 1 to 2 us after the reset opening, carried on to the end of the
+# integration; it is set against the output there. The held output that an
+# unlimited buffer would give follows from that output by the fitted
+# sample-and-hold, and is set against VOUT 2 us after the opening.
+# parameters must hold the integrator and sample-and-hold terms.
+proc modelfit::knees {table starts vdda parameters} {
+    variable tint
+    set times [column $table time]
+    set integ [column $table integ]
+    set vout [column $table vout]
+    set vcm [column $table vcm]
+    set integ_high [expr {$vdda - 1e-3 * [dict get $parameters integ_headroom_mv]}]
+    set vout_high [expr {$vdda - 1e-3 * [dict get $parameters vout_headroom_mv]}]
+    set pedestal [expr {1e-3 * [dict get $parameters sh_pedestal_mv]}]
+    set gain [dict get $parameters sh_gain]
+    set curvature [dict get $parameters sh_curvature_per_v]
+    set ramps {}
+    set outputs {}
+    set holds {}
+    set helds {}
+    foreach start $starts {
+        set opening [expr {$start + $tint - 20e-9}]
+        set first [value_at $times $integ [expr {$start + 1e-6}]]
+        set second [value_at $times $integ [expr {$start + 2e-6}]]
+        if {$second <= $first} {
+            error "knees: the ramp from [format %.1f [expr {1e6 * $start}]] us does not rise"
+        }
+        set output [value_at $times $integ $opening]
+        set x [expr {$output - [value_at $times $vcm $opening]}]
+        lappend ramps [expr {$first + ($second - $first) * ($opening - $start - 1e-6) / 1e-6}]
+        lappend outputs $output
+        lappend holds [expr {[value_at $times $vcm $opening] + $pedestal + $gain * $x + $curvature * $x * $x}]
+        lappend helds [value_at $times $vout [expr {$opening + 2e-6}]]
+    }
+    return [dict create \
+        integ_knee_mv [expr {1e3 * [knee_width $ramps $outputs $integ_high]}] \
+        vout_knee_mv  [expr {1e3 * [knee_width $holds $helds $vout_high]}]]
+}
+
 proc modelfit::sample_hold {table opens below above vdda} {
     set times [column $table time]
     set vin [column $table vin]
@@ -453,10 +577,11 @@ proc modelfit::decay_tail {offsets errors floor} {
 proc modelfit::parameter_names {} {
     return {
         vcm_ratio vcm_offset_mv mirror_error_pct cint_pf leak_na
-        sum_shift_mv sum_kohm sum_cubic_mv_per_ua3 open_mv open_kohm
-        reset_mv reset_kohm integ_headroom_mv integ_floor_mv
+        sum_shift_mv sum_kohm sum_cubic_mv_per_ua3 sum_range_ua sum_over_kohm
+        open_mv open_kohm
+        reset_mv reset_kohm integ_headroom_mv integ_floor_mv integ_knee_mv
         sh_pedestal_mv sh_gain sh_curvature_per_v vout_headroom_mv
-        vout_floor_mv wake_reference_us wake_zero_pa wake_gain_ppm wake_tau_us
+        vout_floor_mv vout_knee_mv wake_reference_us wake_zero_pa wake_gain_ppm wake_tau_us
     }
 }
 

@@ -17,6 +17,15 @@ set integ_iref     3e-6
 set integ_high     {51e-6 59e-6}
 set integ_low      {63e-6 71e-6}
 
+# reset opening of each conversion in overrange.sp, and its current less
+# the 3 uA of the reference sink
+set over_starts   {11e-6 19e-6 27e-6 35e-6 43e-6 51e-6}
+set over_currents {1.6e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6}
+
+# pressures of the transistor reference after 0 and 500 kPa: those of the
+# over-range bench, then back to 500 kPa
+set over_names {600kpa 700kpa 800kpa 1000kpa back_500kpa}
+
 # sample switch opening of each cycle in sh.sp
 set sh_opens {15e-6 23e-6 31e-6 39e-6 47e-6 55e-6 63e-6}
 set sh_below 71e-6
@@ -99,6 +108,18 @@ proc run_deck {name outputs {parents {}}} {
     return $text
 }
 
+# least difference between consecutive values
+proc least_step {values} {
+    set least {}
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        set step [expr {$next - $previous}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+        }
+    }
+    return $least
+}
+
 proc data {name} {
     return [modelfit::read_table [file join [environment SIGNOFF_DIR] $name]]
 }
@@ -109,6 +130,7 @@ proc data {name} {
 
 proc main {} {
     global root integ_starts integ_currents integ_iref integ_high integ_low
+    global over_starts over_currents over_names
     global sh_opens sh_below sh_above wake_enable wake_reference sensor_tolerance_pct
     set vdda [environment SIGNOFF_VDD]
     set folder [environment SIGNOFF_DIR]
@@ -139,6 +161,25 @@ proc main {} {
     set parameters [dict merge $parameters [modelfit::sample_hold [data sh.dat] \
         $sh_opens $sh_below $sh_above $vdda]]
 
+    # SUM shift beyond the range, from the edge of the cubic fit
+    run_deck overrange overrange.dat
+    set edge [tcl::mathfunc::max {*}$into_cint]
+    set level [expr {1e-3 * [dict get $parameters sum_shift_mv]
+        + 1e3 * [dict get $parameters sum_kohm] * $edge
+        + 1e15 * [dict get $parameters sum_cubic_mv_per_ua3] * $edge ** 3}]
+    set over_into {}
+    foreach current $over_currents {
+        lappend over_into [expr {$current - $error_share * $integ_iref}]
+    }
+    set ceiling [expr {$vdda - 1e-3 * [dict get $parameters integ_headroom_mv]}]
+    lassign [modelfit::overrange [data overrange.dat] $over_starts $over_into \
+        $edge $level $ceiling] over_parameters over_used over_levels
+    set parameters [dict merge $parameters $over_parameters]
+
+    # soft ceilings of the integrator and the buffer, from the same run
+    set parameters [dict merge $parameters \
+        [modelfit::knees [data overrange.dat] $over_starts $vdda $parameters]]
+
     # wake
     run_deck wake wake.dat
     set parameters [dict merge $parameters [modelfit::wake [data wake.dat] \
@@ -146,10 +187,11 @@ proc main {} {
 
     # transistor reference, the top level as built
     set log [run_deck channel {} spice/vasgate.spice]
-    set reference [modelfit::figures $log {
-        channel_vout_0kpa channel_vout_500kpa
-        channel_is_0kpa channel_ir_0kpa channel_is_500kpa channel_ir_500kpa
-    }]
+    set names {}
+    foreach pressure [list 0kpa 500kpa {*}$over_names] {
+        lappend names channel_vout_$pressure channel_is_$pressure channel_ir_$pressure
+    }
+    set reference [modelfit::figures $log $names]
     foreach {name expected} [list \
             channel_is_0kpa $zero_current channel_ir_0kpa $zero_current \
             channel_is_500kpa $full_current channel_ir_500kpa $zero_current] {
@@ -169,6 +211,9 @@ proc main {} {
     set channel [open $stimulus w]
     puts $channel "$zero_current $zero_current"
     puts $channel "$full_current $zero_current"
+    foreach pressure $over_names {
+        puts $channel "[dict get $reference channel_is_$pressure] [dict get $reference channel_ir_$pressure]"
+    }
     foreach current $currents {
         puts $channel "$current $zero_current"
     }
@@ -191,7 +236,7 @@ proc main {} {
     set channel [open $result_file r]
     set rows [split [string trim [read $channel]] "\n"]
     close $channel
-    set expected [expr {[llength $currents] + 2}]
+    set expected [expr {[llength $currents] + 2 + [llength $over_names]}]
     if {[llength $rows] != $expected} {
         error "model run gave [llength $rows] conversions, $expected expected"
     }
@@ -218,7 +263,29 @@ proc main {} {
     foreach current $currents {
         lappend differences [expr {$current - $zero_current}]
     }
-    set inl [modelfit::endpoint_inl $differences [lrange $outputs 2 end]]
+    set first_sweep [expr {2 + [llength $over_names]}]
+    set inl [modelfit::endpoint_inl $differences [lrange $outputs $first_sweep end]]
+
+    # beyond the range: the model against the transistors at 600 to 1000 kPa
+    # and back at 500 kPa, and the least step of each over 500 to 1000 kPa
+    set over_error 0.0
+    set model_readings [list [lindex $outputs 1]]
+    set transistor_readings [list [dict get $reference channel_vout_500kpa]]
+    foreach pressure $over_names model [lrange $outputs 2 [expr {$first_sweep - 1}]] {
+        set transistor [dict get $reference channel_vout_$pressure]
+        set error [expr {$model - $transistor}]
+        if {abs($error) > abs($over_error)} {
+            set over_error $error
+        }
+        if {$pressure ne "back_500kpa"} {
+            lappend model_readings $model
+            lappend transistor_readings $transistor
+        }
+    }
+    set least_model [least_step $model_readings]
+    set least_transistor [least_step $transistor_readings]
+    set recovery [expr {100.0 * ([dict get $reference channel_vout_back_500kpa]
+        - [dict get $reference channel_vout_500kpa]) / abs($span_transistor)}]
 
     puts "span_error_pct = [format %.4f [expr {abs($signed)}]]"
     puts "span_error_signed_pct = [format %.4f $signed]"
@@ -227,6 +294,19 @@ proc main {} {
     puts "span_transistor_mv = [format %.3f [expr {1e3 * $span_transistor}]]"
     puts "zero_error_mv = [format %.3f [expr {1e3 * ([lindex $outputs 0] - [dict get $reference channel_vout_0kpa])}]]"
     puts "full_scale_na = [format %.2f [expr {1e9 * ($full_current - $zero_current)}]]"
+    puts "overrange_error_pct = [format %.4f [expr {100.0 * abs($over_error) / abs($span_transistor)}]]"
+    puts "overrange_error_mv = [format %.3f [expr {1e3 * abs($over_error)}]]"
+    puts "overrange_error_signed_mv = [format %.3f [expr {1e3 * $over_error}]]"
+    puts "overrange_least_step_model_mv = [format %.3f [expr {1e3 * $least_model}]]"
+    puts "overrange_least_step_transistor_mv = [format %.3f [expr {1e3 * $least_transistor}]]"
+    puts "overrange_recovery_transistor_pct = [format %.4f $recovery]"
+    foreach pressure [list 500kpa {*}[lrange $over_names 0 end-1]] model $model_readings transistor $transistor_readings {
+        puts "overrange_vout_${pressure}_model_v = [format %.5f $model]"
+        puts "overrange_vout_${pressure}_transistor_v = [format %.5f $transistor]"
+    }
+    foreach current $over_used shift $over_levels {
+        puts "overrange_sum_shift_[format %.2f [expr {1e6 * $current}]]ua_mv = [format %.3f [expr {1e3 * $shift}]]"
+    }
     foreach name [modelfit::parameter_names] {
         puts "$name = [format %.6g [dict get $parameters $name]]"
     }
