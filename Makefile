@@ -47,7 +47,7 @@ bench: all
 plots: all
 	signoff sim $(CONFIG) channel --corner tt --out build/plots
 	tclsh scripts/plot_channel.tcl build/plots/spec/channel/tt doc/plots/channel_tt.png \
-	    "vasgate channel at tt: 500, 0 and 250 kPa (core extracted)"
+	    "vasgate channel at tt: 500, 250 and 0 kPa (core extracted)"
 
 # offset histogram from the mismatch samples of a sign-off run
 OFFSET_RUN ?= build/signoff/vasgate/spec/offset
@@ -83,7 +83,8 @@ signoff: all
 CROSSINGS        := crossings/vasgate_crossings.toml
 CROSSING_JOBS    ?= 3
 CROSSING_BENCHES := startup bias ota_p ota_n core_dc core_loop core_sleep sh_switch sh_hold \
-                    sh_buffer loop noise channel stop supply_step
+                    sh_buffer loop noise channel first_cold first_sleep first_fast stop \
+                    supply_step
 
 crossings: all
 	rm -rf build/crossings

@@ -1,22 +1,17 @@
-vasgate channel: a single conversion, a 1 us sleep, then continuous conversions
+vasgate channel: continuous conversions from a cold start at 500, 250 and 0 kPa
 * ------------------------------------------------------------------
-* channel.sp  whole channel, nine conversions from a cold start
+* channel.sp  whole channel, wake, span and mid-scale
 * ------------------------------------------------------------------
 
 .include ../spice/vasgate.spice
 .include sgfet_array.spice
 
-* Conversion 1 is a single-mode conversion from a cold start, held while
-* REQ stays high. REQ then falls for 0.6 us, which gives 1 us of sleep,
-* and rises again with CONT high, so conversion 2 is the first after a
-* short sleep and conversions 3 to 9 follow every 8 us. The pressure is
-* 500 kPa for conversions 1 to 5, 0 kPa for 6 and 7 and 250 kPa for 8
-* and 9, stepped early in SETTLE, while VALID still marks the result
-* before the step.
-.param treq_off = 20u
-.param treq_on  = 20.6u
-.param tstep6   = 62.2u
-.param tstep8   = 78.2u
+* REQ and CONT rise together, so conversion 1 is the first after a cold
+* wake and conversions 2 to 4 follow every 8 us. The pressure is 500 kPa
+* for conversions 1 and 2, 250 kPa for 3 and 0 kPa for 4, stepped 1.2 us
+* into SETTLE, while VALID still marks the result before the step.
+.param tstep3 = 26.7u
+.param tstep4 = 34.7u
 
 * The kit's flip-flops in the sequencer lose their state on a clock edge at
 * ngspice's default tolerance, so this deck runs at a tighter one.
@@ -29,8 +24,8 @@ vddd vddd 0 {vdd}
 * logic inputs through 1 kOhm with 2 ns edges
 vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
-vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd})
-vcont  cont_s  0 pwl(0 0 20.3u 0 20.302u {vdd})
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd})
+vcont  cont_s  0 pwl(0 0 1.1u 0 1.102u {vdd})
 rclk   clk_s   clk   1k
 rrst   rst_s   rst_n 1k
 rreq   req_s   req   1k
@@ -38,7 +33,7 @@ rcont  cont_s  cont  1k
 
 * sensing and reference arrays, sources through ammeters
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 5 {tstep6} 5 {tstep6+100n} 0 {tstep8} 0 {tstep8+100n} 2.5)
+vpress press 0 pwl(0 5 {tstep3} 5 {tstep3+100n} 2.5 {tstep4} 2.5 {tstep4+100n} 0)
 vref   pref  0 0
 xsense ds gate sense_s press sgfet_array
 xref   dr gate ref_s   pref  sgfet_array
@@ -53,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
-tran 5n 96u
+tran 5n 43.5u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

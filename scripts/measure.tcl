@@ -197,27 +197,31 @@ proc measure::difference_current {table conversion} {
     return [expr {[mean $time $sense $start $stop] - [mean $time $reference $start $stop]}]
 }
 
-proc measure::channel {table} {
-    set time [column $table time]
-    set req [column $table req]
-    set level [logic_level $table]
-    set list [conversions $table]
-    need $list 9 "conversions"
-    foreach k {1 2 3 4 5 6 7 8 9} conversion [lrange $list 0 8] {
-        set out($k) [dict get $conversion vout]
-        set current($k) [difference_current $table $conversion]
+# held outputs of the first count conversions
+proc measure::outputs {list count} {
+    need $list $count "conversions"
+    set values {}
+    foreach conversion [lrange $list 0 [expr {$count - 1}]] {
+        lappend values [dict get $conversion vout]
     }
-    set span [expr {$out(5) - $out(7)}]
+    return $values
+}
+
+proc measure::span {full zero} {
+    set span [expr {$full - $zero}]
     if {$span <= 0} {
         error "the output at 500 kPa is not above the one at 0 kPa"
     }
-    set figures [dict create span_mv [expr {1000.0 * $span}]]
+    return $span
+}
 
-    # ramp slope, second quarter against fourth; each span stops short of
-    # the quarter's end because the ramp ends as SAMPLE and RESET switch
+# Ramp slope, second quarter against fourth. Each span stops short of the
+# quarter's end because the ramp ends as SAMPLE and RESET switch.
+proc measure::ramp_sag {table conversion} {
+    set time [column $table time]
     set ramp [column $table integ]
-    set start [dict get [lindex $list 4] start]
-    set length [expr {[dict get [lindex $list 4] stop] - $start}]
+    set start [dict get $conversion start]
+    set length [expr {[dict get $conversion stop] - $start}]
     foreach share {0.25 0.45 0.75 0.95} {
         lappend at [value_at $time $ramp [expr {$start + $share * $length}]]
     }
@@ -226,52 +230,100 @@ proc measure::channel {table} {
     if {$early <= 0} {
         error "the integrator does not ramp up at 500 kPa"
     }
-    dict set figures ramp_sag_pct [expr {abs(100.0 * (1.0 - $late / $early))}]
+    return [expr {abs(100.0 * (1.0 - $late / $early))}]
+}
 
-    # 250 kPa against 500 kPa, each as output per difference current
-    set mid_current [expr {$current(9) - $current(7)}]
-    set full_current [expr {$current(5) - $current(7)}]
+# 250 kPa against 500 kPa, each as output per difference current
+proc measure::mid_error {table zero mid full} {
+    foreach name {zero mid full} {
+        set out($name) [dict get [set $name] vout]
+        set current($name) [difference_current $table [set $name]]
+    }
+    set mid_current [expr {$current(mid) - $current(zero)}]
+    set full_current [expr {$current(full) - $current(zero)}]
     if {$mid_current <= 0 || $full_current <= 0} {
         error "the sensor difference current does not grow with pressure"
     }
-    set mid_gain [expr {($out(9) - $out(7)) / $mid_current}]
-    set full_gain [expr {$span / $full_current}]
-    dict set figures mid_error_pct [expr {abs(100.0 * ($mid_gain / $full_gain - 1.0))}]
+    set mid_gain [expr {($out(mid) - $out(zero)) / $mid_current}]
+    set full_gain [expr {($out(full) - $out(zero)) / $full_current}]
+    return [expr {abs(100.0 * ($mid_gain / $full_gain - 1.0))}]
+}
 
-    # wake: first conversion from which every later one up to 5 is settled
-    set requests [crossings $time $req $level rise]
-    need $requests 1 "REQ rising edges"
-    if {abs($out(4) - $out(5)) > 0.001 * $span} {
-        error [format "conversions 4 and 5 differ by %.3f%% of span, so the output has not settled" \
-                   [expr {100.0 * abs($out(4) - $out(5)) / $span}]]
+# Wake ends at the first of the conversions at 500 kPa from which every
+# later one is within 1% of span of the last. The last two must agree
+# within 0.1% of span, or the last is not a settled reference.
+proc measure::wake {table list count span} {
+    set values [outputs $list $count]
+    set settled [lindex $values end]
+    if {abs([lindex $values end-1] - $settled) > 0.001 * $span} {
+        error [format "conversions %d and %d differ by %.3f%% of span, so the output has not settled" \
+                   [expr {$count - 1}] $count \
+                   [expr {100.0 * abs([lindex $values end-1] - $settled) / $span}]]
     }
-    set first 5
-    for {set k 4} {$k >= 1} {incr k -1} {
-        if {abs($out($k) - $out(5)) > 0.01 * $span} break
+    set first $count
+    for {set k [expr {$count - 1}]} {$k >= 1} {incr k -1} {
+        if {abs([lindex $values $k-1] - $settled) > 0.01 * $span} break
         set first $k
     }
+    set level [logic_level $table]
+    set requests [crossings [column $table time] [column $table req] $level rise]
+    need $requests 1 "REQ rising edges"
     set ready [dict get [lindex $list [expr {$first - 1}]] valid]
-    dict set figures wake_us [expr {1e6 * ($ready - [lindex $requests 0])}]
-    dict set figures wake_conversion $first
+    return [list [expr {1e6 * ($ready - [lindex $requests 0])}] $first]
+}
 
-    # conversion 1 from cold, conversion 2 after a short sleep
-    set cold [expr {100.0 * abs($out(1) - $out(5)) / $span}]
-    set short [expr {100.0 * abs($out(2) - $out(5)) / $span}]
-    dict set figures first_error_pct $cold
-    dict set figures sleep_error_pct $short
-    dict set figures wake_error_pct [expr {max($cold, $short)}]
-
-    # output when VALID rises against the held result
+# output when VALID rises against the held result, worst of every conversion
+proc measure::valid_step {list span} {
     set step 0.0
     foreach conversion $list {
         set moved [expr {100.0 * abs([dict get $conversion vout_valid] - [dict get $conversion vout]) / $span}]
         set step [expr {max($step, $moved)}]
     }
-    dict set figures valid_step_pct $step
+    return $step
+}
 
+# figures that every whole-channel deck prints
+proc measure::common {table list span} {
+    set figures [dict create span_mv [expr {1000.0 * $span}]]
+    dict set figures valid_step_pct [valid_step $list $span]
     lassign [sample_skew $table] least greatest
     dict set figures sample_skew_min_ns $least
     dict set figures sample_skew_max_ns $greatest
+    return $figures
+}
+
+# conversions 1 and 2 at 500 kPa from a cold wake, 3 at 250, 4 at 0
+proc measure::channel {table} {
+    set list [conversions $table]
+    need $list 4 "conversions"
+    lassign [lrange $list 1 3] full mid zero
+    set span [span [dict get $full vout] [dict get $zero vout]]
+    set figures [common $table $list $span]
+    dict set figures ramp_sag_pct [ramp_sag $table $full]
+    dict set figures mid_error_pct [mid_error $table $zero $mid $full]
+    lassign [wake $table $list 2 $span] wake_us first
+    dict set figures wake_us $wake_us
+    dict set figures wake_conversion $first
+    return $figures
+}
+
+# 1 single-mode at 500 kPa from cold, 2 at 500, 3 at 0
+proc measure::first_cold {table} {
+    set list [conversions $table]
+    lassign [outputs $list 3] first full zero
+    set span [span $full $zero]
+    set figures [common $table $list $span]
+    dict set figures first_error_pct [expr {100.0 * abs($first - $full) / $span}]
+    return $figures
+}
+
+# 1 at 0 kPa from cold, 2 at 500, 3 at 500 as the first after a 1 us sleep
+proc measure::first_sleep {table} {
+    set list [conversions $table]
+    lassign [outputs $list 3] zero full first
+    set span [span $full $zero]
+    set figures [common $table $list $span]
+    dict set figures sleep_error_pct [expr {100.0 * abs($first - $full) / $span}]
     return $figures
 }
 
@@ -529,10 +581,13 @@ proc measure::main {arguments} {
     }
     set table [read_table $path]
     switch -- $bench {
-        channel { print [channel $table] }
-        offset  { print [offset $table] }
-        supply  { print [supply $table] }
-        noise   {
+        channel     { print [channel $table] }
+        first_cold  -
+        first_fast  { print [first_cold $table] }
+        first_sleep { print [first_sleep $table] }
+        offset      { print [offset $table] }
+        supply      { print [supply $table] }
+        noise       {
             # kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at
             # 1.06 mV/kPa, added to the circuit noise
             set kt [expr {1.380649e-23 * 300.15}]

@@ -11,17 +11,20 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 # Synthetic channel record
 # ------------------------------------------------------------------
 
-# Nine conversions of 8 us from 10 us on, REQ high at 1 us, VCM 0.72 V.
-# outputs: held VOUT of each conversion; sense: sensing current of each;
-# squash: share of the slope kept in the last quarter of conversion 5.
+# One conversion of 8 us per held output from 10 us on, REQ high at 1 us,
+# VCM 0.72 V. outputs: held VOUT of each conversion; sense: sensing current
+# of each; squash: share of the slope kept in the last quarter of the
+# conversion that options name as squashed (index, 1 unless given).
 # Options: delay, VALID rising this long after SAMPLE falls; skew, SAMPLE_N
 # rising this many 50 ns steps after SAMPLE falls (negative: before);
 # early, per conversion, how far VOUT stands off its held value until
 # 100 ns after VALID rises.
 proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
+    set count [llength $outputs]
     set delay 0.0
     set skew 0
-    set early {0 0 0 0 0 0 0 0 0}
+    set squashed 1
+    set early [lrepeat $count 0]
     dict with options {}
     set names {time req valid reset_sw sample_sw sample_n vout integ ims imr vcm}
     set table [dict create]
@@ -30,7 +33,8 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
     }
     set samples {}
     set previous 0.72
-    for {set n 0} {$n <= 1600} {incr n} {
+    set last_sample [expr {int((8e-6 * $count + 8e-6) / 50e-9)}]
+    for {set n 0} {$n <= $last_sample} {incr n} {
         set t [expr {$n * 50e-9}]
         set req [expr {$t >= 1e-6 ? 1.8 : 0.0}]
         set valid 0.0
@@ -39,7 +43,7 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
         set vout $previous
         set integ 0.72
         set current 3e-6
-        for {set k 0} {$k < 9} {incr k} {
+        for {set k 0} {$k < $count} {incr k} {
             set start [expr {10e-6 + 8e-6 * $k - 0.5e-9}]
             set stop [expr {$start + 4e-6}]
             set end [expr {$stop + 1e-6}]
@@ -50,7 +54,7 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
             if {$t >= $start && $t < $stop} {
                 set reset 0.0
                 set share [expr {($t - $start) / 4e-6}]
-                if {$k == 4 && $share > 0.75} {
+                if {$k == $squashed && $share > 0.75} {
                     set share [expr {0.75 + $squash * ($share - 0.75)}]
                 }
                 set integ [expr {0.72 + ($level - 0.72) * $share}]
@@ -82,18 +86,33 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
     return $table
 }
 
-set full   {1.20 1.258 1.26 1.26 1.26 0.72 0.72 0.99 0.99}
-set sense  {4.2e-6 4.2e-6 4.2e-6 4.2e-6 4.2e-6 3e-6 3e-6 3.6e-6 3.6e-6}
+# channel bench: 500, 500, 250 and 0 kPa
+set full   {1.26 1.26 0.99 0.72}
+set sense  {4.2e-6 4.2e-6 3.6e-6 3e-6}
+
+# first_cold: single-mode 500 kPa, 500, 0; first_sleep: 0, 500, 500 after sleep
+set cold_sense  {4.2e-6 4.2e-6 3e-6}
+set sleep_sense {3e-6 4.2e-6 4.2e-6}
 
 proc figure {figures name} {
     return [format %.4g [dict get $figures $name]]
 }
 
+proc cut_record {table seconds} {
+    set cut [expr {int($seconds / 50e-9)}]
+    dict for {name values} $table {
+        dict set table $name [lrange $values 0 $cut]
+    }
+    return $table
+}
+
+set cases [file join [file dirname [file normalize [info script]]] cases channel]
+
 # ------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------
 
-test channel-span "span is conversion 5 less conversion 7" -body {
+test channel-span "span is conversion 2 less conversion 4" -body {
     figure [measure::channel [channel_record $full $sense]] span_mv
 } -result 540
 
@@ -118,54 +137,49 @@ test channel-mid "a linear channel has no mid-scale error" -body {
 } -result 1
 
 test channel-mid-high "250 kPa reading 2% high" -body {
-    set outputs [lreplace $full 8 8 [expr {0.72 + 0.27 * 1.02}]]
+    set outputs [lreplace $full 2 2 [expr {0.72 + 0.27 * 1.02}]]
     figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
 } -result 2
 
 test channel-mid-low "250 kPa reading 2% low gives the same figure" -body {
-    set outputs [lreplace $full 8 8 [expr {0.72 + 0.27 * 0.98}]]
+    set outputs [lreplace $full 2 2 [expr {0.72 + 0.27 * 0.98}]]
     figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
 } -result 2
 
 test channel-mid-current "the error follows the sensor current, not pressure" -body {
     # a sensor whose 250 kPa current is 10% below mid-scale, read exactly
-    set sense_bent [lreplace $sense 7 8 3.54e-6 3.54e-6]
-    set outputs [lreplace $full 7 8 0.963 0.963]
+    set sense_bent [lreplace $sense 2 2 3.54e-6]
+    set outputs [lreplace $full 2 2 0.963]
     expr {[dict get [measure::channel [channel_record $outputs $sense_bent]] mid_error_pct] < 1e-6}
 } -result 1
 
-test channel-wake "wake ends at the first settled conversion" -body {
+test channel-wake "a settled conversion 1 gives the wake from its VALID" -body {
     set figures [measure::channel [channel_record $full $sense]]
     list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
-} -result {2 21.000}
+} -result {1 13.000}
 
-test channel-wake-late "a late settling moves wake to conversion 3" -body {
-    set outputs [lreplace $full 1 1 1.25]
-    set figures [measure::channel [channel_record $outputs $sense]]
-    list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
-} -result {3 29.000}
-
-test channel-first-cold "conversion 1 1% of span high" -body {
-    set outputs [lreplace $full 0 1 [expr {1.26 + 0.0054}] 1.26]
-    set figures [measure::channel [channel_record $outputs $sense]]
-    list [figure $figures first_error_pct] [figure $figures sleep_error_pct] [figure $figures wake_error_pct]
-} -result {1 0 1}
-
-test channel-first-worse "the worse of conversions 1 and 2, conversion 2 worse" -body {
-    set outputs [lreplace $full 0 1 [expr {1.26 - 0.0027}] [expr {1.26 + 0.0054}]]
-    figure [measure::channel [channel_record $outputs $sense]] wake_error_pct
-} -result 1
-
-test channel-first-worse-swapped "the worse of conversions 1 and 2, conversion 1 worse" -body {
-    set outputs [lreplace $full 0 1 [expr {1.26 - 0.0054}] [expr {1.26 + 0.0027}]]
-    figure [measure::channel [channel_record $outputs $sense]] wake_error_pct
-} -result 1
-
-test channel-first-wake "a right conversion 1 gives the wake from its VALID" -body {
-    set outputs [lreplace $full 0 1 1.26 1.26]
+test channel-wake-close "conversion 1 0.05% of span off still ends the wake" -body {
+    set outputs [lreplace $full 0 0 [expr {1.26 - 0.00027}]]
     set figures [measure::channel [channel_record $outputs $sense]]
     list [figure $figures wake_conversion] [format %.3f [dict get $figures wake_us]]
 } -result {1 13.000}
+
+test channel-unsettled "conversions 1 and 2 must agree within 0.1% of span" -body {
+    measure::channel [channel_record [lreplace $full 0 0 1.257] $sense]
+} -returnCodes error -match glob -result "conversions 1 and 2 differ by 0.556% of span*"
+
+test wake-late "over three conversions a late settling moves wake to conversion 2" -body {
+    set table [channel_record {1.25 1.26 1.26 0.72} $sense]
+    set list [measure::conversions $table]
+    set result [measure::wake $table $list 3 0.54]
+    list [format %.3f [lindex $result 0]] [lindex $result 1]
+} -result {21.000 2}
+
+test wake-late-both "a conversion within 1% before one outside it does not count" -body {
+    set table [channel_record {1.26 1.25 1.26 1.26} $sense]
+    set list [measure::conversions $table]
+    lindex [measure::wake $table $list 4 0.54] 1
+} -result 3
 
 test channel-valid-settled "a settled output gives no step at VALID" -body {
     set figures [measure::channel [channel_record $full $sense 1.0 1.8 {delay 0.5e-6}]]
@@ -173,17 +187,17 @@ test channel-valid-settled "a settled output gives no step at VALID" -body {
 } -result 1
 
 test channel-valid-step "5.4 mV short at VALID is 1% of span" -body {
-    set options {delay 0.5e-6 early {0 -0.0054 0 0 0 0 0 0 0}}
+    set options {delay 0.5e-6 early {0 -0.0054 0 0}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
 test channel-valid-step-worst "the worst step is taken, conversion 2 worse" -body {
-    set options {delay 0.5e-6 early {0 0.0054 0 0 0 0 0 0.0027 0}}
+    set options {delay 0.5e-6 early {0 0.0054 0 0.0027}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
-test channel-valid-step-worst-swapped "the worst step is taken, conversion 8 worse" -body {
-    set options {delay 0.5e-6 early {0 0.0027 0 0 0 0 0 -0.0054 0}}
+test channel-valid-step-worst-swapped "the worst step is taken, conversion 4 worse" -body {
+    set options {delay 0.5e-6 early {0 0.0027 0 -0.0054}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
@@ -219,14 +233,15 @@ test channel-sleep-reset "a RESET fall on the way into sleep is not an integrati
     format "%.1f %.1f" [expr {1e6 * [dict get $second start]}] [expr {1e6 * [dict get $second stop]}]
 } -result {18.0 22.0}
 
-test channel-unsettled "conversions 4 and 5 must agree" -body {
-    measure::channel [channel_record [lreplace $full 3 3 1.255] $sense]
-} -returnCodes error -match glob -result "*not settled*"
-
-test channel-sag "half the slope lost in the last quarter" -body {
+test channel-sag "half the slope lost in the last quarter of conversion 2" -body {
     # the 50 ns grid of the record rounds the knee, hence the tolerance
     set sag [dict get [measure::channel [channel_record $full $sense 0.5]] ramp_sag_pct]
     expr {abs($sag - 50) < 2}
+} -result 1
+
+test channel-sag-other "a sag in conversion 1 is not the settled one" -body {
+    set sag [dict get [measure::channel [channel_record $full $sense 0.5 1.8 {squashed 0}]] ramp_sag_pct]
+    expr {$sag < 1e-6}
 } -result 1
 
 test channel-straight "a straight ramp has no sag" -body {
@@ -261,26 +276,95 @@ test channel-no-valid "a VALID that never rises fails" -body {
     measure::channel [channel_record $full $sense 1.0 0.0]
 } -returnCodes error -result "VALID never goes high"
 
-test channel-short "eight conversions are too few" -body {
-    set table [channel_record $full $sense]
-    set cut [expr {int(73e-6 / 50e-9)}]
-    dict for {name values} $table {
-        dict set table $name [lrange $values 0 $cut]
-    }
-    measure::channel $table
-} -returnCodes error -match glob -result "*conversions found, 9 needed*"
+test channel-short "three conversions are too few" -body {
+    measure::channel [cut_record [channel_record $full $sense] 33e-6]
+} -returnCodes error -match glob -result "*conversions found, 4 needed*"
+
+# ------------------------------------------------------------------
+# First conversion from cold
+# ------------------------------------------------------------------
+
+test first-cold-high "conversion 1 1% of span high" -body {
+    set figures [measure::first_cold [channel_record {1.2654 1.26 0.72} $cold_sense]]
+    list [figure $figures first_error_pct] [figure $figures span_mv]
+} -result {1 540}
+
+test first-cold-low "conversion 1 1% of span low gives the same figure" -body {
+    figure [measure::first_cold [channel_record {1.2546 1.26 0.72} $cold_sense]] first_error_pct
+} -result 1
+
+test first-cold-reference "the error is against conversion 2, not 3" -body {
+    figure [measure::first_cold [channel_record {1.26 1.2627 0.72} $cold_sense]] first_error_pct
+} -result 0.4975
+
+test first-cold-sign "a 0 kPa output above the 500 kPa one is refused" -body {
+    measure::first_cold [channel_record {0.72 0.72 1.26} $cold_sense]
+} -returnCodes error -match glob -result "*not above*"
+
+test first-cold-valid-worst "the worst step at VALID over every conversion" -body {
+    set options {delay 0.5e-6 early {0.0027 0 -0.0054}}
+    figure [measure::first_cold [channel_record {1.26 1.26 0.72} $cold_sense 1.0 1.8 $options]] valid_step_pct
+} -result 1
+
+test first-cold-short "two conversions are too few" -body {
+    measure::first_cold [cut_record [channel_record {1.26 1.26 0.72} $cold_sense] 25e-6]
+} -returnCodes error -match glob -result "*conversions found, 3 needed*"
+
+# ------------------------------------------------------------------
+# First conversion after a sleep
+# ------------------------------------------------------------------
+
+test first-sleep-high "conversion 3 1% of span high" -body {
+    set figures [measure::first_sleep [channel_record {0.72 1.26 1.2654} $sleep_sense]]
+    list [figure $figures sleep_error_pct] [figure $figures span_mv]
+} -result {1 540}
+
+test first-sleep-low "conversion 3 1% of span low gives the same figure" -body {
+    figure [measure::first_sleep [channel_record {0.72 1.26 1.2546} $sleep_sense]] sleep_error_pct
+} -result 1
+
+test first-sleep-span "span is conversion 2 less conversion 1" -body {
+    figure [measure::first_sleep [channel_record {0.99 1.26 1.26} $sleep_sense]] span_mv
+} -result 270
+
+test first-sleep-sign "a 0 kPa output above the 500 kPa one is refused" -body {
+    measure::first_sleep [channel_record {1.26 0.72 0.72} $sleep_sense]
+} -returnCodes error -match glob -result "*not above*"
+
+test first-sleep-valid-worst "the worst step at VALID, conversion 3 worse" -body {
+    set options {delay 0.5e-6 early {0.0027 0 0.0054}}
+    figure [measure::first_sleep [channel_record {0.72 1.26 1.26} $sleep_sense 1.0 1.8 $options]] valid_step_pct
+} -result 1
+
+test first-sleep-short "two conversions are too few" -body {
+    measure::first_sleep [cut_record [channel_record {0.72 1.26 1.26} $sleep_sense] 25e-6]
+} -returnCodes error -match glob -result "*conversions found, 3 needed*"
+
+# ------------------------------------------------------------------
+# Whole-channel data files
+# ------------------------------------------------------------------
+
+foreach bench {channel first_cold first_fast first_sleep} {
+    test main-garbled-$bench "a garbled $bench record fails" -body {
+        measure::main [list $bench [file join $cases garbled.dat]]
+    } -returnCodes error -match glob -result "*line 3: '0.7x2' is not a number"
+
+    test main-missing-$bench "a missing $bench record fails" -body {
+        measure::main [list $bench [file join $cases none.dat]]
+    } -returnCodes error -match glob -result "no data file*"
+}
 
 # ------------------------------------------------------------------
 # Offset and supply
 # ------------------------------------------------------------------
 
 test offset-known "10 mV above VCM at 0.54 V span is 9.26 kPa" -body {
-    set outputs {0.73 1.27 1.27 1.27 1.27 0.73 0.73 0.73 0.73}
+    set outputs {0.73 1.27}
     figure [measure::offset [channel_record $outputs $sense]] offset_kpa
 } -result 9.259
 
 test offset-below "an output below VCM gives a negative offset" -body {
-    set outputs {0.71 1.25 1.25 1.25 1.25 0.71 0.71 0.71 0.71}
+    set outputs {0.71 1.25}
     figure [measure::offset [channel_record $outputs $sense]] offset_kpa
 } -result -9.259
 

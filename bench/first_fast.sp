@@ -1,0 +1,65 @@
+vasgate first_fast: the first conversion from a cold start with CLK at 2.2 MHz
+* ------------------------------------------------------------------
+* first_fast.sp  whole channel, first conversion, fast clock
+* ------------------------------------------------------------------
+
+.include ../spice/vasgate.spice
+.include sgfet_array.spice
+
+* The first_cold sequence with the clock 10% fast (period 454.5 ns), so
+* every phase is 10% shorter and the span 10% smaller. Conversion 1 is a
+* single-mode conversion at 500 kPa from a cold start, CONT rises during
+* its hold, conversion 2 follows at 500 kPa and conversion 3 at 0 kPa,
+* stepped 1.1 us into SETTLE, while VALID still marks conversion 2.
+.param tclk   = 454.545n
+.param tcont  = 16.6u
+.param tstep3 = 26.1u
+
+* The kit's flip-flops in the sequencer lose their state on a clock edge at
+* ngspice's default tolerance, so this deck runs at a tighter one.
+.option reltol=3e-5
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* logic inputs through 1 kOhm with 2 ns edges
+vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd})
+vcont  cont_s  0 pwl(0 0 {tcont} 0 {tcont+2n} {vdd})
+rclk   clk_s   clk   1k
+rrst   rst_s   rst_n 1k
+rreq   req_s   req   1k
+rcont  cont_s  cont  1k
+
+* sensing and reference arrays, sources through ammeters
+vgate  gate 0 {sgfet_vg}
+vpress press 0 pwl(0 5 {tstep3} 5 {tstep3+100n} 0)
+vref   pref  0 0
+xsense ds gate sense_s press sgfet_array
+xref   dr gate ref_s   pref  sgfet_array
+vms    sense_s 0 0
+vmr    ref_s   0 0
+
+xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
+cload vout 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
+tran 5n 34u
+let vout = v(vout)
+let valid = v(valid)
+let req = v(req)
+let reset_sw = v(xdut.reset)
+let sample_sw = v(xdut.sample)
+let sample_n = v(xdut.sample_n)
+let integ = v(xdut.integ)
+let ims = i(vms)
+let imr = i(vmr)
+wrdata first_fast.dat vout valid req reset_sw sample_sw sample_n integ ims imr
+.endc
+.end

@@ -1,0 +1,68 @@
+vasgate first_sleep: continuous conversions from a cold start, a 1 us sleep, one more
+* ------------------------------------------------------------------
+* first_sleep.sp  whole channel, first conversion after a sleep
+* ------------------------------------------------------------------
+
+.include ../spice/vasgate.spice
+.include sgfet_array.spice
+
+* REQ and CONT rise together. Conversion 1 is at 0 kPa and conversion 2
+* at 500 kPa, stepped 1.2 us into SETTLE. REQ falls 0.7 us after VALID
+* of conversion 2 rises and comes back 0.6 us later, which keeps EN low
+* for exactly 1 us, and conversion 3 is the first after the sleep, at
+* 500 kPa. REQ falls again 0.9 us after VALID of conversion 3 rises,
+* which ends its hold. Every REQ edge lies between clock edges to avoid a
+* race with the synchroniser.
+.param tstep2   = 18.7u
+.param treq_off = 26.2u
+.param treq_on  = 26.8u
+.param treq_end = 43.9u
+
+* The kit's flip-flops in the sequencer lose their state on a clock edge at
+* ngspice's default tolerance, so this deck runs at a tighter one.
+.option reltol=3e-5
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* logic inputs through 1 kOhm with 2 ns edges
+vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd} {treq_end} {vdd} {treq_end+2n} 0)
+vcont  cont_s  0 pwl(0 0 1.1u 0 1.102u {vdd})
+rclk   clk_s   clk   1k
+rrst   rst_s   rst_n 1k
+rreq   req_s   req   1k
+rcont  cont_s  cont  1k
+
+* sensing and reference arrays, sources through ammeters
+vgate  gate 0 {sgfet_vg}
+vpress press 0 pwl(0 0 {tstep2} 0 {tstep2+100n} 5)
+vref   pref  0 0
+xsense ds gate sense_s press sgfet_array
+xref   dr gate ref_s   pref  sgfet_array
+vms    sense_s 0 0
+vmr    ref_s   0 0
+
+xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
+cload vout 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
+tran 5n 44u
+let vout = v(vout)
+let valid = v(valid)
+let req = v(req)
+let reset_sw = v(xdut.reset)
+let sample_sw = v(xdut.sample)
+let sample_n = v(xdut.sample_n)
+let integ = v(xdut.integ)
+let ims = i(vms)
+let imr = i(vmr)
+wrdata first_sleep.dat vout valid req reset_sw sample_sw sample_n integ ims imr
+.endc
+.end
