@@ -83,7 +83,7 @@ signoff: all
 CROSSINGS        := crossings/vasgate_crossings.toml
 CROSSING_JOBS    ?= 3
 CROSSING_BENCHES := startup bias ota_p ota_n core_dc core_loop core_sleep sh_switch sh_hold \
-                    sh_buffer loop noise channel first_cold first_sleep first_fast stop \
+                    sh_buffer loop noise channel first_cold first_sleep overrange stop \
                     supply_step
 
 crossings: all

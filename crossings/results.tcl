@@ -12,12 +12,13 @@ namespace eval results {
 
     # benches that the crossings leave out, with the reason
     variable left_out {
-        offset   "the offset row is judged as 3 sigma of 30 mismatch samples at the typical corner, so a crossing would need 30 runs of its own and would judge no stated row"
-        supply   "idd_active is stated at 1.8 V, 27 C and tt, and idd_sleep at the fast corner and 125 C, which ff_hot already holds at the high supply, and each run takes about 4 minutes"
-        sensor   "the array model holds no kit device and follows neither process nor temperature, so it prints the same at every corner"
-        model    "the real-number model is not built yet"
-        seqbench "the sequencer's self-checking bench is not built yet, and no analog corner bears on it"
-        seqflow  "the sequencer's flow is not built yet, and it times its own corners"
+        offset     "the offset row is judged as 3 sigma of 30 mismatch samples at the typical corner, so a crossing would need 30 runs of its own and would judge no stated row"
+        supply     "idd_active is stated at 1.8 V, 27 C and tt, and idd_sleep at the fast corner and 125 C, which ff_hot already holds at the high supply, and each run takes about 4 minutes"
+        sensor     "the array model holds no kit device and follows neither process nor temperature, so it prints the same at every corner"
+        model      "the model row compares the model with the transistors at tt alone"
+        seqbench   "logic simulation, which no analog corner bears on"
+        seqflow    "the stock flow times its own slow and fast corners"
+        first_fast "the clock 10% fast is run at the three sign-off corners only, each run takes about 10 minutes, and the crossings are kept near an hour"
     }
 }
 
@@ -569,7 +570,7 @@ proc results::report {config_path signoff_path folder command {notes_path ""}} {
 
     # design
     lappend lines {*}[heading "1 Design" =]
-    lappend lines {*}[paragraph "The sign-off corners of vasgate pair the slow process with -40 C and 1.62 V and the fast process with 125 C and 1.98 V, each with its own passive corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow other pairings. Each of them is run here once, outside CI: every block bench, the whole-channel benches (channel, first_cold, first_sleep and first_fast), the loop and noise benches, and the benches of the repairs after the first channel review (stop and supply_step). The core is simulated from its extracted layout wherever a bench contains it, and the other blocks from the schematic, with junction areas and estimated wire loads between blocks."]
+    lappend lines {*}[paragraph "The sign-off corners of vasgate pair the slow process with -40 C and 1.62 V and the fast process with 125 C and 1.98 V, each with its own passive corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow other pairings. Each of them is run here once, outside CI: every block bench, the whole-channel benches (channel, first_cold and first_sleep), the loop and noise benches, the over-range bench, and the benches of the repairs after the first channel review (stop and supply_step). The core is simulated from its extracted layout wherever a bench contains it, and the other blocks from the schematic, with junction areas and estimated wire loads between blocks."]
     lappend lines {*}[paragraph "ngspice drops the temperature coefficient of res_xhigh_po, so the bias current moves only with the transistors. At the rtc crossings the body of the bias resistor (xrdeg in vasgate_bias) is moved to the corner's temperature instead, in a copy of the netlist. Every other crossing runs the netlist unchanged."]
 
     # run

@@ -219,3 +219,49 @@ sh_hold at tt, ss_cold and ff_hot, on a copy of the tree):
 
 The larger Chold takes 0.2 uA from the integrator at full scale, against
 0.13 uA before, and the model's fit of the SUM shift follows it.
+
+13 Readings that fold back beyond the range
+===========================================
+
+Held-out whole-channel runs with the pressure stepped in SETTLE read 1.197,
+1.358, 1.387, 1.127 and 1.032 V at 500, 600, 700, 800 and 1000 kPa at
+ss_cold, so 1000 kPa read like about 350 kPa, and the first reading back at
+500 kPa after 1000 kPa was 36.7 mV low. The over-range bench (``overrange``)
+repeated this on the unchanged circuit, with a least step of -183 mV at tt
+and -264 mV at ss_cold and a recovery error of 10.9% and 11.6% of span.
+
+The cause lies in the integrator amplifier, not in the drain loops. Its
+folded cascode can source about 3 IB into OUT, because the tail carries
+five units and each folding source four. Near that current the INP-side
+input device takes the whole tail, the folding node (FOLD) falls by most
+of a volt and the INM-side device cuts off, so the loop gain is gone and
+SUM falls below VCM by 0.1 to 0.2 V. The reading is SUM plus the charge on
+Cint, and SUM falls faster than the charge grows, so it folds back. Further
+on SUM is pulled to the compliance of the mirror output, the sensing
+cascode leaves saturation, the drain OTA winds its cascode gate up, and
+that gate slews back slower than SETTLE. The drain loops are a consequence.
+
+Three repairs were run on the over-range bench, on copies of the tree:
+
+1. A catcher diode on FOLD (W 5, L 1) mirrored ten times into SUM. tt rose
+   by 19 mV a step and ss_cold still fell by 51.6 mV, with a recovery
+   error of 0.36%.
+2. A catcher of W 10, L 0.5 mirrored eight times into SUM. The least step
+   at ss_cold was -10.8 mV. Sixteen times into SUM gave -3.2 mV, and the
+   mirror without its diode -8.3 mV, so more current into SUM alone did
+   not close the gap.
+3. Taken: the same catcher mirrored eight times into SUM and four times
+   into OUT (xcatch, xboost and xboosto in vasgate_integ). In range FOLD
+   sits about one VSD below VDDA, under the pfet threshold, so the boost
+   is meant to stay off there. A sleep clamp on FOLD (xofffd) keeps the
+   three devices off with EN low.
+
+With the taken repair the readings at 500 to 1000 kPa are 1.197, 1.358,
+1.472, 1.533 and 1.573 V at ss_cold (least step 39.6 mV, recovery error
+0.154% of span, run or_ss_cold) and 1.239, 1.376, 1.538, 1.732 and 1.933 V
+at ff_hot (least step 136.6 mV, run or_ff_hot). The integrator's phase margin
+at 500 kPa in reset fell from 75.6 to 69.3 deg at ss_cold (run
+loop_ss_cold), 14.3 deg above the limit. Its cause was not analysed. The planted fault
+overrange_catcher_width draws the catcher at the boost's width and brings
+the fold-back back (-209 mV at ss_cold, run fd_ss_cold on a copy of the
+tree with the patch applied).
