@@ -150,15 +150,19 @@ The following table lists the findings with their fixes and cover.
        the gate area, and WAKE is 14 clock cycles, so the reset switch
        opens 10 us after EN. The channel bench starts with a single-mode
        conversion from cold, then a 1 us sleep.
-     - row first_conversion (channel, conversions 1 and 2 against
-       conversion 5); row wake, now REQ to the VALID of conversion 1
+     - rows first_conversion (first_cold bench: a single-mode conversion
+       from cold against the next one, at the same pressure) and
+       first_conversion_sleep (first_sleep bench: the first conversion
+       after a 1 us sleep against the one before it); row wake (channel
+       bench, REQ to the VALID of the first conversion from cold)
    * - L2
      - VALID rose while the buffer still lagged the held output, 15.9 mV
        short at ss_cold.
      - serious
      - VALID rises two cycles into HOLD, after the reset step of the
        integrator has passed.
-     - row valid_settled (channel)
+     - rows valid_settled (channel bench), valid_settled_first
+       (first_cold bench) and valid_settled_sleep (first_sleep bench)
    * - L3
      - A REQ low pulse in HOLD raised VALID again over the old result.
      - serious
@@ -199,3 +203,103 @@ The following table lists the findings with their fixes and cover.
        The channel bench prints the lag at every opening of the switch.
      - channel figures sample_skew_min_ns and sample_skew_max_ns, every
        corner
+
+3 Review of the built specification
+===================================
+
+The built specification was read again, netlist by netlist, bench by bench
+and through the layout script, the model and the sequencer, and held-out
+whole-channel runs were read beyond the pressure range and at a clock 10%
+fast. Findings B1 to B9 are the result. B8 is the only serious one. Each
+repair has its cover in a sign-off row or in the document named, and the
+README gives the figures of the latest sign-off run.
+
+The following table lists the findings with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - B1
+     - The offset was measured against the internal VCM, which is not a pin,
+       while the datasheet tells the host to refer a reading to 0.40 VDDA.
+       VCM's systematic error and the divider's mismatch were left out.
+     - minor
+     - The offset bench also writes VDDA, and the offset of a sample is its
+       output at 0 kPa less 0.40 VDDA, over its own span per 500 kPa. The
+       figure against VCM is printed beside it as offset_vcm_kpa.
+     - row offset (offset bench, 30 samples at tt), limit unchanged
+   * - B2
+     - The kit's res_xhigh_po is silent in .noise, so the divider's and the
+       bias resistors' thermal noise was missing from the estimate, and the
+       estimate did not say so.
+     - minor
+     - The noise bench adds 4kTR of every res_xhigh_po body by hand, each
+       through its own transfer to the output, and prints that part apart
+       as resistor_noise_kpa.
+     - row noise (noise bench), figure resistor_noise_kpa
+   * - B3
+     - The kT/C terms of the noise estimate assumed 300 K at every corner.
+     - minor
+     - kT/C is taken at the corner's temperature.
+     - noise bench, every corner
+   * - B4
+     - The integrator's loop was probed only at 0 kPa.
+     - minor
+     - The loop bench also opens the integrator's loop at 500 kPa, in reset
+       and integrating, and pm_integrator_deg is the least of the four.
+     - row pm_integrator (loop bench), every corner
+   * - B5
+     - The mirror is common-centroid in one row only, which cancels linear
+       gradients but not quadratic ones, and the drain OTAs' input halves
+       have no end dummies.
+     - minor
+     - Open. Not among the repairs of this stage; it goes with the drawing
+       of the remaining blocks, where the core is drawn again. By the
+       review's estimate both effects are small against the offset limit.
+     - (open)
+   * - B6
+     - Two size comments of vasgate_ota_n disagreed with the sizes.
+     - minor
+     - The comments give the ratios by W/L.
+     - reading of spice/vasgate_ota_n.spice
+   * - B7
+     - The README put the crossings on one commit while the crossings
+       recorded another with uncommitted changes, and the model notes'
+       tables named no kept run.
+     - minor
+     - The crossings are run on one committed tree, whose commit the
+       crossings results document records, and every table of the model
+       notes names its run.
+     - README; crossings results document; model bench notes
+   * - B8
+     - Beyond the range the reading folded back: at ss_cold 1000 kPa read
+       like about 350 kPa, and the first reading back at 500 kPa was 7% of
+       span low. The integrator amplifier's folded cascode runs out of
+       output current, its input pair steers the whole tail, SUM falls
+       faster than Cint charges, and the sensing cascode then leaves
+       saturation (design failures, note 13).
+     - serious
+     - An over-range catcher in the integrator amplifier: a diode on the
+       folding node, mirrored eight times into SUM and four times into the
+       output, off in range and clamped off in sleep. The model's SUM
+       shift goes on beyond the range with a slope of its own, fitted from
+       a block run past full scale.
+     - rows overrange_monotonic and overrange_recovery (overrange bench,
+       continuous and single mode, every corner); planted fault
+       overrange_catcher_width; model bench figures overrange_error_mv
+       and overrange_least_step_model_mv
+   * - B9
+     - The datasheet gave no clock range, while the reading scales with the
+       clock period and a fast clock shortens WAKE and SETTLE.
+     - minor
+     - The datasheet states the clock range, 1.8 to 2.2 MHz, and how the
+       reading scales with the period. The first conversion is judged at
+       2.2 MHz as well.
+     - row first_conversion_fast (first_fast bench, every corner);
+       datasheet, section on the clock
