@@ -173,18 +173,19 @@ module vasgate (
   bit  integrating = 1'b0;
 
   // An output stage loses gain as it nears its ceiling, so the ceiling is
-  // approached along an exponential over the last width volts, with slope
-  // 1 where it starts. A width of 0 gives a hard ceiling.
+  // soft: the output is the smooth minimum of v and the ceiling,
+  // high - width ln(1 + exp((high - v) / width)), which follows v within
+  // width exp(-(high - v) / width) well below the ceiling and reaches it
+  // from below well above. A width of 0 gives a hard ceiling.
   function automatic real clip(input real v, input real low, input real high,
                                input real width);
-    real knee, limited;
-    knee = high - width;
-    if (v <= knee)
-      limited = v;
-    else if (width <= 0.0)
-      limited = high;
-    else
-      limited = high - width * $exp(-(v - knee) / width);
+    real x, limited;
+    if (width <= 0.0)
+      limited = v > high ? high : v;
+    else begin
+      x = (high - v) / width;
+      limited = x > 40.0 ? v : high - width * $ln(1.0 + $exp(x));
+    end
     return limited < low ? low : limited;
   endfunction
 

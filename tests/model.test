@@ -63,6 +63,15 @@ test fit-exp "a negative decay keeps its sign and time constant" -body {
     list [near $amplitude -3e-10 1e-15] [near $tau 1.1e-6 1e-12]
 } -result {ok ok}
 
+test fit-exp-two "two points fix a decay exactly" -body {
+    lassign [modelfit::exp_fit {11e-6 11.5e-6} [list [expr {30.9 * exp(-11.0 / 0.4)}] [expr {30.9 * exp(-11.5 / 0.4)}]]] amplitude tau
+    list [near $amplitude 30.9 1e-9] [near $tau 0.4e-6 1e-15]
+} -result {ok ok}
+
+test fit-exp-one "one point fails" -body {
+    modelfit::exp_fit {11e-6} {30.9}
+} -returnCodes error -match glob -result "*1 points, 2 or more needed"
+
 test fit-exp-sign "a decay that changes sign fails" -body {
     modelfit::exp_fit {0 1 2 3} {-4 -2 1 0.5}
 } -returnCodes error -match glob -result "*change sign*"
@@ -366,11 +375,12 @@ test block-overrange-none "fewer than two conversions under the ceiling fail" -b
         1.2e-6 -0.03 1.0
 } -returnCodes error -match glob -result "*0 conversions stay 150 mV under the ceiling*"
 
-test knee-clip "the soft ceiling below, at and beyond its knee" -body {
-    list [modelfit::soft_clip 1.5 1.8 0.1] [modelfit::soft_clip 1.7 1.8 0.1] \
-        [near [modelfit::soft_clip 1.8 1.8 0.1] [expr {1.8 - 0.1 * exp(-1)}] 1e-12] \
-        [modelfit::soft_clip 2.5 1.8 0]
-} -result {1.5 1.7 ok 1.8}
+test knee-clip "the soft ceiling far below, at and far above the ceiling, and hard" -body {
+    list [modelfit::soft_clip 1.0 1.8 0.01] \
+        [near [modelfit::soft_clip 1.8 1.8 0.1] [expr {1.8 - 0.1 * log(2)}] 1e-12] \
+        [near [modelfit::soft_clip 5.0 1.8 0.1] 1.8 1e-12] \
+        [modelfit::soft_clip 2.5 1.8 0] [modelfit::soft_clip 1.5 1.8 0]
+} -result {1.0 ok ok 1.8 1.5}
 
 test knee-width "a width is found again from points on its curve" -body {
     set unlimited {1.5 1.65 1.72 1.8 1.9 2.1}
@@ -555,9 +565,9 @@ test model-beyond "SUM falls 20 kOhm beyond 0.5 uA: 10 mV off 1 uA, none off 0.5
     run_model beyond.params
 } -result {0.720000 1 1.110000 1 0.920000 1}
 
-test model-knee "a 1 V soft ceiling at VDDA bends 1.12 V to 1.0739 V and 0.92 V to 0.9131 V" -body {
+test model-knee "a soft integrator ceiling of 50 mV at 1.12 V gives 1.12 V less 50 mV ln 2" -body {
     run_model knee.params
-} -result {0.720000 1 1.073851 1 0.913080 1}
+} -result {0.719983 1 1.085343 1 0.919093 1}
 
 test model-edgeless "an edge of the cubic fit at 0 stops the model" -body {
     run_model edgeless.params

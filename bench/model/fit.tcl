@@ -179,8 +179,8 @@ proc modelfit::solve {matrix vector} {
 
 # y = amplitude exp(-t / tau), from ln|y|; every y must have the same sign
 proc modelfit::exp_fit {ts ys} {
-    if {[llength $ts] < 3} {
-        error "exp_fit: [llength $ts] points, 3 or more needed"
+    if {[llength $ts] < 2} {
+        error "exp_fit: [llength $ts] points, 2 or more needed"
     }
     set sign [expr {[lindex $ys 0] < 0 ? -1.0 : 1.0}]
     set logs {}
@@ -402,17 +402,17 @@ proc modelfit::overrange {table starts currents edge level ceiling {margin 0.15}
         sum_over_kohm [expr {1e-3 * $numerator / $denominator}]] $used $levels]
 }
 
-# The model's soft ceiling: v up to high - width, then an exponential
-# approach to high with slope 1 where it starts
+# The model's soft ceiling: the smooth minimum of v and high,
+# high - width ln(1 + exp((high - v) / width)); a width of 0 gives min
 proc modelfit::soft_clip {v high width} {
-    set knee [expr {$high - $width}]
-    if {$v <= $knee} {
+    if {$width <= 0} {
+        return [expr {min($v, $high)}]
+    }
+    set x [expr {($high - $v) / $width}]
+    if {$x > 40.0} {
         return $v
     }
-    if {$width <= 0} {
-        return $high
-    }
-    return [expr {$high - $width * exp(-($v - $knee) / $width)}]
+    return [expr {$high - $width * log(1.0 + exp($x))}]
 }
 
 # Width, in V from 0 to 0.4 in steps of 0.5 mV, that fits the soft ceiling

@@ -22,8 +22,8 @@ set integ_low      {63e-6 71e-6}
 set over_starts   {11e-6 19e-6 27e-6 35e-6 43e-6 51e-6}
 set over_currents {1.6e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6}
 
-# pressures of the transistor reference after 0 and 500 kPa: those of the
-# over-range bench, then back to 500 kPa
+# pressures of the transistor reference beyond the range (beyond.sp) after
+# 500 kPa: those of the over-range bench, then back to 500 kPa
 set over_names {600kpa 700kpa 800kpa 1000kpa back_500kpa}
 
 # sample switch opening of each cycle in sh.sp
@@ -187,15 +187,29 @@ proc main {} {
 
     # transistor reference, the top level as built
     set log [run_deck channel {} spice/vasgate.spice]
-    set names {}
-    foreach pressure [list 0kpa 500kpa {*}$over_names] {
-        lappend names channel_vout_$pressure channel_is_$pressure channel_ir_$pressure
-    }
-    set reference [modelfit::figures $log $names]
+    set reference [modelfit::figures $log {
+        channel_vout_0kpa channel_vout_500kpa
+        channel_is_0kpa channel_ir_0kpa channel_is_500kpa channel_ir_500kpa
+    }]
     foreach {name expected} [list \
             channel_is_0kpa $zero_current channel_ir_0kpa $zero_current \
             channel_is_500kpa $full_current channel_ir_500kpa $zero_current] {
         set deviation [expr {100.0 * abs([dict get $reference $name] / $expected - 1.0)}]
+        if {$deviation > $sensor_tolerance_pct} {
+            error "$name is [format %.3f $deviation]% off the array sweep"
+        }
+    }
+
+    # transistor reference beyond the range, the blocks with both arrays
+    set log [run_deck beyond {}]
+    set names {}
+    foreach pressure [list 500kpa {*}$over_names] {
+        lappend names beyond_vout_$pressure beyond_is_$pressure beyond_ir_$pressure
+    }
+    set beyond [modelfit::figures $log $names]
+    foreach {name expected} [list \
+            beyond_is_500kpa $full_current beyond_ir_500kpa $zero_current] {
+        set deviation [expr {100.0 * abs([dict get $beyond $name] / $expected - 1.0)}]
         if {$deviation > $sensor_tolerance_pct} {
             error "$name is [format %.3f $deviation]% off the array sweep"
         }
@@ -206,13 +220,14 @@ proc main {} {
     modelfit::write_parameters $parameter_file $parameters \
         "vasgate model parameters at $corner, fitted by bench/model/model.tcl"
 
-    # model run: the transistor pair, then every pressure of the sweep
+    # model run: the transistor pair, the pressures beyond the range, then
+    # every pressure of the sweep
     set stimulus [file join $folder stimulus.txt]
     set channel [open $stimulus w]
     puts $channel "$zero_current $zero_current"
     puts $channel "$full_current $zero_current"
     foreach pressure $over_names {
-        puts $channel "[dict get $reference channel_is_$pressure] [dict get $reference channel_ir_$pressure]"
+        puts $channel "[dict get $beyond beyond_is_$pressure] [dict get $beyond beyond_ir_$pressure]"
     }
     foreach current $currents {
         puts $channel "$current $zero_current"
@@ -270,9 +285,9 @@ proc main {} {
     # and back at 500 kPa, and the least step of each over 500 to 1000 kPa
     set over_error 0.0
     set model_readings [list [lindex $outputs 1]]
-    set transistor_readings [list [dict get $reference channel_vout_500kpa]]
+    set transistor_readings [list [dict get $beyond beyond_vout_500kpa]]
     foreach pressure $over_names model [lrange $outputs 2 [expr {$first_sweep - 1}]] {
-        set transistor [dict get $reference channel_vout_$pressure]
+        set transistor [dict get $beyond beyond_vout_$pressure]
         set error [expr {$model - $transistor}]
         if {abs($error) > abs($over_error)} {
             set over_error $error
@@ -284,8 +299,8 @@ proc main {} {
     }
     set least_model [least_step $model_readings]
     set least_transistor [least_step $transistor_readings]
-    set recovery [expr {100.0 * ([dict get $reference channel_vout_back_500kpa]
-        - [dict get $reference channel_vout_500kpa]) / abs($span_transistor)}]
+    set recovery [expr {100.0 * ([dict get $beyond beyond_vout_back_500kpa]
+        - [dict get $beyond beyond_vout_500kpa]) / abs($span_transistor)}]
 
     puts "span_error_pct = [format %.4f [expr {abs($signed)}]]"
     puts "span_error_signed_pct = [format %.4f $signed]"

@@ -30,14 +30,21 @@ The difference current that reaches Cint is the sensing current less the mirror 
 While RESET is closed the integrator output sits at VCM less the drop that the integrator amplifier needs to deliver dI. When the reset opens at t0, Cint starts from the level that the opening leaves on it, and SUM moves below VCM by about dI / gm (the gain loss of about 4% at tt in finding L6 of the vasgate design review, section 2).
 
     reset:      Vint = VCM + reset + reset_r dI
-    integrate:  Vsum = VCM + sum_shift + sum_r dI + sum_cubic dI^3
+    integrate:  Vsum = VCM + sum_shift + sum_r dc + sum_cubic dc^3 + sum_over_r (dI - dc)
+                dc   = the lesser of dI and sum_range
                 Vint = Vsum + open + open_r dI(t0) + (1 / Cint) integral from t0 of (dI + leak + Iwake) dt
                 Iwake = (wake_zero + wake_gain dI) exp(-(t - tEN - wake_reference) / wake_tau)
 
-Vint is clipped to the integrator window, from integ_floor up to VDDA less integ_headroom. The hold node follows Vint while SAMPLE is high. When the sample switch opens, the pedestal and the gain of the sample-and-hold are applied once, with x = Vint - VCM at that instant.
+Up to sum_range, the largest current of the integrator run, the SUM shift is the fitted cubic. Beyond it, past the top of the pressure range, the integrator amplifier's folded cascode runs out of output current and its over-range catcher takes over (design failures, note 13), and SUM falls along a line of its own slope, sum_over_r, from the end of the cubic. Below the range the cubic holds.
+
+Vint is limited to the integrator window, from integ_floor up to the ceiling VDDA less integ_headroom. The output stage loses gain as it nears its ceiling, so the ceiling is soft: Vint is the smooth minimum of the unlimited value and the ceiling, with a width integ_knee,
+
+    limit(v) = high - knee ln(1 + exp((high - v) / knee)),   high the ceiling
+
+which stays within knee exp(-(high - v) / knee) of v well below the ceiling, is knee ln 2 under it where v reaches it, and tends to it well above. A width of 0 gives the hard clip. The hold node follows Vint while SAMPLE is high. When the sample switch opens, the pedestal and the gain of the sample-and-hold are applied once, with x = Vint - VCM at that instant.
 
     Vhold = VCM + sh_pedestal + sh_gain x + sh_curvature x^2
-    VOUT  = Vhold, clipped from vout_floor up to VDDA less vout_headroom
+    VOUT  = Vhold, limited from vout_floor up to VDDA less vout_headroom, with the soft ceiling of width vout_knee
 
 For constant currents and a settled wake the held output is therefore
 
@@ -52,7 +59,7 @@ The charge on Cint is integrated exactly between events, with the current of the
 
 ## 3 Parameters
 
-The parameter file holds one `name = number` line for each of the 23 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name or a line that is not `name = number` stops the simulation with $fatal.
+The parameter file holds one `name = number` line for each of the 27 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name, a line that is not `name = number`, a sum_range_ua that is not positive or a negative knee width stops the simulation with $fatal.
 
 The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. Each column was written by `signoff sim signoff/vasgate.toml model --corner CORNER`, with the sample-and-hold sizing of design failures note 12, which leaves the file as spec/model/CORNER/vasgate.params under the out folder (build/me/model_tt2 and build/me/model2_CORNER here). The core is the extracted layout and the other blocks are the schematic.
 
@@ -86,19 +93,23 @@ At tt the linear SUM shift (sum_kohm) takes 28.2 mV, or 5.7% of the span, off th
 
 ## 4 Testbenches
 
-Every run is an ngspice deck in this folder. model.tcl writes each into the run folder behind the corner's header, the netlist of the listed cells (bias, core, integrator, sample-and-hold and sequencer) and the array model bench/sgfet_array.spice. In the block runs the switch controls come from bench sources through sky130_fd_sc_hd buffers with 1 kOhm and 2 ns edges, in the sequencer's phases. The reference run is the top level itself, copied into the deck without its .include lines, so that its wiring, its wire loads and its sequencer are those of the product. Its flip-flops need a tighter tolerance (reltol 3e-5), which makes it the longest run of the bench. The runs are described in the following table.
+Every run is an ngspice deck in this folder. model.tcl writes each into the run folder behind the corner's header, the netlist of the listed cells (bias, core, integrator, sample-and-hold and sequencer) and the array model bench/sgfet_array.spice. In the block runs the switch controls come from bench sources through sky130_fd_sc_hd buffers with 1 kOhm and 2 ns edges, in the sequencer's phases. The reference run is the top level itself, copied into the deck without its .include lines, so that its wiring, its wire loads and its sequencer are those of the product. Its flip-flops need a tighter tolerance (reltol 3e-5), which makes it the longest run of the bench. A run of the top level on to 1000 kPa and back took 26 min at tt in one run and did not finish within the bench time-out of 30 min in another, on a loaded machine, against 2 min for the rest of the bench, so the reference beyond the range is the analog blocks with both arrays at the default tolerance (beyond.sp), whose switch controls come from bench sources in the sequencer's phases. The runs are described in the following table.
 
 | Deck | Circuit | Result |
 |---|---|---|
 | dc.sp | bias and core, both arrays at 0 kPa, SUM held at VCM; VDDA swept over 0.9 to 1.1 of the corner supply; a third array swept from 0 to 500 kPa in 21 steps at the VD of the operating point | VCM against VDDA, mirror error, array currents |
 | integ.sp | bias, core, integrator and sample-and-hold, arrays replaced by 3 uA current sinks with 2 pF; five conversions at dI of 0 to 1.2 uA, then 8 us integrations at +1.8 uA and -1.8 uA | Cint from the ramp of V(OUT) - V(SUM), SUM shift, reset and opening levels, integrator window |
+| overrange.sp | the block of integ.sp; six conversions at dI of 1.6, 2.0, 2.4, 2.8, 3.2 and 4.0 uA, past full scale | SUM shift beyond the range; soft ceilings of the integrator and the buffer |
 | sh.sp | bias and sample-and-hold, IN ramped through 1 kOhm as the integrator ramps, to 0 to 0.6 V above 0.4 VDDA, then to 0.1 V and to VDDA | held output 2 us after the switch opens, against IN at the opening; buffer window |
 | wake.sp | two channels in reset with the sample switch closed, sensing arrays at 500 kPa and at 0 kPa, EN rising at 1 us, Gear integration | net current that the core draws from SUM |
 | channel.sp | the top level (spice/vasgate.spice) as built, its sequencer in kit cells, in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
+| beyond.sp | bias, core, integrator and sample-and-hold with both array models, wired as in the top level, switch controls as in integ.sp; conversions at 500, 600, 700, 800 and 1000 kPa and back at 500 kPa from one wake | transistor readings beyond the range, 2 us after each opening of the sample switch, and the array currents of each integration |
 
 The wake error of an integration that starts t after EN is taken as the mean net current over the following 4 us, less its settled value. Its decaying tail, from the last sign change to the point where it falls under 2 ppm of full scale, is fitted with an exponential, and the error current is given at 10 us after EN, where the sequencer starts the first integration.
 
-The model is then run by bench/model/model_tb.sv in Icarus with the fitted file, the corner's VDDA, a 2 MHz clock and REQ with CONT high. It converts the transistor pair (0 kPa, then 500 kPa, from a cold start) and then each of the 21 array currents of the sweep, with the reference at its 0 kPa current. Each pair of currents is applied 1.2 us after the sample switch of the conversion before opens, and each output is read 2 us after its own opening, while VALID is high.
+Beyond the range, the SUM shift of each over-range conversion is the mean of V(SUM) - V(VCM) from 1 us after the reset opens to the end of the integration, or to the point where the output comes within 0.15 V of the integrator ceiling; a conversion with less than 0.5 us of that is left out, and two or more must be left. The slope sum_over_kohm is fitted through the end of the cubic with least squares. The widths of the soft ceilings are fitted from the same run with least squares, in steps of 0.5 mV from 0 to 0.4 V: for the integrator, against the output at the sample switch's opening, with the ramp of 1 to 2 us into the integration carried on to that instant as the unlimited value; for the buffer, against VOUT 2 us after the opening, with the fitted sample-and-hold of the output at the opening as the unlimited value.
+
+The model is then run by bench/model/model_tb.sv in Icarus with the fitted file, the corner's VDDA, a 2 MHz clock and REQ with CONT high. It converts the transistor pair (0 kPa, then 500 kPa, from a cold start), then the array currents that beyond.sp measured at 600, 700, 800 and 1000 kPa and back at 500 kPa, and then each of the 21 array currents of the sweep, with the reference at its 0 kPa current. Each pair of currents is applied 1.2 us after the sample switch of the conversion before opens, and each output is read 2 us after its own opening, while VALID is high.
 
 ## 5 Results
 
@@ -112,6 +123,9 @@ The figures of the bench are defined in the following table.
 | span_model_mv, span_transistor_mv | the two spans |
 | zero_error_mv | model VOUT less transistor VOUT at 0 kPa |
 | full_scale_na | Ids - Idr at 500 kPa |
+| overrange_error_pct, overrange_error_mv | worst of model VOUT less transistor VOUT (beyond.sp) at 600, 700, 800 and 1000 kPa and back at 500 kPa, as a share of span_transistor and in mV; row model_overrange, at most 3% at tt |
+| overrange_least_step_model_mv, overrange_least_step_transistor_mv | least step between the readings at 500, 600, 700, 800 and 1000 kPa, model and transistors |
+| overrange_recovery_transistor_pct | transistor reading (beyond.sp) back at 500 kPa after 1000 kPa less the one at 500 kPa before, share of span |
 
 The results at the three corners are given in the following table, from the same runs as the parameters, on the working tree of commit cba6d6e with this bench, the model, the top-level reference and the sample-and-hold as committed next (the core extracted, the other blocks schematic). The run time is the wall time of `signoff sim` on one core, most of it in the reference run, from an earlier set of the same runs before the sample-and-hold was resized.
 
