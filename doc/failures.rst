@@ -265,3 +265,34 @@ loop_ss_cold), 14.3 deg above the limit. Its cause was not analysed. The planted
 overrange_catcher_width draws the catcher at the boost's width and brings
 the fold-back back (-209 mV at ss_cold, run fd_ss_cold on a copy of the
 tree with the patch applied).
+
+14 A model that reached its ceiling too early beyond the range
+==============================================================
+
+The first model beyond the range carried the SUM shift past the cubic fit
+along a fitted line, and clipped the integrator and the buffer hard at
+their ceilings. At tt it read 1.764 V at 800 kPa against 1.724 V from the
+transistors, 40.2 mV high (run model_tt, on the top-level reference). The
+transistor outputs bend well before their ceilings: near the top the
+integrator amplifier loses gain and SUM falls, and the buffer compresses
+in the same way. The block run past full scale shows it, with the
+integrator output 18 mV short of its ramp at 1.71 V, 86 mV under a
+ceiling of 1.796 V.
+
+Three forms of the ceiling were tried at tt:
+
+1. Hard clips: 40.2 mV high at 800 kPa (run model_tt).
+2. An exponential approach over the last knee volts, with slope 1 at the
+   knee: 13.7 mV high at 800 kPa, 2.76% of span (run model_tt3). The
+   output follows the ramp exactly up to the knee and bends too late.
+3. Taken: the smooth minimum of the ramp and the ceiling,
+   high - knee ln(1 + exp((high - v) / knee)), whose departure from the
+   ramp grows as exp(-(high - v) / knee): 5.8 mV high at 800 kPa, 1.18% of
+   span, and 2.0 mV low at 1000 kPa (run model4_tt).
+
+A top-level reference run on to 1000 kPa and back, with the tight
+tolerance that the sequencer's flip-flops need, took 26 min at tt and,
+on a loaded machine, did not finish within the bench's 30 min in a
+second run (model_tt2). The reference beyond the range is now a run of
+the analog blocks with both arrays at the default tolerance, which took
+21 s and read 1.7237 V at 800 kPa where the top level read 1.7235 V.

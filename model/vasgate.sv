@@ -38,7 +38,7 @@ module vasgate (
   // The file named by +vasgate_params= holds one "name = number" line for
   // every name below, in the units of the name. Blank lines and lines
   // starting with # are skipped. Anything else stops the simulation.
-  localparam int COUNT = 27;
+  localparam int COUNT = 29;
 
   string names [COUNT] = '{
     "vcm_ratio",            // VCM against VDDA, V/V
@@ -46,6 +46,8 @@ module vasgate (
     "mirror_error_pct",     // mirror output against Ir
     "cint_pf",              // effective Cint
     "leak_na",              // current into Cint at zero difference current
+    "cint_limit_ua",        // greatest current the integrator takes into Cint
+    "cint_knee_ua",         // width of the bend up to that limit
     "sum_shift_mv",         // SUM less VCM in integration, at zero current
     "sum_kohm",             // its slope against the difference current
     "sum_cubic_mv_per_ua3", // its cubic term
@@ -75,7 +77,7 @@ module vasgate (
   bit   loaded = 1'b0;
 
   // in SI units, for the equations
-  real vcm_ratio, vcm_offset, mirror_error, cint, leak;
+  real vcm_ratio, vcm_offset, mirror_error, cint, leak, cint_limit, cint_knee;
   real sum_shift, sum_r, sum_cubic, sum_range, sum_over_r, open_level, open_r, reset_level, reset_r;
   real integ_headroom, integ_floor, integ_knee;
   real sh_pedestal, sh_gain, sh_curvature, vout_headroom, vout_floor, vout_knee;
@@ -121,6 +123,8 @@ module vasgate (
         $fatal(1, "vasgate: %s has no value for %s", path, names[i]);
     if (value[index_of("cint_pf")] <= 0.0 || value[index_of("wake_tau_us")] <= 0.0)
       $fatal(1, "vasgate: %s gives cint_pf and wake_tau_us that are not positive", path);
+    if (value[index_of("cint_knee_ua")] < 0.0 || value[index_of("cint_knee_ua")] > value[index_of("cint_limit_ua")])
+      $fatal(1, "vasgate: %s gives a cint_knee_ua that is negative or above cint_limit_ua", path);
     if (value[index_of("sum_range_ua")] <= 0.0)
       $fatal(1, "vasgate: %s gives a sum_range_ua that is not positive", path);
     if (value[index_of("integ_knee_mv")] < 0.0 || value[index_of("vout_knee_mv")] < 0.0)
@@ -131,6 +135,8 @@ module vasgate (
     mirror_error   = value[index_of("mirror_error_pct")] * 1e-2;
     cint           = value[index_of("cint_pf")] * 1e-12;
     leak           = value[index_of("leak_na")] * 1e-9;
+    cint_limit     = value[index_of("cint_limit_ua")] * 1e-6;
+    cint_knee      = value[index_of("cint_knee_ua")] * 1e-6;
     sum_shift      = value[index_of("sum_shift_mv")] * 1e-3;
     sum_r          = value[index_of("sum_kohm")] * 1e3;
     sum_cubic      = value[index_of("sum_cubic_mv_per_ua3")] * 1e-3 / 1e-18;
@@ -201,6 +207,19 @@ module vasgate (
     return sum_shift + sum_r * fitted + sum_cubic * fitted ** 3 + sum_over_r * (current - fitted);
   endfunction
 
+  // Past the range the integrator amplifier and its over-range catcher run
+  // out of output current, SUM is dragged down and the sensing cascode
+  // leaves saturation, so Cint takes less than the difference current.
+  // Up to limit - knee it takes all of it; above, the current bends along
+  // an exponential with slope 1 at the bend towards the limit.
+  function automatic real delivered(input real current);
+    if (cint_knee <= 0.0)
+      return current > cint_limit ? cint_limit : current;
+    if (current <= cint_limit - cint_knee)
+      return current;
+    return cint_limit - cint_knee * $exp(-(current - cint_limit + cint_knee) / cint_knee);
+  endfunction
+
   // Charge of the wake error current from t1 to t2. The current decays
   // with the time since EN rose and is given at wake_reference.
   function automatic real wake_charge(input real current, input real t1, input real t2);
@@ -220,7 +239,7 @@ module vasgate (
     now = $realtime * 1e-9;
 
     if (integrating)
-      charge += (difference + leak) * (now - time_last)
+      charge += (delivered(difference) + leak) * (now - time_last)
               + wake_charge(difference, time_last, now);
     time_last = now;
 

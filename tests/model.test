@@ -375,6 +375,45 @@ test block-overrange-none "fewer than two conversions under the ceiling fail" -b
         1.2e-6 -0.03 1.0
 } -returnCodes error -match glob -result "*0 conversions stay 150 mV under the ceiling*"
 
+# Over-range record whose ramps carry the current that the bend towards
+# 2.6 uA with a knee of 1 uA lets through, on 8 pF
+proc limit_record {} {
+    set starts   {11e-6 19e-6 27e-6 35e-6 43e-6 51e-6}
+    set currents {1.6e-6 2.0e-6 2.4e-6 2.8e-6 3.2e-6 4.0e-6}
+    set table [dict create time {} integ {} sum {} vcm {} vout {}]
+    foreach t [grid 56e-6 20e-9] {
+        set k 0
+        while {$k < 5 && $t >= [lindex $starts $k] + 4e-6} {
+            incr k
+        }
+        set start [lindex $starts $k]
+        set taken [modelfit::bend [lindex $currents $k] 2.6e-6 1e-6]
+        set sum 0.6
+        set integ $sum
+        if {$t >= $start && $t < $start + 4e-6} {
+            set integ [expr {$sum + $taken * ($t - $start) / 8e-12}]
+        }
+        dict lappend table time $t
+        dict lappend table integ $integ
+        dict lappend table sum $sum
+        dict lappend table vcm 0.65
+        dict lappend table vout $integ
+    }
+    return $table
+}
+
+test limit-bend "the bend below, at and above its start, and hard" -body {
+    list [modelfit::bend 1.5e-6 2.6e-6 1e-6] \
+        [near [modelfit::bend 2.6e-6 2.6e-6 1e-6] [expr {2.6e-6 - 1e-6 * exp(-1)}] 1e-18] \
+        [modelfit::bend 3e-6 2.6e-6 0]
+} -result {1.5e-6 ok 2.6e-6}
+
+test limit-fit "limit and knee are found again from the ramps" -body {
+    lassign [modelfit::current_limit [limit_record] $over_starts $over_currents 8e-12 1.2e-6] result taken
+    list [near [dict get $result cint_limit_ua] 2.6 1e-6] [near [dict get $result cint_knee_ua] 1.0 1e-6] \
+        [near [lindex $taken 0] 1.6e-6 1e-12]
+} -result {ok ok ok}
+
 test knee-clip "the soft ceiling far below, at and far above the ceiling, and hard" -body {
     list [modelfit::soft_clip 1.0 1.8 0.01] \
         [near [modelfit::soft_clip 1.8 1.8 0.1] [expr {1.8 - 0.1 * log(2)}] 1e-12] \
@@ -502,7 +541,7 @@ test params-write "every name is written in the model's order" -body {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     list [lindex $lines 0] [llength $lines] [lindex $lines 4]
-} -result {{# test} 28 {cint_pf                = 1.5}}
+} -result {{# test} 30 {cint_pf                = 1.5}}
 
 test params-write-missing "a missing value is refused" -body {
     modelfit::write_parameters [file join $scratch missing.params] [dict create cint_pf 9] "test"
@@ -568,6 +607,14 @@ test model-beyond "SUM falls 20 kOhm beyond 0.5 uA: 10 mV off 1 uA, none off 0.5
 test model-knee "a soft integrator ceiling of 50 mV at 1.12 V gives 1.12 V less 50 mV ln 2" -body {
     run_model knee.params
 } -result {0.719983 1 1.085343 1 0.919093 1}
+
+test model-limit "Cint that takes at most 0.8 uA gets 0.8 of 1 uA and all of 0.5 uA" -body {
+    run_model limit.params
+} -result {0.720000 1 1.040000 1 0.920000 1}
+
+test model-limit-knee "a knee wider than the limit stops the model" -body {
+    run_model kneeless.params
+} -returnCodes error -match glob -result "*cint_knee_ua that is negative or above cint_limit_ua*"
 
 test model-edgeless "an edge of the cubic fit at 0 stops the model" -body {
     run_model edgeless.params

@@ -326,11 +326,11 @@ proc modelfit::integrator {table starts currents high low vdda} {
     lassign $low low_start low_stop
     set ceiling [extreme $times $integ $high_start $high_stop max]
     set floor [extreme $times $integ $low_start $low_stop min]
-    set settled [value_at $times $integ [expr {$high_stop - 1e-6}]]
+    set settled [value_at $times $integ [expr {$high_stop - 0.5e-6}]]
     if {$ceiling - $settled > 0.01} {
         error "integrator: the ramp past the top did not reach a ceiling"
     }
-    set settled [value_at $times $integ [expr {$low_stop - 1e-6}]]
+    set settled [value_at $times $integ [expr {$low_stop - 0.5e-6}]]
     if {$settled - $floor > 0.01} {
         error "integrator: the ramp past the bottom did not reach a floor"
     }
@@ -400,6 +400,54 @@ proc modelfit::overrange {table starts currents edge level ceiling {margin 0.15}
     return [list [dict create \
         sum_range_ua  [expr {1e6 * $edge}] \
         sum_over_kohm [expr {1e-3 * $numerator / $denominator}]] $used $levels]
+}
+
+# Current that Cint takes past the range. Each over-range conversion
+# gives the slope of V(OUT) - V(SUM) from 1 to 2 us after its reset
+# opening, times cint; currents are the difference currents. The model
+# takes all of a current up to limit - knee and bends above it towards
+# limit; limit and knee are fitted with least squares on a grid of
+# 0.01 uA, with limit - knee at or above edge so that the range itself is
+# left as the integrator fit gave it. Returns the parameters and the
+# currents taken, in A.
+proc modelfit::current_limit {table starts currents cint edge} {
+    set times [column $table time]
+    set across [difference [column $table integ] [column $table sum]]
+    set taken {}
+    foreach start $starts {
+        set first [value_at $times $across [expr {$start + 1e-6}]]
+        set second [value_at $times $across [expr {$start + 2e-6}]]
+        lappend taken [expr {($second - $first) / 1e-6 * $cint}]
+    }
+    set best {}
+    set top [expr {max(2.0 * [tcl::mathfunc::max {*}$currents], $edge + 0.01e-6)}]
+    for {set limit [expr {$edge + 0.01e-6}]} {$limit <= $top} {set limit [expr {$limit + 0.01e-6}]} {
+        for {set knee 0.0} {$knee <= $limit - $edge + 1e-15} {set knee [expr {$knee + 0.01e-6}]} {
+            set sum 0.0
+            foreach current $currents value $taken {
+                set sum [expr {$sum + ([bend $current $limit $knee] - $value) ** 2}]
+            }
+            if {$best eq "" || $sum < $best} {
+                set best $sum
+                set chosen [list $limit $knee]
+            }
+        }
+    }
+    lassign $chosen limit knee
+    return [list [dict create \
+        cint_limit_ua [expr {1e6 * $limit}] \
+        cint_knee_ua  [expr {1e6 * $knee}]] $taken]
+}
+
+# The model's bend of the current into Cint towards limit
+proc modelfit::bend {current limit knee} {
+    if {$knee <= 0} {
+        return [expr {min($current, $limit)}]
+    }
+    if {$current <= $limit - $knee} {
+        return $current
+    }
+    return [expr {$limit - $knee * exp(-($current - $limit + $knee) / $knee)}]
 }
 
 # The model's soft ceiling: the smooth minimum of v and high,
@@ -577,6 +625,7 @@ proc modelfit::decay_tail {offsets errors floor} {
 proc modelfit::parameter_names {} {
     return {
         vcm_ratio vcm_offset_mv mirror_error_pct cint_pf leak_na
+        cint_limit_ua cint_knee_ua
         sum_shift_mv sum_kohm sum_cubic_mv_per_ua3 sum_range_ua sum_over_kohm
         open_mv open_kohm
         reset_mv reset_kohm integ_headroom_mv integ_floor_mv integ_knee_mv

@@ -105,6 +105,8 @@ Every run is an ngspice deck in this folder. model.tcl writes each into the run 
 | channel.sp | the top level (spice/vasgate.spice) as built, its sequencer in kit cells, in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
 | beyond.sp | bias, core, integrator and sample-and-hold with both array models, wired as in the top level, switch controls as in integ.sp; conversions at 500, 600, 700, 800 and 1000 kPa and back at 500 kPa from one wake | transistor readings beyond the range, 2 us after each opening of the sample switch, and the array currents of each integration |
 
+The integrator window is the greatest and least output of the two 8 us integrations of integ.sp. Each must have flattened: the output 0.5 us before the end of its integration must lie within 10 mV of the extreme, or the fit fails. With the over-range catcher the output creeps up to its ceiling; at ff_hot it still rose by 38 mV over the last 1 us of the ramp and by 4 mV over the last 0.5 us.
+
 The wake error of an integration that starts t after EN is taken as the mean net current over the following 4 us, less its settled value. Its decaying tail, from the last sign change to the point where it falls under 2 ppm of full scale, is fitted with an exponential, and the error current is given at 10 us after EN, where the sequencer starts the first integration.
 
 Beyond the range, the SUM shift of each over-range conversion is the mean of V(SUM) - V(VCM) from 1 us after the reset opens to the end of the integration, or to the point where the output comes within 0.15 V of the integrator ceiling; a conversion with less than 0.5 us of that is left out, and two or more must be left. The slope sum_over_kohm is fitted through the end of the cubic with least squares. The widths of the soft ceilings are fitted from the same run with least squares, in steps of 0.5 mV from 0 to 0.4 V: for the integrator, against the output at the sample switch's opening, with the ramp of 1 to 2 us into the integration carried on to that instant as the unlimited value; for the buffer, against VOUT 2 us after the opening, with the fitted sample-and-hold of the output at the opening as the unlimited value.
