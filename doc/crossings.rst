@@ -13,11 +13,12 @@ The sign-off corners of vasgate pair the slow process with -40 C and 1.62 V
 and the fast process with 125 C and 1.98 V, each with its own passive
 corner. The specification's ranges (1.62 to 1.98 V, -40 to 125 C) allow
 other pairings. Each of them is run here once, outside CI: every block
-bench, the channel bench, the loop and noise benches, and the benches of the
-repairs after the first channel review (stop and supply_step). The core is
-simulated from its extracted layout wherever a bench contains it, and the
-other blocks from the schematic, with junction areas and estimated wire
-loads between blocks.
+bench, the whole-channel benches (channel, first_cold and first_sleep), the
+loop and noise benches, the over-range bench, and the benches of the repairs
+after the first channel review (stop and supply_step). The core is simulated
+from its extracted layout wherever a bench contains it, and the other blocks
+from the schematic, with junction areas and estimated wire loads between
+blocks.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the bias
 current moves only with the transistors. At the rtc crossings the body of
@@ -32,18 +33,18 @@ The run is identified in the following table. The commit and its changes
 were recorded as the run started, and the times are those of the signoff
 folders.
 
-=============================  ===========================================================================================================================================================================================================================================================================================================================================================
+=============================  ====================================
 Item                           Value
-=============================  ===========================================================================================================================================================================================================================================================================================================================================================
+=============================  ====================================
 Command                        ``make crossings``
 Configuration                  crossings/vasgate_crossings.toml
-Commit                         cba6d6e
-Uncommitted changes            Makefile (modified); bench/sh/README.md (modified); scripts/measure.tcl (modified); scripts/plot_channel.tcl (modified); signoff/vasgate.toml (modified); spice/vasgate_sh.spice (modified: xchold, xdumn, xdump, xswn, xswp); bench/model/ (untracked); bench/seq/ (untracked); scripts/plot_offset.tcl (untracked); scripts/plot_transfer.tcl (untracked)
+Commit                         e27a855
+Uncommitted changes            none in the files that the run reads
 Commits since the start        none
-Started                        2026-12-25 07:10 UTC
-Wall time                      48 min
-Files changed since the start  bench/model/README.md, bench/model/fit.tcl
-=============================  ===========================================================================================================================================================================================================================================================================================================================================================
+Started                        2026-12-25 12:55 UTC
+Wall time                      96 min
+Files changed since the start  none in spice/ or bench/
+=============================  ====================================
 
 3 Crossings
 ===========
@@ -54,16 +55,16 @@ that each ran and the wall time of its own run.
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 Crossing              Process  VDD, V  Temp, C  Resistors  Capacitors  xrdeg l, um  Run, min
 ====================  =======  ======  =======  =========  ==========  ===========  ========
-ss_cold_hv            ss       1.98    -40      high       low         13           29.4
-ss_hot_lv             ss       1.62    125      typical    typical     13           26.0
-ff_hot_lv             ff       1.62    125      low        high        13           24.9
-tt_cold_lv            tt       1.62    -40      typical    typical     13           29.7
-ss_cold_px            ss       1.62    -40      low        high        13           29.7
-ff_hot_px             ff       1.98    125      high       low         13           26.8
-ss_cold_rtc           ss       1.62    -40      high       low         14.3841      30.4
-ff_hot_rtc            ff       1.98    125      low        high        11.4471      19.0
-ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      22.3
-ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      20.0
+ss_cold_hv            ss       1.98    -40      high       low         13           64.7
+ss_hot_lv             ss       1.62    125      typical    typical     13           58.4
+ff_hot_lv             ff       1.62    125      low        high        13           56.3
+tt_cold_lv            tt       1.62    -40      typical    typical     13           64.6
+ss_cold_px            ss       1.62    -40      low        high        13           63.3
+ff_hot_px             ff       1.98    125      high       low         13           60.2
+ss_cold_rtc           ss       1.62    -40      high       low         14.3841      63.0
+ff_hot_rtc            ff       1.98    125      low        high        11.4471      59.7
+ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      64.3
+ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      40.2
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 
 At the rtc crossings the body of xrdeg (l less 0.0592 um) is scaled by 1 +
@@ -110,88 +111,237 @@ and a stretch row is printed but gates nothing.
 
 The figures at these crossings are given in the following table.
 
-===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
-Row                  Limit                       Unit        ss_cold_hv  ss_hot_lv   ff_hot_lv   tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
-===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
-span                 at least 400                mV          558.86      496.56      444.48      488.52      437.45      567.52      437.45      met
-span_unclipped       at most 3                   %           0.053486    0.054293    0.042961    0.028404    0.05931     0.055813    0.05931     met
-function_tt          at most 2                   %           (0.5202)    (0.058802)  (0.013947)  (0.5077)    (0.44861)   (0.064815)  ..          not judged
-function_corners     at most 2                   %           0.5202      0.058802    0.013947    0.5077      0.44861     0.064815    0.5202      met
-wake                 at most 20                  us          16.401      16.401      16.401      16.401      16.401      16.4        16.401      met
-offset               at least -40, at most 40    kPa         not run     not run     not run     not run     not run     not run     ..          not judged
-pm_drain             at least 55                 deg         62.841      63.874      64.589      64.632      66.032      61.827      61.827      met
-pm_integrator        at least 55                 deg         77.293      79.207      79.941      79.027      80.109      77.041      77.041      met
-pm_buffer            at least 55                 deg         78.629      79.089      78.861      79.126      79.275      78.585      78.585      met
-startup              at most 5                   us          2.4061      2.1574      1.8525      2.3644      2.1082      2.1809      2.4061      met
-idd_active           at most 35                  uA          not run     not run     not run     not run     not run     not run     ..          not judged
-idd_sleep            at most 1                   uA          not run     not run     not run     not run     not run     not run     ..          not judged
-model_span           at most 3                   %           not run     not run     not run     not run     not run     not run     ..          not judged
-seq_bench            at most 0                   failures    not run     not run     not run     not run     not run     not run     ..          not judged
-seq_reset            at most 0                   outputs     not run     not run     not run     not run     not run     not run     ..          not judged
-seq_violations       at most 0                   violations  not run     not run     not run     not run     not run     not run     ..          not judged
-seq_setup            at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
-seq_hold             at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
-noise                at most 1                   kPa         (0.21559)   (0.29906)   (0.30711)   (0.22051)   (0.22336)   (0.28886)   0.30711     met (stretch)
-linearity            at most 1                   %           not run     not run     not run     not run     not run     not run     ..          stretch
-mirror_error         at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934   0.0055926   0.0062421   0.007679    0.016514    met
-mirror_follower      at least 55                 deg         66.389      68.513      67.096      67.163      70.656      62.5        62.5        met
-sample_switch        at least 50                 uS          1107.9      853.82      1205.8      137.36      73.738      1892.6      73.738      met
-hold_droop           at most 5                   mV          0.067       3.257       2.954       0.062       0.055       3.651       3.651       met
-first_conversion     at most 1                   %           0.065704    0.042047    0.0404      0.016962    0.013145    0.040106    0.065704    met
-valid_settled        at most 0.2                 %           0.006696    0.076007    0.073959    0.0064355   0.0087359   0.074069    0.076007    met
-stop_in_integration  at least -0.1               V           -0.0036257  -0.0019941  -0.0020442  -0.0040542  -0.0040093  -0.0019774  -0.0040542  met
-supply_step          at least -1, at most 1      mV          -0.802      -0.877      -0.7875     -0.919      -0.9195     -0.677      -0.9195     met
-===================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
+======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
+Row                     Limit                       Unit        ss_cold_hv  ss_hot_lv  ff_hot_lv   tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
+======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
+span                    at least 400                mV          558.65      MISS none  444.31      488.36      437.31      567.25      437.31      missed
+span_unclipped          at most 3                   %           0.054205    MISS none  0.043407    0.028938    0.05719     0.056562    0.05719     missed
+function_tt             at most 2                   %           (0.54049)   (none)     (0.0288)    (0.52654)   (0.46462)   (0.042146)  ..          not judged
+function_corners        at most 2                   %           0.54049     MISS none  0.0288      0.52654     0.46462     0.042146    0.54049     missed
+wake                    at most 20                  us          16.401      MISS none  16.401      16.401      16.401      16.4        16.401      missed
+offset                  at least -40, at most 40    kPa         not run     not run    not run     not run     not run     not run     ..          not judged
+pm_drain                at least 55                 deg         62.84       63.874     64.589      64.632      66.031      61.827      61.827      met
+pm_integrator           at least 55                 deg         67.482      73.902     75.14       71.548      74.174      70.298      67.482      met
+pm_buffer               at least 55                 deg         78.62       79.082     78.853      79.118      79.266      78.577      78.577      met
+startup                 at most 5                   us          2.4061      2.1574     1.8525      2.3644      2.1082      2.1809      2.4061      met
+idd_active              at most 35                  uA          not run     not run    not run     not run     not run     not run     ..          not judged
+idd_sleep               at most 1                   uA          not run     not run    not run     not run     not run     not run     ..          not judged
+model_span              at most 3                   %           not run     not run    not run     not run     not run     not run     ..          not judged
+seq_bench               at most 0                   failures    not run     not run    not run     not run     not run     not run     ..          not judged
+seq_reset               at most 0                   outputs     not run     not run    not run     not run     not run     not run     ..          not judged
+seq_violations          at most 0                   violations  not run     not run    not run     not run     not run     not run     ..          not judged
+seq_setup               at least 0                  ns          not run     not run    not run     not run     not run     not run     ..          not judged
+seq_hold                at least 0                  ns          not run     not run    not run     not run     not run     not run     ..          not judged
+noise                   at most 1                   kPa         (0.21477)   (0.3018)   (0.31036)   (0.2197)    (0.22263)   (0.29184)   0.31036     met (stretch)
+linearity               at most 1                   %           not run     not run    not run     not run     not run     not run     ..          stretch
+mirror_error            at least -0.2, at most 0.2  %           0.016514    0.0040202  0.0030934   0.0055926   0.0062421   0.007679    0.016514    met
+mirror_follower         at least 55                 deg         66.389      68.513     67.096      67.163      70.656      62.5        62.5        met
+sample_switch           at least 50                 uS          1107.9      853.82     1205.8      137.36      73.738      1892.6      73.738      met
+hold_droop              at most 5                   mV          0.067       3.257      2.954       0.062       0.055       3.651       3.651       met
+first_conversion        at most 1                   %           0.011433    MISS none  0.069802    0.001462    0.0052053   0.068997    0.069802    missed
+first_conversion_sleep  at most 1                   %           0.00049171  MISS none  0.0071363   0.002795    0.00071497  0.0095658   0.0095658   missed
+first_conversion_fast   at most 1                   %           not run     not run    not run     not run     not run     not run     ..          not judged
+valid_settled           at most 0.2                 %           0.0059955   MISS none  0.044602    0.0057402   0.003871    0.04518     0.04518     missed
+valid_settled_first     at most 0.2                 %           0.0073178   MISS none  0.10339     0.0068276   0.0090363   0.10304     0.10339     missed
+valid_settled_sleep     at most 0.2                 %           0.013436    MISS none  0.032692    0.012439    0.012983    0.032211    0.032692    missed
+overrange_monotonic     at least 0                  mV          76.19       11.553     53.129      64.39       62.859      25.724      11.553      met
+overrange_recovery      at most 1                   %           0.085465    0.070731   0.055014    0.090985    0.07185     0.061996    0.090985    met
+stop_in_integration     at least -0.1               V           -0.0028044  -0.001173  -0.0012505  -0.0033586  -0.0033235  -0.0011739  -0.0033586  met
+supply_step             at least -1, at most 1      mV          -0.8275     -0.901     -0.79       -0.9415     -0.9395     -0.7005     -0.9415     met
+======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
 
 4.2 Bias resistor moved with temperature
 ----------------------------------------
 
 The figures at these crossings are given in the following table.
 
-===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
-Row                  Limit                       Unit        ss_cold_rtc  ff_hot_rtc  ss_cold_rtc_combined  ff_hot_rtc_combined  Worst       Verdict
-===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
-span                 at least 400                mV          543.41       452.13      539.16                453.74               452.13      met
-span_unclipped       at most 3                   %           0.086937     0.034943    0.077411              0.032561             0.086937    met
-function_tt          at most 2                   %           (0.94756)    (0.053718)  (1.2177)              (0.062003)           ..          not judged
-function_corners     at most 2                   %           0.94756      0.053718    1.2177                0.062003             1.2177      met
-wake                 at most 20                  us          16.401       16.4        16.401                16.4                 16.401      met
-offset               at least -40, at most 40    kPa         not run      not run     not run               not run              ..          not judged
-pm_drain             at least 55                 deg         63.926       63.166      64.205                62.355               62.355      met
-pm_integrator        at least 55                 deg         78.142       78.796      78.115                78.708               78.115      met
-pm_buffer            at least 55                 deg         79.338       78.305      79.366                78.221               78.221      met
-startup              at most 5                   us          2.8986       1.5647      3.0554                1.4487               3.0554      met
-idd_active           at most 35                  uA          not run      not run     not run               not run              ..          not judged
-idd_sleep            at most 1                   uA          not run      not run     not run               not run              ..          not judged
-model_span           at most 3                   %           not run      not run     not run               not run              ..          not judged
-seq_bench            at most 0                   failures    not run      not run     not run               not run              ..          not judged
-seq_reset            at most 0                   outputs     not run      not run     not run               not run              ..          not judged
-seq_violations       at most 0                   violations  not run      not run     not run               not run              ..          not judged
-seq_setup            at least 0                  ns          not run      not run     not run               not run              ..          not judged
-seq_hold             at least 0                  ns          not run      not run     not run               not run              ..          not judged
-noise                at most 1                   kPa         (0.21882)    (0.30639)   (0.21944)             (0.3096)             0.3096      met (stretch)
-linearity            at most 1                   %           not run      not run     not run               not run              ..          stretch
-mirror_error         at least -0.2, at most 0.2  %           0.0062421    0.007679    0.0062421             0.007679             0.007679    met
-mirror_follower      at least 55                 deg         66.341       67.186      66.341                67.186               66.341      met
-sample_switch        at least 50                 uS          74.075       2034.5      74.075                2034.5               74.075      met
-hold_droop           at most 5                   mV          0.072        2.917       0.074                 2.918                2.918       met
-first_conversion     at most 1                   %           0.19173      0.039238    0.42936               0.038554             0.42936     met
-valid_settled        at most 0.2                 %           0.020146     0.07236     0.024827              0.072058             0.07236     met
-stop_in_integration  at least -0.1               V           -0.0038897   -0.002066   -0.0038777            -0.0020616           -0.0038897  met
-supply_step          at least -1, at most 1      mV          -0.9         -0.682      -0.856                -0.6865              -0.9        met
-===================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
+======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
+Row                     Limit                       Unit        ss_cold_rtc  ff_hot_rtc  ss_cold_rtc_combined  ff_hot_rtc_combined  Worst       Verdict
+======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
+span                    at least 400                mV          543.12       451.94      538.83                453.55               451.94      met
+span_unclipped          at most 3                   %           0.096422     0.03525     0.10189               0.032835             0.10189     met
+function_tt             at most 2                   %           (0.98065)    (0.03938)   (1.2554)              (0.048361)           ..          not judged
+function_corners        at most 2                   %           0.98065      0.03938     1.2554                0.048361             1.2554      met
+wake                    at most 20                  us          16.401       16.4        16.401                16.4                 16.401      met
+offset                  at least -40, at most 40    kPa         not run      not run     not run               not run              ..          not judged
+pm_drain                at least 55                 deg         63.926       63.166      64.205                62.355               62.355      met
+pm_integrator           at least 55                 deg         68.103       74.037      67.154                74.155               67.154      met
+pm_buffer               at least 55                 deg         79.329       78.295      79.358                78.211               78.211      met
+startup                 at most 5                   us          2.8986       1.5647      3.0554                1.4487               3.0554      met
+idd_active              at most 35                  uA          not run      not run     not run               not run              ..          not judged
+idd_sleep               at most 1                   uA          not run      not run     not run               not run              ..          not judged
+model_span              at most 3                   %           not run      not run     not run               not run              ..          not judged
+seq_bench               at most 0                   failures    not run      not run     not run               not run              ..          not judged
+seq_reset               at most 0                   outputs     not run      not run     not run               not run              ..          not judged
+seq_violations          at most 0                   violations  not run      not run     not run               not run              ..          not judged
+seq_setup               at least 0                  ns          not run      not run     not run               not run              ..          not judged
+seq_hold                at least 0                  ns          not run      not run     not run               not run              ..          not judged
+noise                   at most 1                   kPa         (0.21786)    (0.31069)   (0.21846)             (0.31445)            0.31445     met (stretch)
+linearity               at most 1                   %           not run      not run     not run               not run              ..          stretch
+mirror_error            at least -0.2, at most 0.2  %           0.0062421    0.007679    0.0062421             0.007679             0.007679    met
+mirror_follower         at least 55                 deg         66.341       67.186      66.341                67.186               66.341      met
+sample_switch           at least 50                 uS          74.075       2034.5      74.075                2034.5               74.075      met
+hold_droop              at most 5                   mV          0.072        2.917       0.074                 2.918                2.918       met
+first_conversion        at most 1                   %           0.17096      0.06816     0.56668               0.067447             0.56668     met
+first_conversion_sleep  at most 1                   %           0.13097      0.0064219   0.45763               0.005998             0.45763     met
+first_conversion_fast   at most 1                   %           not run      not run     not run               not run              ..          not judged
+valid_settled           at most 0.2                 %           0.020195     0.043479    0.025043              0.043278             0.043479    met
+valid_settled_first     at most 0.2                 %           0.021168     0.1013      0.026024              0.1009               0.1013      met
+valid_settled_sleep     at most 0.2                 %           0.019926     0.031822    0.024886              0.031441             0.031822    met
+overrange_monotonic     at least 0                  mV          64.043       137.35      59.845                137.88               59.845      met
+overrange_recovery      at most 1                   %           0.31929      0.046945    0.37185               0.043523             0.37185     met
+stop_in_integration     at least -0.1               V           -0.0032109   -0.0012561  -0.0031992            -0.0012544           -0.0032109  met
+supply_step             at least -1, at most 1      mV          -0.909       -0.701      -0.8815               -0.7055              -0.909      met
+======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 
 5 Misses
 ========
 
-No judged figure missed its limit.
+The misses are listed in the following table, with the cause seen in the
+waveforms where one was analysed.
+
+======================  =========  =======  ============  ===========================
+Row                     Crossing   Figure   Limit         Bench
+======================  =========  =======  ============  ===========================
+span                    ss_hot_lv  none mV  at least 400  channel.span_mv
+span_unclipped          ss_hot_lv  none %   at most 3     channel.ramp_sag_pct
+function_corners        ss_hot_lv  none %   at most 2     channel.mid_error_pct
+wake                    ss_hot_lv  none us  at most 20    channel.wake_us
+first_conversion        ss_hot_lv  none %   at most 1     first_cold.first_error_pct
+first_conversion_sleep  ss_hot_lv  none %   at most 1     first_sleep.sleep_error_pct
+valid_settled           ss_hot_lv  none %   at most 0.2   channel.valid_step_pct
+valid_settled_first     ss_hot_lv  none %   at most 0.2   first_cold.valid_step_pct
+valid_settled_sleep     ss_hot_lv  none %   at most 0.2   first_sleep.valid_step_pct
+======================  =========  =======  ============  ===========================
+
+The causes follow.
+
+- span at ss_hot_lv: ngspice stopped its first Newton solution of the
+  initial operating point of the top level with 'Error: 3.87305e+303, 2 out
+  of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
+
+- span_unclipped at ss_hot_lv: ngspice stopped its first Newton solution of
+  the initial operating point of the top level with 'Error: 3.87305e+303, 2
+  out of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
+
+- function_corners at ss_hot_lv: ngspice stopped its first Newton solution
+  of the initial operating point of the top level with 'Error: 3.87305e+303,
+  2 out of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
+
+- wake at ss_hot_lv: ngspice stopped its first Newton solution of the
+  initial operating point of the top level with 'Error: 3.87305e+303, 2 out
+  of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
+
+- first_conversion at ss_hot_lv: ngspice stopped its first Newton solution
+  of the initial operating point of the top level with 'Error: 3.87305e+303,
+  2 out of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log)
+
+- first_conversion_sleep at ss_hot_lv: ngspice stopped its first Newton
+  solution of the initial operating point of the top level with 'Error:
+  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
+  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
+  of its own voltage, then found the operating point by gmin stepping and
+  ran to the end. Sign-off counts any ngspice error line as a failed run, so
+  no figure was taken. The channel, first_cold and first_sleep decks share
+  that start and all three failed so. The block-level benches at ss_hot_lv,
+  the over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log)
+
+- valid_settled at ss_hot_lv: ngspice stopped its first Newton solution of
+  the initial operating point of the top level with 'Error: 3.87305e+303, 2
+  out of range for ^' in the body of the divider's lower res_xhigh_po
+  (xbias.xrbot), whose resistance in the kit's model is a power of its own
+  voltage, then found the operating point by gmin stepping and ran to the
+  end. Sign-off counts any ngspice error line as a failed run, so no figure
+  was taken. The channel, first_cold and first_sleep decks share that start
+  and all three failed so. The block-level benches at ss_hot_lv, the
+  over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
+
+- valid_settled_first at ss_hot_lv: ngspice stopped its first Newton
+  solution of the initial operating point of the top level with 'Error:
+  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
+  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
+  of its own voltage, then found the operating point by gmin stepping and
+  ran to the end. Sign-off counts any ngspice error line as a failed run, so
+  no figure was taken. The channel, first_cold and first_sleep decks share
+  that start and all three failed so. The block-level benches at ss_hot_lv,
+  the over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log)
+
+- valid_settled_sleep at ss_hot_lv: ngspice stopped its first Newton
+  solution of the initial operating point of the top level with 'Error:
+  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
+  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
+  of its own voltage, then found the operating point by gmin stepping and
+  ran to the end. Sign-off counts any ngspice error line as a failed run, so
+  no figure was taken. The channel, first_cold and first_sleep decks share
+  that start and all three failed so. The block-level benches at ss_hot_lv,
+  the over-range bench among them, met every row. Not analysed further.
+  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
+  3.87305e+303, 2 out of range for ^; see
+  build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log)
 
 6 Benches left out
 ==================
 
 The following benches were not run at the crossings, for the reasons given.
 
-- model: the real-number model is not built yet.
+- first_fast: the clock 10% fast is run at the three sign-off corners only,
+  each run takes about 10 minutes, and the crossings are kept near an hour.
+
+- model: the model row compares the model with the transistors at tt alone.
 
 - offset: the offset row is judged as 3 sigma of 30 mismatch samples at the
   typical corner, so a crossing would need 30 runs of its own and would
@@ -200,11 +350,9 @@ The following benches were not run at the crossings, for the reasons given.
 - sensor: the array model holds no kit device and follows neither process
   nor temperature, so it prints the same at every corner.
 
-- seqbench: the sequencer's self-checking bench is not built yet, and no
-  analog corner bears on it.
+- seqbench: logic simulation, which no analog corner bears on.
 
-- seqflow: the sequencer's flow is not built yet, and it times its own
-  corners.
+- seqflow: the stock flow times its own slow and fast corners.
 
 - supply: idd_active is stated at 1.8 V, 27 C and tt, and idd_sleep at the
   fast corner and 125 C, which ff_hot already holds at the high supply, and
@@ -225,23 +373,26 @@ The figures at these crossings are given in the following table.
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
 Bench        Figure                    ss_cold_hv              ss_hot_lv               ff_hot_lv               tt_cold_lv              ss_cold_px              ff_hot_px
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
-channel      wake_conversion           1                       1                       1                       1                       1                       1
-channel      first_error_pct           0.065704                0.042047                0.0404                  0.016962                0.0027053               0.040106
-channel      sleep_error_pct           0.015163                0.011768                0.0097616               0.011733                0.013145                0.010297
-channel      sample_skew_min_ns        0.064296                0.078514                0.081871                0.12432                 0.16451                 0.068817
-channel      sample_skew_max_ns        0.10084                 0.13001                 0.11744                 0.15442                 0.19074                 0.10593
+channel      sample_skew_min_ns        0.064523                failed                  0.081862                0.12392                 0.16364                 0.068483
+channel      sample_skew_max_ns        0.10086                 failed                  0.1174                  0.15417                 0.19027                 0.1055
+channel      wake_settle_pct           0.004916                failed                  0.0070517               0.0073352               0.011716                0.0071332
+channel      wake_conversion           1                       failed                  1                       1                       1                       1
 loop         sense_ugf_khz             431.17                  502.04                  541.64                  414.34                  443.63                  521.96
-loop         sense_pm_deg              63.132                  64.109                  64.779                  64.882                  66.244                  62.128
-loop         reference_ugf_khz         431.43                  501.21                  540.6                   414.09                  443.23                  521.25
-loop         reference_pm_deg          62.841                  63.874                  64.589                  64.632                  66.032                  61.827
-loop         sense_full_ugf_khz        431.42                  503.46                  543.47                  414.53                  443.92                  523.53
-loop         sense_full_pm_deg         63.98                   65.61                   66.402                  65.708                  67.134                  63.675
-loop         reset_ugf_khz             3441                    3972.7                  4389.9                  3243.4                  3381.3                  4292.7
-loop         reset_pm_deg              77.293                  79.207                  79.941                  79.027                  80.109                  77.041
-loop         integrate_ugf_khz         3363.1                  3912.3                  4322.5                  3178.4                  3326.1                  4203.5
-loop         integrate_pm_deg          77.77                   79.9                    80.498                  79.549                  80.669                  77.606
-loop         buffer_ugf_khz            1198.2                  1467.4                  1777.5                  1222.4                  1394.9                  1449.2
-loop         buffer_pm_deg             78.629                  79.089                  78.861                  79.126                  79.275                  78.585
+loop         sense_pm_deg              63.131                  64.109                  64.778                  64.882                  66.244                  62.128
+loop         reference_ugf_khz         431.43                  501.21                  540.6                   414.09                  443.24                  521.26
+loop         reference_pm_deg          62.84                   63.874                  64.589                  64.632                  66.031                  61.827
+loop         sense_full_ugf_khz        431.43                  503.47                  543.47                  414.54                  443.92                  523.54
+loop         sense_full_pm_deg         63.978                  65.609                  66.402                  65.706                  67.133                  63.675
+loop         reset_ugf_khz             3259.2                  3787.7                  4214.7                  3095.5                  3237.7                  4082.7
+loop         reset_pm_deg              73.81                   76.336                  77.106                  76.034                  77.358                  73.728
+loop         integrate_ugf_khz         3178.7                  3720.2                  4140.4                  3026.7                  3178                    3988.8
+loop         integrate_pm_deg          74.379                  77.12                   77.727                  76.618                  78.011                  74.372
+loop         reset_full_ugf_khz        2679.1                  3544.7                  4033.9                  2629.2                  2859.6                  3800.8
+loop         reset_full_pm_deg         67.482                  73.902                  75.14                   71.548                  74.174                  70.298
+loop         integrate_full_ugf_khz    2619.2                  3518.2                  3989.4                  2592.9                  2841.4                  3734.6
+loop         integrate_full_pm_deg     68.285                  73.932                  75.243                  72.902                  76.169                  70.645
+loop         buffer_ugf_khz            1198.3                  1467.5                  1777.7                  1222.5                  1395                    1449.3
+loop         buffer_pm_deg             78.62                   79.082                  78.853                  79.118                  79.266                  78.577
 startup      ibs_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibr_ua                    0.17498                 0.32508                 0.3903                  0.18753                 0.21879                 0.30315
 startup      ibi_ua                    0.69632                 1.2943                  1.554                   0.7459                  0.87025                 1.2073
@@ -249,8 +400,10 @@ startup      ibb_ua                    0.24799                 0.45931          
 startup      ibf_ua                    0.17546                 0.32606                 0.39145                 0.18809                 0.21944                 0.30399
 startup      en_start_us               2.4061                  2.1574                  1.8525                  2.3644                  2.1082                  2.1809
 startup      ramp_start_us             1.9375                  1.4175                  1.2275                  2.0125                  1.8075                  1.4975
-noise        input_noise_na            0.50119                 0.70614                 0.72576                 0.51338                 0.52042                 0.68123
-noise        circuit_noise_kpa         0.20883                 0.29423                 0.3024                  0.21391                 0.21684                 0.28385
+noise        input_noise_na            0.50284                 0.70903                 0.73                    0.51496                 0.52217                 0.68458
+noise        circuit_noise_kpa         0.20952                 0.29543                 0.30417                 0.21457                 0.21757                 0.28524
+noise        resistor_noise_kpa        0                       0                       0                       0                       0                       0
+noise        sampled_noise_kpa         0.047204                0.061686                0.061686                0.047204                0.047204                0.061686
 core_dc      drain_s_0kpa_mv           -0.0035366              0.0010754               0.0071559               -0.027515               -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.0032008              0.0013314               0.0074909               -0.027349               -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.49543                -0.12061                -0.092801               -0.16778                -0.18726                -0.23037
@@ -285,17 +438,44 @@ sh_hold      idd_sh                    -2.5008e-06             -4.6181e-06      
 sh_hold      pedestal_mv               0.9333                  -0.5416                 -0.7405                 0.5132                  0.5136                  -1.0831
 sh_hold      pedestal_fs_mv            -5.577                  -8.13                   -7.133                  -6.025                  -5.515                  -7.728
 sh_hold      idd_ua                    2.5008                  4.6181                  5.5263                  2.662                   3.1175                  4.3015
-stop         sum_least_v               -0.0036257              -0.0019941              -0.0020442              -0.0040542              -0.0040093              -0.0019774
-stop         ds_least_v                -0.00063209             -0.00058034             -0.00060165             -0.00060599             -0.00062245             -0.00060346
-stop         dr_least_v                -0.00061505             -0.00057255             -0.00055496             -0.00060544             -0.00062512             -0.00053265
-stop         ramp_v                    1.0563                  0.88497                 0.86021                 0.87641                 0.85276                 1.0648
-supply_step  out2                      1.3513                  1.1424                  1.0901                  1.1361                  1.0845                  1.3569
-supply_step  out3                      1.3547                  1.1457                  1.0934                  1.1393                  1.0878                  1.3603
-supply_step  out4                      1.3556                  1.1467                  1.0943                  1.1404                  1.0889                  1.3611
+first_cold   span_mv                   558.67                  failed                  444.33                  488.37                  437.33                  567.29
+first_cold   sample_skew_min_ns        0.063841                failed                  0.08186                 0.12248                 0.16561                 0.068274
+first_cold   sample_skew_max_ns        0.10061                 failed                  0.11741                 0.15256                 0.19163                 0.10535
+first_sleep  span_mv                   558.69                  failed                  444.44                  488.34                  437.27                  567.42
+first_sleep  sample_skew_min_ns        0.064094                failed                  0.0818                  0.12414                 0.16281                 0.068206
+first_sleep  sample_skew_max_ns        0.10077                 failed                  0.11729                 0.15436                 0.18932                 0.10539
+overrange    span_mv                   558.77                  496.22                  444.21                  488.48                  437.34                  566.75
+overrange    continuous_500_v          1.3511                  1.142                   1.0897                  1.1359                  1.0844                  1.3563
+overrange    continuous_600_v          1.5178                  1.2923                  1.2245                  1.2817                  1.216                   1.5283
+overrange    continuous_700_v          1.6517                  1.4603                  1.383                   1.4466                  1.3698                  1.731
+overrange    continuous_800_v          1.7279                  1.5647                  1.5222                  1.5162                  1.5158                  1.9082
+overrange    continuous_1000_v         1.9317                  1.5765                  1.5755                  1.5808                  1.579                   1.9342
+overrange    single_500_v              1.3512                  1.1421                  1.0897                  1.136                   1.0844                  1.3564
+overrange    single_600_v              1.5179                  1.2923                  1.2245                  1.2817                  1.2161                  1.5283
+overrange    single_700_v              1.6518                  1.4604                  1.383                   1.4468                  1.3699                  1.731
+overrange    single_800_v              1.728                   1.5648                  1.5223                  1.5163                  1.5159                  1.9083
+overrange    single_1000_v             1.9315                  1.5764                  1.5754                  1.5807                  1.5788                  1.934
+overrange    continuous_step_mv        76.236                  11.81                   53.303                  64.606                  63.153                  25.946
+overrange    single_step_mv            76.19                   11.553                  53.129                  64.39                   62.859                  25.724
+overrange    after_1000_500_v          1.3512                  1.1421                  1.0897                  1.136                   1.0844                  1.3563
+overrange    after_1000_500_pct        0.044661                0.064372                0.044728                0.059356                0.068477                0.04524
+overrange    after_1000_0_v            0.79263                 0.64588                 0.64553                 0.64763                 0.6471                  0.7897
+overrange    after_1000_0_pct          0.085465                0.070731                0.055014                0.090985                0.07185                 0.061996
+overrange    after_800_0_v             0.79261                 0.64588                 0.64553                 0.64762                 0.64709                 0.7897
+overrange    after_800_0_pct           0.081187                0.070018                0.05396                 0.089303                0.070717                0.061723
+overrange    settled_500_v             1.3509                  1.1418                  1.0895                  1.1357                  1.0841                  1.3561
+overrange    settled_0_v               0.79215                 0.64553                 0.64529                 0.64719                 0.64678                 0.78934
+stop         sum_least_v               -0.0028044              -0.0011731              -0.0012505              -0.0033586              -0.0033235              -0.0011739
+stop         ds_least_v                -0.00063172             -0.00058152             -0.00060152             -0.00060556             -0.00062204             -0.00060155
+stop         dr_least_v                -0.00061472             -0.00057228             -0.00055462             -0.00060515             -0.00062504             -0.00053128
+stop         ramp_v                    1.0559                  0.88474                 0.85997                 0.87616                 0.85261                 1.0645
+supply_step  out2                      1.3512                  1.1421                  1.0897                  1.1359                  1.0844                  1.3563
+supply_step  out3                      1.3545                  1.1453                  1.093                   1.1392                  1.0877                  1.3597
+supply_step  out4                      1.3555                  1.1463                  1.0939                  1.1403                  1.0888                  1.3605
 supply_step  sup2                      1.98                    1.62                    1.62                    1.62                    1.62                    1.98
 supply_step  sup3                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
 supply_step  sup4                      1.99                    1.63                    1.63                    1.63                    1.63                    1.99
-supply_step  step_error_raw_mv         1.198                   1.123                   1.2125                  1.081                   1.0805                  1.323
+supply_step  step_error_raw_mv         1.1725                  1.099                   1.21                    1.0585                  1.0605                  1.2995
 bias         tran_ibi                  -6.9632e-07             -1.2943e-06             -1.554e-06              -7.459e-07              -8.7025e-07             -1.2073e-06
 bias         tran_vd                   0.27725                 0.22643                 0.22639                 0.22652                 0.22634                 0.27718
 bias         sleep                     -2.7787e-11             -1.5043e-09             -1.9015e-09             -1.756e-11              -1.7531e-11             -1.9356e-09
@@ -395,23 +575,26 @@ The figures at these crossings are given in the following table.
 ===========  ========================  ======================  ======================  ======================  ======================
 Bench        Figure                    ss_cold_rtc             ff_hot_rtc              ss_cold_rtc_combined    ff_hot_rtc_combined
 ===========  ========================  ======================  ======================  ======================  ======================
+channel      sample_skew_min_ns        0.16581                 0.0683                  0.16478                 0.067998
+channel      sample_skew_max_ns        0.20521                 0.097894                0.20341                 0.097722
+channel      wake_settle_pct           0.1774                  0.0066359               0.57347                 0.0062532
 channel      wake_conversion           1                       1                       1                       1
-channel      first_error_pct           0.19173                 0.039238                0.28647                 0.038554
-channel      sleep_error_pct           0.1096                  0.0091869               0.42936                 0.0088494
-channel      sample_skew_min_ns        0.16508                 0.068403                0.16506                 0.06859
-channel      sample_skew_max_ns        0.20446                 0.097991                0.20416                 0.09833
-loop         sense_ugf_khz             350.52                  641.09                  327.93                  700.98
-loop         sense_pm_deg              64.203                  63.345                  64.475                  62.518
+loop         sense_ugf_khz             350.52                  641.09                  327.93                  700.99
+loop         sense_pm_deg              64.203                  63.345                  64.474                  62.518
 loop         reference_ugf_khz         350.62                  639.96                  328.1                   699.53
 loop         reference_pm_deg          63.926                  63.166                  64.205                  62.355
-loop         sense_full_ugf_khz        350.53                  643.84                  327.89                  704.51
-loop         sense_full_pm_deg         64.883                  65.234                  65.106                  64.576
-loop         reset_ugf_khz             2756.6                  5257                    2594.8                  5724.3
-loop         reset_pm_deg              78.142                  78.796                  78.115                  78.708
-loop         integrate_ugf_khz         2695.4                  5174.6                  2536.7                  5636.7
-loop         integrate_pm_deg          78.733                  79.311                  78.701                  79.243
-loop         buffer_ugf_khz            956.16                  2161                    899.76                  2373.7
-loop         buffer_pm_deg             79.338                  78.305                  79.366                  78.221
+loop         sense_full_ugf_khz        350.54                  643.85                  327.9                   704.51
+loop         sense_full_pm_deg         64.881                  65.233                  65.103                  64.576
+loop         reset_ugf_khz             2612.9                  5048.9                  2459.6                  5496.9
+loop         reset_pm_deg              74.944                  75.806                  74.895                  75.708
+loop         integrate_ugf_khz         2548.7                  4959.1                  2398.5                  5400.9
+loop         integrate_pm_deg          75.635                  76.381                  75.552                  76.298
+loop         reset_full_ugf_khz        1928.9                  4892.6                  1718.7                  5349.4
+loop         reset_full_pm_deg         68.103                  74.037                  67.154                  74.155
+loop         integrate_full_ugf_khz    1903                    4831.5                  1695.2                  5285.4
+loop         integrate_full_pm_deg     69.396                  74.31                   68.333                  74.436
+loop         buffer_ugf_khz            956.25                  2161.2                  899.85                  2374
+loop         buffer_pm_deg             79.329                  78.295                  79.358                  78.211
 startup      ibs_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibr_ua                    0.1441                  0.46613                 0.13472                 0.51616
 startup      ibi_ua                    0.57312                 1.8566                  0.53581                 2.0559
@@ -419,8 +602,10 @@ startup      ibb_ua                    0.20427                 0.6542           
 startup      ibf_ua                    0.14454                 0.46741                 0.13513                 0.51756
 startup      en_start_us               2.8986                  1.5647                  3.0554                  1.4487
 startup      ramp_start_us             2.5275                  1.1775                  2.6775                  1.1325
-noise        input_noise_na            0.50919                 0.724                   0.51073                 0.73183
-noise        circuit_noise_kpa         0.21216                 0.30167                 0.2128                  0.30493
+noise        input_noise_na            0.51045                 0.73081                 0.51191                 0.74001
+noise        circuit_noise_kpa         0.21269                 0.3045                  0.21329                 0.30834
+noise        resistor_noise_kpa        0                       0                       0                       0
+noise        sampled_noise_kpa         0.047204                0.061686                0.047204                0.061686
 core_dc      drain_s_0kpa_mv           -0.025497               0.025706                -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.025351               0.026278                -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.18726                -0.23037                -0.18726                -0.23037
@@ -455,17 +640,44 @@ sh_hold      idd_sh                    -2.0518e-06             -6.6236e-06      
 sh_hold      pedestal_mv               0.6507                  -0.9497                 0.6504                  -0.9504
 sh_hold      pedestal_fs_mv            -6.77                   -6.427                  -6.768                  -6.428
 sh_hold      idd_ua                    2.0518                  6.6235                  1.9182                  7.3373
-stop         sum_least_v               -0.0038897              -0.002066               -0.0038777              -0.0020616
-stop         ds_least_v                -0.00058336             -0.00061631             -0.00057894             -0.00060974
-stop         dr_least_v                -0.00058702             -0.00049485             -0.00058372             -0.00046637
-stop         ramp_v                    0.89915                 1.0103                  0.89609                 1.0119
-supply_step  out2                      1.1914                  1.2417                  1.1871                  1.2433
-supply_step  out3                      1.1947                  1.2451                  1.1905                  1.2467
-supply_step  out4                      1.1958                  1.2458                  1.1916                  1.2474
+first_cold   span_mv                   543.07                  451.96                  538.75                  453.56
+first_cold   sample_skew_min_ns        0.16507                 0.068259                0.16456                 0.067441
+first_cold   sample_skew_max_ns        0.20448                 0.097883                0.20343                 0.097219
+first_sleep  span_mv                   541.8                   452.07                  534.72                  453.68
+first_sleep  sample_skew_min_ns        0.16321                 0.068037                0.16332                 0.068065
+first_sleep  sample_skew_max_ns        0.20266                 0.097644                0.20231                 0.097816
+overrange    span_mv                   542.23                  451.79                  537.96                  453.38
+overrange    continuous_500_v          1.191                   1.2412                  1.1868                  1.2427
+overrange    continuous_600_v          1.3402                  1.3785                  1.3111                  1.3806
+overrange    continuous_700_v          1.4053                  1.5419                  1.3715                  1.5447
+overrange    continuous_800_v          1.4823                  1.7371                  1.4477                  1.7404
+overrange    continuous_1000_v         1.572                   1.9317                  1.5758                  1.9307
+overrange    single_500_v              1.1914                  1.2412                  1.1887                  1.2428
+overrange    single_600_v              1.3406                  1.3786                  1.3121                  1.3806
+overrange    single_700_v              1.4046                  1.5419                  1.3719                  1.5447
+overrange    single_800_v              1.4825                  1.7372                  1.4482                  1.7405
+overrange    single_1000_v             1.5717                  1.9316                  1.5767                  1.9306
+overrange    continuous_step_mv        65.061                  137.38                  60.445                  137.92
+overrange    single_step_mv            64.043                  137.35                  59.845                  137.88
+overrange    after_1000_500_v          1.1912                  1.2412                  1.187                   1.2428
+overrange    after_1000_500_pct        0.31929                 0.035575                0.37185                 0.032007
+overrange    after_1000_0_v            0.64804                 0.78946                 0.64813                 0.78942
+overrange    after_1000_0_pct          0.15406                 0.046945                0.21098                 0.043523
+overrange    after_800_0_v             0.64799                 0.78945                 0.64804                 0.78941
+overrange    after_800_0_pct           0.14621                 0.045697                0.19358                 0.041978
+overrange    settled_500_v             1.1894                  1.241                   1.185                   1.2426
+overrange    settled_0_v               0.6472                  0.78924                 0.647                   0.78922
+stop         sum_least_v               -0.0032109              -0.0012561              -0.0031992              -0.0012544
+stop         ds_least_v                -0.00058299             -0.00061583             -0.00057852             -0.00060932
+stop         dr_least_v                -0.00058653             -0.00049401             -0.00058323             -0.0004654
+stop         ramp_v                    0.89846                 1.01                    0.8963                  1.0116
+supply_step  out2                      1.1911                  1.2412                  1.1869                  1.2427
+supply_step  out3                      1.1944                  1.2445                  1.1902                  1.2461
+supply_step  out4                      1.1956                  1.2453                  1.1914                  1.2469
 supply_step  sup2                      1.62                    1.98                    1.62                    1.98
 supply_step  sup3                      1.63                    1.99                    1.63                    1.99
 supply_step  sup4                      1.63                    1.99                    1.63                    1.99
-supply_step  step_error_raw_mv         1.1                     1.318                   1.144                   1.3135
+supply_step  step_error_raw_mv         1.091                   1.299                   1.1185                  1.2945
 bias         tran_ibi                  -5.7312e-07             -1.8566e-06             -5.3581e-07             -2.0559e-06
 bias         tran_vd                   0.22658                 0.27698                 0.22658                 0.27698
 bias         sleep                     -1.7532e-11             -1.9363e-09             -1.7532e-11             -1.9364e-09
@@ -560,6 +772,17 @@ sh_buffer    idd_sleep_na              0.014392                1.4882           
 A signoff summary lists 30 figures at most, so the tables lack the last
 figure of bias and the last 2 figures of ota_n.
 
+The following runs are incomplete.
+
+- channel at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for ^;
+  see build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log
+
+- first_cold at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for
+  ^; see build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log
+
+- first_sleep at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for
+  ^; see build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log
+
 8 Rows stated at fewer corners
 ==============================
 
@@ -595,16 +818,20 @@ listed below.
 
 The following was seen in the run, outside its rows.
 
-- This run is the third of the crossings. The second, on the extracted core
-  of commit c69cdf2, missed hold_droop at ff_hot_lv (60.821 mV) and
-  ss_hot_lv (5.049 mV). The sample switch and Chold were resized for this
-  run (design failures, note 12), and both now meet the row, with 2.954 mV
-  and 3.257 mV.
+- This run is the fourth of the crossings, the first with the over-range
+  catcher in the integrator amplifier and with the whole channel split over
+  the channel, first_cold and first_sleep decks. The third, on the netlists
+  of 902b88a, met every row at all ten crossings.
+
+- The least step beyond the range is 11.553 mV at ss_hot_lv, where the slow
+  process and 1.62 V leave the integrator amplifier the least output current
+  at 125 C. The readings still rise at every step from 500 to 1000 kPa.
 
 - The wake is slowest where the bias current is lowest. At
   ss_cold_rtc_combined, with the bias resistor 18% above its
-  room-temperature value, the first conversion reads 0.43% of span from the
-  settled one. It is the least margin of that row over every corner run.
+  room-temperature value, the first conversion from cold reads 0.567% of
+  span from the next one. It is the least margin of that row over every
+  corner run.
 
 - core_dc, core_sleep and sh_switch take their bias from ideal sources, so
   mirror_error, idd_sleep_core_na and sample_switch do not move with xrdeg.

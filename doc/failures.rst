@@ -290,6 +290,19 @@ Three forms of the ceiling were tried at tt:
    ramp grows as exp(-(high - v) / knee): 5.8 mV high at 800 kPa, 1.18% of
    span, and 2.0 mV low at 1000 kPa (run model4_tt).
 
+At ss_cold the same model read 68.9 mV high at 700 kPa, 12.5% of span (run
+model5_ss_cold). There the ramps past full scale are slower than the
+difference current allows: Cint took 1.84 uA of 2.0 uA and 2.51 uA of
+4.0 uA, because the amplifier and its catcher run out of output current
+and the sensing cascode leaves saturation. The current that Cint takes was
+then made to bend towards a fitted limit above the range. The worst
+errors became 18.8 mV high at 800 kPa at ss_cold (3.42% of span), 12.6 mV
+low at 800 kPa at tt (2.53%) and 4.3 mV low at ff_hot (0.96%), runs
+model8_ss_cold, model8_tt and model8_ff_hot. At tt the bend costs 6.8 mV
+against the model without it; the bend and the soft ceiling are fitted
+apart, and no joint fit was tried. The row model_overrange judges tt
+alone, as model_span does.
+
 A top-level reference run on to 1000 kPa and back, with the tight
 tolerance that the sequencer's flip-flops need, took 26 min at tt and,
 on a loaded machine, did not finish within the bench's 30 min in a

@@ -176,6 +176,11 @@ proc main {} {
         $edge $level $ceiling] over_parameters over_used over_levels
     set parameters [dict merge $parameters $over_parameters]
 
+    # current that Cint takes beyond the range, from the same run
+    lassign [modelfit::current_limit [data overrange.dat] $over_starts $over_into \
+        [expr {1e-12 * [dict get $parameters cint_pf]}] $edge] limit_parameters over_taken
+    set parameters [dict merge $parameters $limit_parameters]
+
     # soft ceilings of the integrator and the buffer, from the same run
     set parameters [dict merge $parameters \
         [modelfit::knees [data overrange.dat] $over_starts $vdda $parameters]]
@@ -318,6 +323,9 @@ proc main {} {
     foreach pressure [list 500kpa {*}[lrange $over_names 0 end-1]] model $model_readings transistor $transistor_readings {
         puts "overrange_vout_${pressure}_model_v = [format %.5f $model]"
         puts "overrange_vout_${pressure}_transistor_v = [format %.5f $transistor]"
+    }
+    foreach current $over_currents taken $over_taken {
+        puts "overrange_taken_[format %.2f [expr {1e6 * $current}]]ua_ua = [format %.4f [expr {1e6 * $taken}]]"
     }
     foreach current $over_used shift $over_levels {
         puts "overrange_sum_shift_[format %.2f [expr {1e6 * $current}]]ua_mv = [format %.3f [expr {1e3 * $shift}]]"

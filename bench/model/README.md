@@ -32,8 +32,15 @@ While RESET is closed the integrator output sits at VCM less the drop that the i
     reset:      Vint = VCM + reset + reset_r dI
     integrate:  Vsum = VCM + sum_shift + sum_r dc + sum_cubic dc^3 + sum_over_r (dI - dc)
                 dc   = the lesser of dI and sum_range
-                Vint = Vsum + open + open_r dI(t0) + (1 / Cint) integral from t0 of (dI + leak + Iwake) dt
+                Vint = Vsum + open + open_r dI(t0) + (1 / Cint) integral from t0 of (taken(dI) + leak + Iwake) dt
                 Iwake = (wake_zero + wake_gain dI) exp(-(t - tEN - wake_reference) / wake_tau)
+
+The current that Cint takes is the difference current up to cint_limit less cint_knee. Past the range the integrator amplifier and its catcher run out of output current, SUM is dragged down and the sensing cascode leaves saturation, so Cint takes less, and the current bends towards cint_limit:
+
+    taken(dI) = dI                                                             up to cint_limit - cint_knee
+              = cint_limit - cint_knee exp(-(dI - cint_limit + cint_knee) / cint_knee)   above
+
+The fit keeps cint_limit - cint_knee at or above the full-scale current, so the range is left as the integrator run gave it.
 
 Up to sum_range, the largest current of the integrator run, the SUM shift is the fitted cubic. Beyond it, past the top of the pressure range, the integrator amplifier's folded cascode runs out of output current and its over-range catcher takes over (design failures, note 13), and SUM falls along a line of its own slope, sum_over_r, from the end of the cubic. Below the range the cubic holds.
 
@@ -59,7 +66,7 @@ The charge on Cint is integrated exactly between events, with the current of the
 
 ## 3 Parameters
 
-The parameter file holds one `name = number` line for each of the 27 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name, a line that is not `name = number`, a sum_range_ua that is not positive or a negative knee width stops the simulation with $fatal.
+The parameter file holds one `name = number` line for each of the 29 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name, a line that is not `name = number`, a sum_range_ua that is not positive, a negative knee width or a cint_knee_ua above cint_limit_ua stops the simulation with $fatal.
 
 The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. Each column was written by `signoff sim signoff/vasgate.toml model --corner CORNER`, with the sample-and-hold sizing of design failures note 12, which leaves the file as spec/model/CORNER/vasgate.params under the out folder (build/me/model_tt2 and build/me/model2_CORNER here). The core is the extracted layout and the other blocks are the schematic.
 
@@ -99,7 +106,7 @@ Every run is an ngspice deck in this folder. model.tcl writes each into the run 
 |---|---|---|
 | dc.sp | bias and core, both arrays at 0 kPa, SUM held at VCM; VDDA swept over 0.9 to 1.1 of the corner supply; a third array swept from 0 to 500 kPa in 21 steps at the VD of the operating point | VCM against VDDA, mirror error, array currents |
 | integ.sp | bias, core, integrator and sample-and-hold, arrays replaced by 3 uA current sinks with 2 pF; five conversions at dI of 0 to 1.2 uA, then 8 us integrations at +1.8 uA and -1.8 uA | Cint from the ramp of V(OUT) - V(SUM), SUM shift, reset and opening levels, integrator window |
-| overrange.sp | the block of integ.sp; six conversions at dI of 1.6, 2.0, 2.4, 2.8, 3.2 and 4.0 uA, past full scale | SUM shift beyond the range; soft ceilings of the integrator and the buffer |
+| overrange.sp | the block of integ.sp; six conversions at dI of 1.6, 2.0, 2.4, 2.8, 3.2 and 4.0 uA, past full scale | current that Cint takes and SUM shift beyond the range; soft ceilings of the integrator and the buffer |
 | sh.sp | bias and sample-and-hold, IN ramped through 1 kOhm as the integrator ramps, to 0 to 0.6 V above 0.4 VDDA, then to 0.1 V and to VDDA | held output 2 us after the switch opens, against IN at the opening; buffer window |
 | wake.sp | two channels in reset with the sample switch closed, sensing arrays at 500 kPa and at 0 kPa, EN rising at 1 us, Gear integration | net current that the core draws from SUM |
 | channel.sp | the top level (spice/vasgate.spice) as built, its sequencer in kit cells, in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
@@ -109,7 +116,7 @@ The integrator window is the greatest and least output of the two 8 us integrati
 
 The wake error of an integration that starts t after EN is taken as the mean net current over the following 4 us, less its settled value. Its decaying tail, from the last sign change to the point where it falls under 2 ppm of full scale, is fitted with an exponential, and the error current is given at 10 us after EN, where the sequencer starts the first integration.
 
-Beyond the range, the SUM shift of each over-range conversion is the mean of V(SUM) - V(VCM) from 1 us after the reset opens to the end of the integration, or to the point where the output comes within 0.15 V of the integrator ceiling; a conversion with less than 0.5 us of that is left out, and two or more must be left. The slope sum_over_kohm is fitted through the end of the cubic with least squares. The widths of the soft ceilings are fitted from the same run with least squares, in steps of 0.5 mV from 0 to 0.4 V: for the integrator, against the output at the sample switch's opening, with the ramp of 1 to 2 us into the integration carried on to that instant as the unlimited value; for the buffer, against VOUT 2 us after the opening, with the fitted sample-and-hold of the output at the opening as the unlimited value.
+Beyond the range, the SUM shift of each over-range conversion is the mean of V(SUM) - V(VCM) from 1 us after the reset opens to the end of the integration, or to the point where the output comes within 0.15 V of the integrator ceiling; a conversion with less than 0.5 us of that is left out, and two or more must be left. The slope sum_over_kohm is fitted through the end of the cubic with least squares. The current that Cint takes in each over-range conversion is the slope of V(OUT) - V(SUM) from 1 to 2 us after the reset opens, times the fitted Cint, and cint_limit_ua and cint_knee_ua are fitted to it with least squares on a grid of 0.01 uA. The widths of the soft ceilings are fitted from the same run with least squares, in steps of 0.5 mV from 0 to 0.4 V: for the integrator, against the output at the sample switch's opening, with the ramp of 1 to 2 us into the integration carried on to that instant as the unlimited value; for the buffer, against VOUT 2 us after the opening, with the fitted sample-and-hold of the output at the opening as the unlimited value.
 
 The model is then run by bench/model/model_tb.sv in Icarus with the fitted file, the corner's VDDA, a 2 MHz clock and REQ with CONT high. It converts the transistor pair (0 kPa, then 500 kPa, from a cold start), then the array currents that beyond.sp measured at 600, 700, 800 and 1000 kPa and back at 500 kPa, and then each of the 21 array currents of the sweep, with the reference at its 0 kPa current. Each pair of currents is applied 1.2 us after the sample switch of the conversion before opens, and each output is read 2 us after its own opening, while VALID is high.
 
