@@ -41,7 +41,7 @@ Pin        Direction  Description
 =========  =========  ===================================================
 VDDA, VSS  supply     analog supply, 1.62 to 1.98 V, and ground
 VDDD       supply     sequencer supply, same level as VDDA
-CLK        input      system clock, 2 MHz
+CLK        input      system clock, 2 MHz nominal, 1.8 to 2.2 MHz
 RST_N      input      asynchronous sequencer reset, active low
 REQ        input      a rising edge starts a conversion
 CONT       input      high selects continuous conversions
@@ -120,14 +120,56 @@ most 2.92 mV at ff_hot in the sign-off run and 3.65 mV at the worst range crossi
 host that reads VOUT later than 20 us after VALID accepts a droop that
 grows in proportion, about 0.15 mV/us at ff_hot.
 
+3.4 Clock
+---------
+
+The clock may run from 1.8 to 2.2 MHz, 2 MHz ±10%, as on-chip RC
+oscillators do. Every phase is a count of clock cycles, so the reading
+scales with the clock period: Tint is eight periods, and the span is
+proportional to Tint,
+
+    VOUT - VCM = (Is - Ir) x 8 / (fCLK Cint)
+
+At 2.2 MHz the span is close to 2/2.2 of its value at 2 MHz (449.0 mV
+against 496.7 mV at tt, from the first_fast and channel benches of the
+sign-off run of section 4), and at 1.8 MHz it is
+2/1.8 of it, about 552 mV at tt and 610 mV at ss_cold. The 500 kPa reading
+then stays at least 0.3 V under the output ceiling at every corner
+(computed from the spans and the model's output window, not run).
+A host that converts the reading to pressure must use the clock of the
+conversion, or trim at it. WAKE and SETTLE shrink with a fast clock, so
+the first conversion after a wake is judged at 2.2 MHz too (row
+first_conversion_fast, from cold in single mode): 0.271% of span at most,
+at ss_cold, against 0.051% there and 0.069% at worst (ff_hot) at 2 MHz. REQ to the first VALID scales with the period as well,
+32 to 33 periods: 14.5 to 15.0 us at 2.2 MHz and 17.8 to 18.3 us at
+1.8 MHz, within the 20 us of the wake row (by the count of periods; the
+wake row itself is judged at 2 MHz).
+
+3.5 Beyond the range
+--------------------
+
+Above 500 kPa the reading goes on rising with the pressure until it meets
+the output ceiling, VDDA less about 34 mV, and stays there; it never
+falls back to a value inside the range. A host that has the reading of its
+part at 500 kPa reads any VOUT above it as over-range. The readings at 500, 600, 700, 800 and
+1000 kPa, in continuous mode with the pressure stepped between
+conversions and in single mode, rise by at least 38.6 mV a step at tt,
+39.6 mV at ss_cold and 136.6 mV at ff_hot (row overrange_monotonic), and
+by 11.6 mV at the worst range crossing (ss_hot_lv). The first reading after the pressure
+comes back from 800 or 1000 kPa into the range is within 0.154% of span
+of the settled one, at ss_cold (row overrange_recovery). Both hold because the
+integrator amplifier carries an over-range catcher that adds output
+current once its own runs out (design failures, note 13); without it,
+1000 kPa read like 350 kPa at ss_cold.
+
 4 Results
 =========
 
-Every figure in this section comes from the sign-off run of commit 902b88a
+Every figure in this section comes from the sign-off run of commit 991cee4
 (``.ci/run`` in a fresh clone, next to a copy of the shared documents, with
 an empty HOME), unless another run is named. Both configurations ended
-SIGNOFF PASS, and build and sign-off took 1532 s on 8 cores. The corners
-are tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high resistance and low
+SIGNOFF PASS, and build and sign-off took 2326 s on 8 cores. The corners are tt at
+1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high resistance and low
 capacitance; ff_hot at 1.98 V, 125 C, low resistance and high capacitance.
 The core is simulated from its extracted layout (capacitance only), and the
 bias, integrator and sample-and-hold from the schematic with junction areas
@@ -135,8 +177,8 @@ and estimated wire loads between blocks.
 
 The following table gives the worst figure of each row, where it occurs,
 its distance from the limit and the netlist or model that gave it. The
-first twenty rows are the specification's and the lock's, the last eight
-the project's own.
+first twenty rows are the specification's and the lock's, the rest the
+project's own.
 
 .. list-table::
    :header-rows: 1
@@ -149,27 +191,27 @@ the project's own.
      - Source
    * - Output span, 0 to 500 kPa
      - at least 400 mV
-     - 449.8 mV
+     - 449.7 mV
      - ff_hot
-     - 49.8 mV
+     - 49.7 mV
      - core extracted, rest schematic
    * - Output ramp slope lost in the last quarter of integration at 500 kPa
      - at most 3 %
-     - 0.101 %
+     - 0.107 %
      - ss_cold
-     - 2.90 %
+     - 2.89 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current, typical
      - at most 2 %
-     - 0.209 %
+     - 0.224 %
      - tt
-     - 1.79 %
+     - 1.78 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current
      - at most 2 %
-     - 0.656 %
+     - 0.686 %
      - ss_cold
-     - 1.34 %
+     - 1.31 %
      - core extracted, rest schematic
    * - Wake-up, REQ to the VALID of the first conversion within 1% of span
      - at most 20 us
@@ -177,11 +219,11 @@ the project's own.
      - ss_cold
      - 3.60 us
      - core extracted, rest schematic
-   * - Zero-pressure offset before trim, mean and 3 sigma of 30 samples
+   * - Zero-pressure offset before trim at the pins, against 0.40 VDDA, mean and 3 sigma of 30 samples
      - within ±40 kPa
-     - -18.27 kPa
+     - -24.03 kPa
      - tt
-     - 21.73 kPa
+     - 15.97 kPa
      - core extracted, rest schematic
    * - Drain-regulation loop phase margin
      - at least 55 deg
@@ -189,11 +231,11 @@ the project's own.
      - ss_cold
      - 8.5 deg
      - core extracted, rest schematic
-   * - Integrator amplifier phase margin
+   * - Integrator amplifier phase margin, 0 and 500 kPa, reset and integrating
      - at least 55 deg
-     - 78.2 deg
+     - 69.3 deg
      - ss_cold
-     - 23.2 deg
+     - 14.3 deg
      - core extracted, rest schematic
    * - Output buffer phase margin
      - at least 55 deg
@@ -215,32 +257,32 @@ the project's own.
      - core extracted, rest schematic
    * - Power-down current, sequencer excluded
      - at most 1 uA
-     - 0.0078 uA
+     - 0.0087 uA
      - ff_hot
-     - 0.992 uA
+     - 0.991 uA
      - core extracted, rest schematic
    * - Model span against transistors
      - at most 3 %
-     - 0.0033 %
+     - 0.0056 %
      - tt
-     - 2.997 %
+     - 2.994 %
      - model against the top level, core extracted
    * - Sequencer self-checking bench
      - 0 failures
      - 0
-     - (logic)
+     - logic
      -
      - RTL and gate netlist in Icarus
    * - Sequencer outputs unknown after reset
-     - 0 outputs
      - 0
-     - (logic)
+     - 0
+     - logic
      -
      - RTL and gate netlist in Icarus
    * - Sequencer routing and DRC violations
      - 0
      - 0
-     - (flow)
+     - flow
      -
      - stock flow, sky130hd
    * - Sequencer worst setup slack, 5% derate
@@ -248,24 +290,24 @@ the project's own.
      - 2.829 ns
      - slow
      - 2.829 ns
-     - stock flow, routed, OpenRCX
+     - stock flow, routed
    * - Sequencer worst hold slack, 5% derate
      - at least 0 ns
      - 0.108 ns
      - fast
      - 0.108 ns
-     - stock flow, routed, OpenRCX
+     - stock flow, routed
    * - Input-referred noise, rms (stretch)
      - at most 1 kPa
-     - 0.303 kPa
+     - 0.314 kPa
      - ff_hot
-     - 0.697 kPa
-     - .noise estimate, core extracted, rest schematic
+     - 0.686 kPa
+     - .noise estimate with poly resistor noise added by hand, core extracted, rest schematic
    * - Read-out nonlinearity (stretch)
      - at most 1 %
-     - 0.241 %
+     - 0.251 %
      - ss_cold
-     - 0.759 %
+     - 0.749 %
      - model
    * - Subtracting mirror systematic error
      - within ±0.2 %
@@ -291,42 +333,93 @@ the project's own.
      - ff_hot
      - 2.08 mV
      - schematic (sample-and-hold only)
-   * - First conversion from cold and after a 1 us sleep against the settled one
+   * - First single-mode conversion from cold against the next one
      - at most 1 % of span
-     - 0.052 %
-     - ss_cold
-     - 0.95 %
-     - core extracted, rest schematic
-   * - Output when VALID rises against the end of the hold
-     - at most 0.2 % of span
-     - 0.073 %
+     - 0.069 %
      - ff_hot
-     - 0.127 %
+     - 0.931 %
      - core extracted, rest schematic
+   * - First conversion after a 1 us sleep against the one before
+     - at most 1 % of span
+     - 0.026 %
+     - ss_cold
+     - 0.974 %
+     - core extracted, rest schematic
+   * - First single-mode conversion from cold at a 2.2 MHz clock
+     - at most 1 % of span
+     - 0.271 %
+     - ss_cold
+     - 0.729 %
+     - core extracted, rest schematic
+   * - Output when VALID rises against the end of the hold, continuous
+     - at most 0.2 % of span
+     - 0.044 %
+     - ff_hot
+     - 0.156 %
+     - core extracted, rest schematic
+   * - The same, first single-mode conversion from cold
+     - at most 0.2 % of span
+     - 0.102 %
+     - ff_hot
+     - 0.098 %
+     - core extracted, rest schematic
+   * - The same, first conversion after a 1 us sleep
+     - at most 0.2 % of span
+     - 0.032 %
+     - ff_hot
+     - 0.168 %
+     - core extracted, rest schematic
+   * - Least step between readings at 500, 600, 700, 800 and 1000 kPa, both modes
+     - at least 0 mV
+     - 38.6 mV
+     - tt
+     - 38.6 mV
+     - core extracted, rest schematic
+   * - First reading back in range after 800 or 1000 kPa against the settled one
+     - at most 1 % of span
+     - 0.154 %
+     - ss_cold
+     - 0.846 %
+     - core extracted, rest schematic
+   * - Model beyond the range against the blocks with both arrays, 600 to 1000 kPa and back at 500 kPa
+     - at most 3 % of span
+     - 2.53 %
+     - tt
+     - 0.47 %
+     - model against the blocks, core extracted
    * - Least voltage on SUM, DS and DR after a stop in an integration
      - at least -0.1 V
-     - -0.0039 V
+     - -0.0032 V
      - ss_cold
-     - 0.096 V
+     - 0.097 V
      - core extracted, rest schematic
    * - Result error for a 10 mV VDDA step in an integration
      - within ±1 mV
-     - -0.916 mV
+     - -0.939 mV
      - ss_cold
-     - 0.084 mV
+     - 0.061 mV
      - core extracted, rest schematic
 
 The range crossings beyond these three corners (ten pairings of process,
 supply, temperature and passives) were run once outside CI by ``make
-crossings`` on 902b88a's netlists and are given in the crossings results
-document. Every row is met there. The least margins are the first
-conversion at ss_cold_rtc_combined (0.43% of span, with the bias resistor
-18% above its room-temperature value) and the hold droop at ff_hot_px
-(3.65 mV).
+crossings`` on commit e27a855, whose netlists and benches are those of
+this datasheet, and are given in the crossings results document. Every
+row was met at nine crossings. At ss_hot_lv (ss, 1.62 V, 125 C) the three
+whole-channel decks gave no figure: ngspice printed an error in its first
+solution of the top level's operating point, in the body of a poly
+resistor of the divider, before it found the point by gmin stepping, and
+sign-off counts any ngspice error as a failed run. The block benches met
+every row there. The least margins are the first conversion at
+ss_cold_rtc_combined (0.567% of span, with the bias resistor 18% above its
+room-temperature value), the hold droop at ff_hot_px (3.65 mV) and the
+least step beyond the range at ss_hot_lv (11.6 mV).
 
-The channel at tt is plotted below (``make plots``, a channel run at tt on
-the same netlists). It shows the single-mode conversion from cold, the
-1 us sleep and the continuous conversions at 500, 0 and 250 kPa.
+The channel at tt is plotted below, from a channel run at tt on the
+netlists of commit 902b88a (``make plots``, which needs gnuplot; this
+machine has none, so the plot was not made again for the repairs of this
+datasheet). It shows the single-mode conversion from cold, the 1 us sleep
+and the continuous conversions at 500, 0 and 250 kPa of the channel deck
+of that commit, before it was split.
 
 .. image:: plots/channel_tt.png
 
@@ -337,7 +430,7 @@ The active supply current is 28.88 uA at 1.8 V, 27 C and tt, from VDDA and
 VDDD together with both sensor currents, over the active window of a
 single-mode conversion at 500 kPa. At ff_hot the same bench gives
 42.89 uA. In sleep, with the sensor gate bias removed and the sequencer
-excluded, VDDA draws 0.13 nA at tt and 7.8 nA at ff_hot. Every gate is
+excluded, VDDA draws 0.15 nA at tt and 8.7 nA at ff_hot. Every gate is
 pulled to its off rail in sleep, and the divider is open.
 
 VCM follows VDDA (VCM = 0.402 VDDA - 4.1 mV at tt, 0.404 VDDA - 6.6 mV at
@@ -346,7 +439,7 @@ bias). The zero-pressure output is therefore ratiometric to VDDA, while the
 span is set by Tint, Cint and the sensor currents and does not follow VDDA.
 A reading must be referred to 0.40 VDDA, or the VDDA of the conversion
 must be known. For a 10 mV step of VDDA halfway through an integration the
-result moved by -0.68 to -0.92 mV against 0.40 VDDA over the three corners
+result moved by -0.69 to -0.94 mV against 0.40 VDDA over the three corners
 (row supply_step). The output window reaches from about 0.27 V to VDDA
 less 34 mV at tt.
 
@@ -357,28 +450,53 @@ ngspice has no periodic noise analysis, so the input-referred noise is an
 estimate. The channel is held in its integrating state by a noiseless
 10 MOhm across Cint, the output noise density of .noise is referred to a
 current at the sensing drain, and the density is weighted by the
-integrator's window, a sinc squared of 4 us (noise bandwidth 125 kHz). The
-kT/C noise of Chold (1.5 pF) and of Cint at reset is added. The result is
-0.248 kPa rms at tt, 0.218 kPa at ss_cold and 0.303 kPa at ff_hot, of which
-the read-out's own devices give 0.242, 0.211 and 0.298 kPa.
+integrator's window, a sinc squared of 4 us (noise bandwidth 125 kHz).
+
+The kit's res_xhigh_po bodies are silent in .noise: the kit writes each
+body as a resistor whose value is an expression of its own voltage, which
+ngspice turns into a noiseless behavioural source. Their thermal noise,
+4kT/R at the corner's temperature for every poly resistor of the bias and
+the divider, is therefore added by hand. The noise bench finds each body's
+transfer to the output with a unit current source across it, and the
+resistance from its operating point, and sums the parts in power. The kT/C
+noise of Chold (1.5 pF) and of Cint at reset is added at the corner's
+temperature as well.
+
+The parts are given in the following table, in kPa rms at the input, from
+the sign-off run of commit 991cee4.
+
+======================================  ========  ========  ========
+Part                                    tt        ss_cold   ff_hot
+======================================  ========  ========  ========
+Devices, from .noise                    0.243     0.212     0.301
+Poly resistors, added by hand           0.055     0.045     0.067
+kT/C of Chold and Cint                  0.054     0.047     0.062
+Total, in power                         0.255     0.222     0.314
+======================================  ========  ========  ========
 
 The sensor arrays are noiseless bench models, so their own noise is not in
 these figures. Both arrays work in weak inversion, so each carries about
 the full shot noise 2qI. Over the same 125 kHz the two arrays give
 0.49 nA rms at 0 kPa (6.0 uA in all) and 0.54 nA at 500 kPa (7.2 uA),
 0.20 to 0.22 kPa at 2.4 nA/kPa. This is a hand estimate and was not
-simulated. Added in quadrature, the estimate at ff_hot is about 0.37 kPa.
+simulated. Added in quadrature, the estimate at ff_hot is about 0.38 kPa.
 
 7 Offset
 ========
 
 The zero-pressure offset before trim was run as 30 mismatch samples with
 fixed seeds at tt, one conversion at 0 kPa from a cold wake and one at
-500 kPa each. The offset of a sample is its output at 0 kPa less VCM, over
-its own span per 500 kPa. The mean is -0.22 kPa and the sample standard
-deviation 6.02 kPa, so mean and 3 sigma reach -18.27 kPa and 17.83 kPa,
-against ±40 kPa. The spread is plotted below (``make plot-offset`` on the
-samples of the sign-off run).
+500 kPa each. The offset of a sample is read at the pins, as the host
+reads it: its output at 0 kPa less 0.40 VDDA, the zero that this datasheet
+gives the host, over its own span per 500 kPa. It thus holds the divider's
+mismatch and VCM's systematic error as well as the channel's own offset.
+The mean is -0.85 kPa and the sample standard deviation 7.73 kPa, so mean
+and 3 sigma reach -24.03 kPa and 22.33 kPa, against ±40 kPa (sign-off run
+of section 4). Read against the internal VCM instead, the same samples give
+a mean of -0.23 kPa and a standard deviation of 6.21 kPa, so the divider's
+mismatch and VCM's systematic error add about 4.6 kPa of sigma in power. The spread below is that of
+the sign-off run of commit 902b88a, read against VCM (``make plot-offset``,
+which needs gnuplot; this machine has none, so it was not made again).
 
 .. image:: plots/offset_tt.png
 
@@ -394,27 +512,38 @@ current with the terms that the transistors show: the VCM line against
 VDDA, the mirror error, the effective Cint, the shift of SUM below VCM
 while the integrator amplifier delivers the current (5.7% of the span at
 tt), the levels at reset and at its opening, the sample-and-hold's
-pedestal, gain and curvature, both output windows and a wake error that
-decays with the time since EN. Its 23 parameters come from block runs that
-the model bench makes at the corner wanted. The bench then compares the
-model's span with a transistor run of the top level as built, from a cold
-start, and computes the read-out's nonlinearity from the model over 21
-pressures.
+pedestal, gain and curvature, both output windows with their soft
+ceilings, and a wake error that decays with the time since EN. Beyond the
+range the SUM shift goes on along a slope of its own and the current that
+Cint takes bends towards a limit, both fitted from a block run past full
+scale, so the model rises to its ceiling as the transistors do and never
+folds back. Its 29 parameters come from block runs that the model bench
+makes at the corner wanted. The bench then compares the model's span with
+a transistor run of the top level as built, from a cold start, and its
+readings at 600, 700, 800 and 1000 kPa and back at 500 kPa with a run of
+the analog blocks with both arrays, and computes the read-out's
+nonlinearity from the model over 21 pressures.
 
-The model bench's figures are given in the following table.
+The model bench's figures are given in the following table, from the
+sign-off run of commit 991cee4.
 
-=====================================  ========  ========  ========
-Figure                                 tt        ss_cold   ff_hot
-=====================================  ========  ========  ========
-Span, model, mV                        496.86    549.12    449.74
-Span, top-level transistors, mV        496.87    549.38    449.93
-Span error, %                          -0.0033   -0.0473   -0.0418
-Output at 0 kPa, model less run, mV    0.279     0.661     0.117
-Nonlinearity, endpoint line, %         0.091     0.241     0.012
-=====================================  ========  ========  ========
+=======================================  ========  ========  ========
+Figure                                   tt        ss_cold   ff_hot
+=======================================  ========  ========  ========
+Span, model, mV                          496.77    548.71    449.59
+Span, top-level transistors, mV          496.75    549.22    449.79
+Span error, %                            0.0056    -0.0931   -0.0432
+Output at 0 kPa, model less run, mV      0.243     0.855     0.112
+Nonlinearity, endpoint line, %           0.092     0.251     0.014
+Over-range error, worst, % of span       2.53      3.42      0.96
+Least over-range step, model, mV         48.2      30.6      135.9
+Least over-range step, transistors, mV   38.9      39.9      136.6
+=======================================  ========  ========  ========
 
 VOUT against pressure is plotted below for the model at the three corners,
-with the transistor points at 0 and 500 kPa. The curve against pressure
+with the transistor points at 0 and 500 kPa, from the model bench runs of
+commit 902b88a (``make plot-transfer``, which needs gnuplot; not made again
+here, and it does not go beyond the range). The curve against pressure
 follows the sensor's capacitance law. Against the difference current the
 read-out is straight within the nonlinearity above.
 
@@ -451,8 +580,8 @@ its constraints and their reasons are described with the flow (flow).
 =================
 
 Each fault is a patch applied by sign-off to a copy of the project, and
-must turn a passing row into a failing one. All four were caught in the
-sign-off run, as the following table shows.
+must turn a passing row into a failing one. All five were caught in the
+sign-off run of commit 991cee4, as the following table shows.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +593,7 @@ sign-off run, as the following table shows.
    * - top_sample_swap
      - SAMPLE and SAMPLE_N swapped at the sample-and-hold pins of the top level
      - model_span
-     - 48245 % at tt
+     - 20964 % at tt
    * - sh_switch_well
      - the sample switch pfet's n-well tied to IN instead of the hold node
      - hold_droop
@@ -477,6 +606,12 @@ sign-off run, as the following table shows.
      - one output unit of the mirror drawn on the input side (vasgate_core configuration)
      - LVS of the core
      - widths differ
+   * - overrange_catcher_width
+     - the over-range catcher drawn at the width of the boost device it
+       feeds, so that the mirrors into SUM and into the output copy one
+       and one half of the caught current in place of eight and four
+     - overrange_monotonic
+     - -209.0 mV at ss_cold
 
 The first fault leaves every block as it was, so the model, whose
 parameters come from block runs, keeps its span while the top level loses
@@ -518,25 +653,59 @@ antiphase dummies and a 1.5 pF Chold. Neither device is at minimum
 length. The longer nfet conducts more in the middle of the window, and the
 longer pfet leaks less at 1.62 V and 125 C (design failures, note 12).
 
+11.4 Integrator
+---------------
+
+The integrator amplifier is a folded cascode with a pfet_01v8 input pair.
+Its over-range catcher is a diode-connected pfet_01v8 (W 10 um, L 0.5 um)
+on the folding node, mirrored eight times into SUM and four times into the
+output. In range the folding node sits about one VSD below VDDA, under the
+pfet threshold, so the three devices are off; past about 600 kPa at
+ss_cold the amplifier's own output current runs out, the folding node
+falls and the catcher takes over. The current that it feeds into SUM
+holds SUM and the sensing cascode but bypasses Cint, so the reading rises
+more slowly beyond the range, and never falls back (design failures,
+note 13). A pfet clamp holds the folding node at VDDA in sleep.
+
 12 Not verified
 ===============
 
 The following is not verified, or verified only in part.
 
 - The bias, integrator and sample-and-hold are not drawn, so those parts
-  of every bench are the schematic with estimated wire loads.
+  of every bench are the schematic with estimated wire loads. The
+  over-range catcher in the integrator is among them.
+- The mirror is common-centroid in one row only, and the drain OTAs' input
+  halves have no end dummies (design review, finding B5, open).
+- The clock's slow end, 1.8 MHz, was not run. Its span and wake time are
+  computed from the counts of periods.
+- Beyond the range only 600, 700, 800 and 1000 kPa were run, in both modes,
+  and the recovery only from 800 and 1000 kPa. A pressure above 1000 kPa
+  drives a larger current into the same ceiling and was not run.
+- The plots of the channel, the offset spread and the transfer were made
+  from the runs of commit 902b88a, before the repairs of this datasheet,
+  because this machine has no gnuplot. They show the channel, the offset
+  against VCM and the model as they were then.
 - The sequencer's routed layout has no LVS, and no sign-off DRC deck beyond
   the flow's own was run on it. The kit has no timing library at 1.62 V or
   1.98 V.
 - The sequencer testbench never moves REQ or CONT within 2% of a period
   of a clock edge, so the synchronisers' metastability is not exercised.
-- The noise figures are estimates from .noise, and the sensor's own noise
-  is a hand estimate.
+- The noise figures are estimates from .noise, the poly resistors' part
+  and the kT/C terms are added by hand, and the sensor's own noise is a
+  hand estimate.
 - The model does not hold the droop of the hold node, the divider's pole
-  or noise. At ss_cold its wake term gives the size of the first
-  conversion's error but not its sign.
+  or noise. At ss_cold its wake term is fitted through two points and was
+  not compared with the transistors' first conversion. Beyond the range
+  it is 3.4% of span off the transistors at ss_cold, where no row judges
+  it.
+- The whole-channel decks gave no figure at the ss_hot_lv range crossing
+  (section 4).
 - REQ to the first VALID is 16.4 us. A wake near 12 us would need a
   precharge of the drain OTAs' cascode gates, which is not built.
 - The temperature coefficient of res_xhigh_po differs between the kit's
   ngspice model files and its combined library, and ngspice drops it. Both
   were tried as range crossings.
+- At ff_hot the integrator fit finds 0.94 nA flowing into Cint at zero
+  difference current, against 0.003 nA before the over-range catcher was
+  added; that is 0.37 mV on a conversion. Its path was not traced.

@@ -287,13 +287,14 @@ The following table lists the findings with their fixes and cover.
      - serious
      - An over-range catcher in the integrator amplifier: a diode on the
        folding node, mirrored eight times into SUM and four times into the
-       output, off in range and clamped off in sleep. The model's SUM
-       shift goes on beyond the range with a slope of its own, fitted from
-       a block run past full scale.
+       output, off in range and clamped off in sleep. Beyond the range
+       the model's SUM shift goes on with a slope of its own, the current
+       that Cint takes bends towards a limit, and both output ceilings are
+       soft, all fitted from a block run past full scale.
      - rows overrange_monotonic and overrange_recovery (overrange bench,
        continuous and single mode, every corner); planted fault
-       overrange_catcher_width; model bench figures overrange_error_mv
-       and overrange_least_step_model_mv
+       overrange_catcher_width; row model_overrange (model bench against
+       a block run with both arrays past full scale, at tt)
    * - B9
      - The datasheet gave no clock range, while the reading scales with the
        clock period and a fast clock shortens WAKE and SETTLE.

@@ -12,44 +12,51 @@ vasgate is a duty-cycled read-out macro in SKY130 for a suspended-gate FET press
 
 ## 1 Results
 
-The figures below are from `signoff run` on every configuration, as run by `.ci/run` in a fresh clone of commit 902b88a on 2026-12-25, next to a copy of the shared documents, with an empty HOME (the sign-off table of that run). Both configurations ended SIGNOFF PASS, the pending list holds no row, and build and sign-off took 1532 s of wall time on 8 cores (25.6 min for the whole of `.ci/run`). The core (mirror, drain regulators, reset switches) is drawn, and every bench that contains it simulates its extraction (capacitance only). The bias, integrator and sample-and-hold blocks are not drawn, so those parts of each bench are the schematic, with junction areas and estimated wire loads between blocks. The last column says which. The core's own configuration (signoff/vasgate_core.toml) gave zero DRC errors, an LVS match and the mirror error row. The four planted faults were caught: a swap of SAMPLE and SAMPLE_N at the top level by model_span, a sample switch well on the wrong node by hold_droop, an early VALID by the sequencer bench, and a mirror unit drawn on the wrong side by LVS.
+The figures below are from `signoff run` on every configuration, as run by `.ci/run` in a fresh clone of commit 991cee4 on 2026-12-25, next to a copy of the shared documents, with an empty HOME (the sign-off table of that run). Both configurations ended SIGNOFF PASS, and the pending list holds no row, cell or fault of the specification; it holds two items outside the rows, the CI time and the ss_hot_lv range crossing. Build and sign-off took 2326 s of wall time on 8 cores (38.8 min, against the 30 min asked for; 2030 s in the run before, on c684a08), of which the spec phase took 1824 s and the planted faults 483 s. The spec phase is bound by the sum of its runs, 13,000 s on 8 cores, of which the four whole-channel decks take 8,600 s. The longest run of one corner was the channel deck at ss_cold, 861 s (793 s at ff_hot in the run before), against 1,627 to 1,715 s for the one channel deck before the split. The core (mirror, drain regulators, reset switches) is drawn, and every bench that contains it simulates its extraction (capacitance only). The bias, integrator and sample-and-hold blocks are not drawn, so those parts of each bench are the schematic, with junction areas and estimated wire loads between blocks. The last column says which. The core's own configuration (signoff/vasgate_core.toml) gave zero DRC errors, an LVS match and the mirror error row. The five planted faults were caught: a swap of SAMPLE and SAMPLE_N at the top level by model_span, a sample switch well on the wrong node by hold_droop, an early VALID by the sequencer bench, a mirror unit drawn on the wrong side by LVS, and an over-range catcher drawn too wide by overrange_monotonic.
 
 The margin is the distance from the worst figure to the limit, at the corner that gives it.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| Output span, 0 to 500 kPa | at least 400 mV | 449.8 mV | ff_hot | 49.8 mV | core extracted, rest schematic |
-| Output ramp slope lost in the last quarter of integration at 500 kPa | at most 3 % | 0.101 % | ss_cold | 2.90 % | core extracted, rest schematic |
-| Output at 250 kPa against the sensor difference current, typical | at most 2 % | 0.209 % | tt | 1.79 % | core extracted, rest schematic |
-| Output at 250 kPa against the sensor difference current | at most 2 % | 0.656 % | ss_cold | 1.34 % | core extracted, rest schematic |
+| Output span, 0 to 500 kPa | at least 400 mV | 449.7 mV | ff_hot | 49.7 mV | core extracted, rest schematic |
+| Output ramp slope lost in the last quarter of integration at 500 kPa | at most 3 % | 0.107 % | ss_cold | 2.89 % | core extracted, rest schematic |
+| Output at 250 kPa against the sensor difference current, typical | at most 2 % | 0.224 % | tt | 1.78 % | core extracted, rest schematic |
+| Output at 250 kPa against the sensor difference current | at most 2 % | 0.686 % | ss_cold | 1.31 % | core extracted, rest schematic |
 | Wake-up, REQ to the VALID of the first conversion within 1% of span | at most 20 us | 16.40 us | ss_cold | 3.60 us | core extracted, rest schematic |
-| Zero-pressure offset before trim, mean and 3 sigma of 30 samples | within ±40 kPa | -18.27 kPa | tt | 21.73 kPa | core extracted, rest schematic |
+| Zero-pressure offset before trim at the pins, against 0.40 VDDA, mean and 3 sigma of 30 samples | within ±40 kPa | -24.03 kPa | tt | 15.97 kPa | core extracted, rest schematic |
 | Drain-regulation loop phase margin | at least 55 deg | 63.5 deg | ss_cold | 8.5 deg | core extracted, rest schematic |
-| Integrator amplifier phase margin | at least 55 deg | 78.2 deg | ss_cold | 23.2 deg | core extracted, rest schematic |
+| Integrator amplifier phase margin, 0 and 500 kPa, reset and integrating | at least 55 deg | 69.3 deg | ss_cold | 14.3 deg | core extracted, rest schematic |
 | Output buffer phase margin | at least 55 deg | 78.4 deg | ff_hot | 23.4 deg | core extracted, rest schematic |
 | Bias start-up from zero current | at most 5 us | 2.67 us | ss_cold | 2.33 us | schematic (bias only) |
 | Active supply current, sensor currents included | at most 35 uA | 28.88 uA | tt | 6.12 uA | core extracted, rest schematic |
-| Power-down current, sequencer excluded | at most 1 uA | 0.0078 uA | ff_hot | 0.992 uA | core extracted, rest schematic |
-| Model span against transistors | at most 3 % | 0.0033 % | tt | 2.997 % | model against the top level, core extracted |
+| Power-down current, sequencer excluded | at most 1 uA | 0.0087 uA | ff_hot | 0.991 uA | core extracted, rest schematic |
+| Model span against transistors | at most 3 % | 0.0056 % | tt | 2.994 % | model against the top level, core extracted |
 | Sequencer self-checking bench | 0 failures | 0 | logic |  | RTL and gate netlist in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | logic |  | RTL and gate netlist in Icarus |
 | Sequencer routing and DRC violations | 0 | 0 | flow |  | stock flow, sky130hd |
 | Sequencer worst setup slack, 5% derate | at least 0 ns | 2.829 ns | slow | 2.829 ns | stock flow, routed |
 | Sequencer worst hold slack, 5% derate | at least 0 ns | 0.108 ns | fast | 0.108 ns | stock flow, routed |
-| Input-referred noise, rms (stretch) | at most 1 kPa | 0.303 kPa | ff_hot | 0.697 kPa | .noise estimate, core extracted, rest schematic |
-| Read-out nonlinearity (stretch) | at most 1 % | 0.241 % | ss_cold | 0.759 % | model |
+| Input-referred noise, rms (stretch) | at most 1 kPa | 0.314 kPa | ff_hot | 0.686 kPa | .noise estimate with poly resistor noise added by hand, core extracted, rest schematic |
+| Read-out nonlinearity (stretch) | at most 1 % | 0.251 % | ss_cold | 0.749 % | model |
 | Subtracting mirror systematic error | within ±0.2 % | 0.0080 % | tt | 0.192 % | core extracted |
 | Mirror follower loop phase margin | at least 55 deg | 66.3 deg | ss_cold | 11.3 deg | schematic mirror (the bench breaks the loop in its own copy) |
 | Sample switch least conductance over 0.6 to 1.4 V | at least 50 uS | 74.1 uS | ss_cold | 24.1 uS | schematic (sample-and-hold only) |
 | Held output droop over a 20 us hold from 1.4 V | at most 5 mV | 2.92 mV | ff_hot | 2.08 mV | schematic (sample-and-hold only) |
-| First conversion from cold and after a 1 us sleep against the settled one | at most 1 % of span | 0.052 % | ss_cold | 0.95 % | core extracted, rest schematic |
-| Output when VALID rises against the end of the hold | at most 0.2 % of span | 0.073 % | ff_hot | 0.127 % | core extracted, rest schematic |
-| Least voltage on SUM, DS and DR after a stop in an integration | at least -0.1 V | -0.0039 V | ss_cold | 0.096 V | core extracted, rest schematic |
-| Result error for a 10 mV VDDA step in an integration | within ±1 mV | -0.916 mV | ss_cold | 0.084 mV | core extracted, rest schematic |
+| First single-mode conversion from cold against the next one | at most 1 % of span | 0.069 % | ff_hot | 0.931 % | core extracted, rest schematic |
+| First conversion after a 1 us sleep against the one before | at most 1 % of span | 0.026 % | ss_cold | 0.974 % | core extracted, rest schematic |
+| First single-mode conversion from cold at a 2.2 MHz clock | at most 1 % of span | 0.271 % | ss_cold | 0.729 % | core extracted, rest schematic |
+| Output when VALID rises against the end of the hold, continuous | at most 0.2 % of span | 0.044 % | ff_hot | 0.156 % | core extracted, rest schematic |
+| The same, first single-mode conversion from cold | at most 0.2 % of span | 0.102 % | ff_hot | 0.098 % | core extracted, rest schematic |
+| The same, first conversion after a 1 us sleep | at most 0.2 % of span | 0.032 % | ff_hot | 0.168 % | core extracted, rest schematic |
+| Least step between readings at 500, 600, 700, 800 and 1000 kPa, both modes | at least 0 mV | 38.6 mV | tt | 38.6 mV | core extracted, rest schematic |
+| First reading back in range after 800 or 1000 kPa against the settled one | at most 1 % of span | 0.154 % | ss_cold | 0.846 % | core extracted, rest schematic |
+| Model beyond the range against the blocks with both arrays, 600 to 1000 kPa and back at 500 kPa | at most 3 % of span | 2.53 % | tt | 0.47 % | model against the blocks, core extracted |
+| Least voltage on SUM, DS and DR after a stop in an integration | at least -0.1 V | -0.0032 V | ss_cold | 0.097 V | core extracted, rest schematic |
+| Result error for a 10 mV VDDA step in an integration | within ±1 mV | -0.939 mV | ss_cold | 0.061 mV | core extracted, rest schematic |
 
-The last eight rows are the project's own: the first four guard the blocks, the last four the repairs after the review of the first channel (design review, section 2). The supply step has the least margin. The channel bench also prints the lag of SAMPLE_N behind SAMPLE at every opening of the sample switch: 61 to 97 ps at tt, 165 to 205 ps at ss_cold and 68 to 98 ps at ff_hot, so SAMPLE always leads.
+The first twenty rows are the specification's and the lock's; the rest are the project's own. The first four of those guard the blocks. The two first-conversion rows from cold and after a sleep, the three rows of the output at VALID, the stop and the supply step guard the repairs after the review of the first channel (design review, section 2). The first conversion at 2.2 MHz and the three rows beyond the range guard those of the third review (section 3). The whole channel is judged on four decks, each from its own cold start: channel (continuous conversions at 500, 500, 250 and 0 kPa: span, ramp sag, mid-scale error, wake), first_cold (a single-mode conversion from cold against the next), first_sleep (the first conversion after a 1 us sleep) and first_fast (first_cold with a clock 10% fast). The channel bench also prints the lag of SAMPLE_N behind SAMPLE at every opening of the sample switch: 61 to 97 ps at tt, 164 to 204 ps at ss_cold and 68 to 98 ps at ff_hot, so SAMPLE always leads. The supply step has the least margin, then the output at VALID after a cold single-mode start at ff_hot.
 
-The crossings of the specification's ranges beyond these three corners are run outside CI by `make crossings` and recorded in the crossings results document in doc/. The last run, on the netlists of 902b88a, met every row at all ten crossings. The datasheet in doc/ holds the sequence, the supply, noise, offset, model and sequencer figures and four plots made from these runs: the channel at tt (`make plots`), the offset spread (`make plot-offset`), VOUT against pressure from the model and the top level (`make plot-transfer`), and the core layout (`make plot-layout`).
+The crossings of the specification's ranges beyond these three corners are run outside CI by `make crossings` and recorded in the crossings results document in doc/. The last run was made on the committed tree of commit e27a855 alone, which the results document records; the commits after it change only the model, its bench and its row model_overrange, the model parameters of the sequencer bench, the docs, the pending list, the crossings notes and the tests, and the crossings leave the model and sequencer benches out. Every row was met at nine crossings. At ss_hot_lv (ss, 1.62 V, 125 C) the three whole-channel decks gave no figure, because ngspice printed an error in its first solution of the top level's operating point (in the body of a poly resistor of the divider) before it found the point by gmin stepping, and sign-off counts any ngspice error as a failed run; the nine rows of those decks are listed as misses there, with that cause. The block benches at ss_hot_lv met every row, and the least over-range step of the whole run, 11.6 mV, is there. The datasheet in doc/ holds the sequence, the clock range, the behaviour beyond the range, the supply, noise, offset, model and sequencer figures, and four plots: the channel at tt (`make plots`), the offset spread (`make plot-offset`), VOUT against pressure from the model and the top level (`make plot-transfer`), and the core layout (`make plot-layout`). The channel, offset and transfer plots are those of commit 902b88a, because their targets need gnuplot, which this machine lacks; they do not show the repairs of the third review.
 
 ```
  sensing array --[cascode]--+-- SUM --> integrator --> sample-and-hold --> VOUT
@@ -69,7 +76,7 @@ make channel          # or: make bench BENCH=loop CORNER=ss_cold
 make test
 ```
 
-`make model CORNER=tt` fits the model at one corner and leaves its parameter file in build/signoff/vasgate.sim.model, for chip simulation with model/vasgate.sv (described in the model bench's notes in bench/model). `make seqbench` and `make seqflow` run the sequencer's testbench and its stock-flow run. `make layout` draws the core into build/layout/vasgate_core.gds, and `make crossings` runs the range crossings (48 min of wall time with `CROSSING_JOBS=7`).
+`make model CORNER=tt` fits the model at one corner and leaves its parameter file in build/signoff/vasgate.sim.model, for chip simulation with model/vasgate.sv (described in the model bench's notes in bench/model). `make seqbench` and `make seqflow` run the sequencer's testbench and its stock-flow run. `make layout` draws the core into build/layout/vasgate_core.gds, and `make crossings` runs the range crossings (96 min of wall time with `CROSSING_JOBS=9`, with other runs on the machine).
 
 `.ci/run` builds the sequencer netlist and the core layout, runs `signoff run` on every configuration in signoff/, prints signoff/pending and then runs `make test`.
 

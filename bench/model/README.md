@@ -68,33 +68,39 @@ The charge on Cint is integrated exactly between events, with the current of the
 
 The parameter file holds one `name = number` line for each of the 29 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name, a line that is not `name = number`, a sum_range_ua that is not positive, a negative knee width or a cint_knee_ua above cint_limit_ua stops the simulation with $fatal.
 
-The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. Each column was written by `signoff sim signoff/vasgate.toml model --corner CORNER`, with the sample-and-hold sizing of design failures note 12, which leaves the file as spec/model/CORNER/vasgate.params under the out folder (build/me/model_tt2 and build/me/model2_CORNER here). The core is the extracted layout and the other blocks are the schematic.
+The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. They are those of the sign-off run of commit 991cee4 (`.ci/run` in a fresh clone, the files spec/model/CORNER/vasgate.params under build/signoff/vasgate). The core is the extracted layout and the other blocks are the schematic.
 
 | Name | Meaning | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vcm_ratio | VCM against VDDA, V/V | dc | 0.40197 | 0.40365 | 0.40121 |
 | vcm_offset_mv | VCM at VDDA = 0 | dc | -4.072 | -6.646 | -3.121 |
 | mirror_error_pct | mirror output against Ir, at 3 uA | dc | 0.0080 | 0.0056 | 0.0085 |
-| cint_pf | effective Cint, from the ramp | integ | 9.064 | 8.023 | 10.163 |
-| leak_na | current into Cint at zero dI | integ | -0.0037 | 0.0178 | -0.0033 |
-| sum_shift_mv | SUM less VCM in integration, zero dI | integ | -0.007 | -0.021 | -0.017 |
-| sum_kohm | slope of the same against dI | integ | -23.508 | -32.481 | -17.748 |
-| sum_cubic_mv_per_ua3 | cubic term of the same | integ | -0.534 | -2.429 | -0.135 |
-| open_mv | Cint voltage at the reset opening, zero dI | integ | 0.127 | 0.005 | 0.138 |
-| open_kohm | slope of the same against dI | integ | 0.823 | 1.359 | 0.760 |
-| reset_mv | integrator output less VCM in reset, zero dI | integ | 0.095 | 0.443 | 0.012 |
-| reset_kohm | slope of the same against dI | integ | -19.159 | -27.729 | -14.126 |
-| integ_headroom_mv | integrator ceiling below VDDA | integ | 32.7 | 36.2 | 48.1 |
-| integ_floor_mv | integrator floor | integ | 52.1 | 1.1 | 53.0 |
+| cint_pf | effective Cint, from the ramp | integ | 9.064 | 8.023 | 10.165 |
+| leak_na | current into Cint at zero dI | integ | -0.0045 | 0.0170 | -0.9425 |
+| cint_limit_ua | limit of the current that Cint takes past the range | overrange | 3.23 | 2.64 | 6.07 |
+| cint_knee_ua | width of the bend towards that limit | overrange | 1.13 | 1.44 | 2.61 |
+| sum_shift_mv | SUM less VCM in integration, zero dI | integ | -0.007 | -0.021 | 0.005 |
+| sum_kohm | slope of the same against dI | integ | -23.553 | -32.551 | -17.773 |
+| sum_cubic_mv_per_ua3 | cubic term of the same | integ | -0.539 | -2.453 | -0.135 |
+| sum_range_ua | largest dI of the cubic fit | integ | 1.1998 | 1.1998 | 1.1997 |
+| sum_over_kohm | slope of the SUM shift beyond it | overrange | -24.673 | -32.251 | -20.738 |
+| open_mv | Cint voltage at the reset opening, zero dI | integ | 0.127 | 0.007 | 0.138 |
+| open_kohm | slope of the same against dI | integ | 0.809 | 1.332 | 0.752 |
+| reset_mv | integrator output less VCM in reset, zero dI | integ | 0.095 | 0.442 | 0.030 |
+| reset_kohm | slope of the same against dI | integ | -19.160 | -27.723 | -14.122 |
+| integ_headroom_mv | integrator ceiling below VDDA | integ | 4.4 | 0.5 | 11.1 |
+| integ_floor_mv | integrator floor | integ | 52.2 | 1.7 | 53.0 |
+| integ_knee_mv | width of the integrator's soft ceiling | overrange | 60.0 | 62.0 | 68.0 |
 | sh_pedestal_mv | held output less VCM, sample at VCM | sh | 0.099 | 0.789 | -1.386 |
 | sh_gain | held output against sample, V/V | sh | 0.99133 | 0.98908 | 0.99012 |
 | sh_curvature_per_v | second-order term of the same | sh | -0.0016 | 0.0034 | 0.0007 |
 | vout_headroom_mv | buffer ceiling below VDDA | sh | 33.6 | 27.3 | 42.5 |
 | vout_floor_mv | buffer floor | sh | 265.9 | 348.3 | 498.4 |
+| vout_knee_mv | width of the buffer's soft ceiling | overrange | 18.5 | 21.5 | 24.0 |
 | wake_reference_us | time after EN at which the wake current is given | (set) | 10 | 10 | 10 |
-| wake_zero_pa | wake error current then, zero dI | wake | -24.1 | 535.9 | -15.4 |
-| wake_gain_ppm | wake error current then, per unit of dI | wake | -11.7 | 220.9 | -3.8 |
-| wake_tau_us | time constant of the wake error | wake | 1.061 | 0.866 | 1.020 |
+| wake_zero_pa | wake error current then, zero dI | wake | -24.1 | 5116.1 | -15.5 |
+| wake_gain_ppm | wake error current then, per unit of dI | wake | -13.3 | -331.2 | -3.9 |
+| wake_tau_us | time constant of the wake error | wake | 1.061 | 0.375 | 1.020 |
 
 At tt the linear SUM shift (sum_kohm) takes 28.2 mV, or 5.7% of the span, off the full-scale output, which is more than the 4% of the design review because the integrator amplifier also charges Chold through the sample switch. The figure follows from the fitted values and was not run as a separate model.
 
@@ -136,20 +142,24 @@ The figures of the bench are defined in the following table.
 | overrange_least_step_model_mv, overrange_least_step_transistor_mv | least step between the readings at 500, 600, 700, 800 and 1000 kPa, model and transistors |
 | overrange_recovery_transistor_pct | transistor reading (beyond.sp) back at 500 kPa after 1000 kPa less the one at 500 kPa before, share of span |
 
-The results at the three corners are given in the following table, from the same runs as the parameters, on the working tree of commit cba6d6e with this bench, the model, the top-level reference and the sample-and-hold as committed next (the core extracted, the other blocks schematic). The run time is the wall time of `signoff sim` on one core, most of it in the reference run, from an earlier set of the same runs before the sample-and-hold was resized.
+The results at the three corners are given in the following table, from the sign-off run of commit 991cee4, the same run as the parameters (the core extracted, the other blocks schematic). The run time is the wall time of each corner's run of the bench in that sign-off run, on 8 cores loaded with the other benches; most of it is the top-level reference run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| span_error_pct | 0.0033 | 0.0473 | 0.0418 |
-| span_error_signed_pct | -0.0033 | -0.0473 | -0.0418 |
-| inl_pct | 0.091 | 0.241 | 0.012 |
-| span_model_mv | 496.86 | 549.12 | 449.74 |
-| span_transistor_mv | 496.87 | 549.38 | 449.93 |
-| zero_error_mv | 0.279 | 0.661 | 0.117 |
-| full_scale_na | 1200.5 | 1194.3 | 1206.3 |
-| run time, min | 5.8 | 5.7 | 5.7 |
+| span_error_pct | 0.0056 | 0.0931 | 0.0432 |
+| span_error_signed_pct | 0.0056 | -0.0931 | -0.0432 |
+| inl_pct | 0.0921 | 0.2507 | 0.0144 |
+| span_model_mv | 496.774 | 548.708 | 449.594 |
+| span_transistor_mv | 496.746 | 549.219 | 449.788 |
+| zero_error_mv | 0.243 | 0.855 | 0.112 |
+| full_scale_na | 1200.47 | 1194.33 | 1206.35 |
+| overrange_error_pct | 2.5269 | 3.4195 | 0.9614 |
+| overrange_least_step_model_mv | 48.201 | 30.567 | 135.871 |
+| overrange_least_step_transistor_mv | 38.850 | 39.880 | 136.620 |
+| overrange_recovery_transistor_pct | 0.0060 | 0.0346 | 0.0067 |
+| run time, min | 10.4 | 10.9 | 10.3 |
 
-The sign-off run of commit 902b88a (`.ci/run` in a fresh clone) printed the same figures and parameters at all three corners.
+The row model_overrange (at most 3%, at tt) judges overrange_error_pct. At ss_cold the model reads 18.8 mV high at 800 kPa, 3.4% of span, which no row judges; the bend of the current into Cint and the soft ceiling are fitted apart (design failures, note 14). Beyond the range the model's readings rise at every step at all three corners, as the transistors' do.
 
 The model_span row (at most 3%, at tt) and the stretch row linearity (at most 1%) judge span_error_pct and inl_pct. Most of the nonlinearity is the cubic term of the SUM shift, which grows at ss_cold because the integrator amplifier's tail current falls there.
 
@@ -167,7 +177,7 @@ The parameter file is made by the model bench at the corner wanted (`make model`
 
 ## 7 Limitations
 
-- At ss_cold the drain loops still ring 6 us to 11 us after EN, and the windowed wake error changes sign four times there. The exponential tail gives the right size of the first conversion's error (about 0.02% of span) but not its sign. An integration that starts earlier than the sequencer allows is modelled by that tail alone.
+- At ss_cold the drain loops still ring 6 us to 11 us after EN, and the windowed wake error changes sign several times there. With the over-range catcher its last decaying tail holds only two points of the 0.5 us grid (30.9 and 8.2 pA at 11 and 11.5 us after EN), so the exponential is fitted through those two (tau 0.375 us). An integration that starts earlier than the sequencer allows is modelled by that tail alone, and the model's first-conversion error at ss_cold was not compared with the transistors' in this run.
 - The droop of the hold node (0.061 mV at tt and 2.92 mV at ff_hot over 20 us, from the sh_hold bench) is not modelled.
 - The feedthrough of the integrator's reset step into the hold node is folded into the gain and pedestal at the opening.
 - VOUT falls to 0 V at once when EN falls, where the transistors discharge the 2 pF load through the buffer's output clamp in about a microsecond.
