@@ -349,8 +349,6 @@ proc modelfit::integrator {table starts currents high low vdda} {
         integ_floor_mv       [expr {1e3 * $floor}]]
 }
 
-# Sample-and-hold transfer. opens: times at which the sample switch opens,
-# inside the window; below, above: the same for samples past each end.
 # SUM shift beyond the currents of the integrator fit. starts are the reset
 # openings of the over-range conversions and currents their difference
 # currents into Cint, all above edge, the largest current of the cubic fit,
@@ -512,10 +510,11 @@ proc modelfit::knees {table starts vdda parameters} {
             error "knees: the ramp from [format %.1f [expr {1e6 * $start}]] us does not rise"
         }
         set output [value_at $times $integ $opening]
-        set x [expr {$output - [value_at $times $vcm $opening]}]
+        set common [value_at $times $vcm $opening]
+        set x [expr {$output - $common}]
         lappend ramps [expr {$first + ($second - $first) * ($opening - $start - 1e-6) / 1e-6}]
         lappend outputs $output
-        lappend holds [expr {[value_at $times $vcm $opening] + $pedestal + $gain * $x + $curvature * $x * $x}]
+        lappend holds [expr {$common + $pedestal + $gain * $x + $curvature * $x * $x}]
         lappend helds [value_at $times $vout [expr {$opening + 2e-6}]]
     }
     return [dict create \
@@ -523,6 +522,8 @@ proc modelfit::knees {table starts vdda parameters} {
         vout_knee_mv  [expr {1e3 * [knee_width $holds $helds $vout_high]}]]
 }
 
+# Sample-and-hold transfer. opens: times at which the sample switch opens,
+# inside the window; below, above: the same for samples past each end.
 proc modelfit::sample_hold {table opens below above vdda} {
     set times [column $table time]
     set vin [column $table vin]

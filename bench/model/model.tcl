@@ -108,16 +108,16 @@ proc run_deck {name outputs {parents {}}} {
     return $text
 }
 
-# least difference between consecutive values
-proc least_step {values} {
-    set least {}
-    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
-        set step [expr {$next - $previous}]
-        if {$least eq "" || $step < $least} {
-            set least $step
+# Each named array current of a reference run must match the array sweep
+# within sensor_tolerance_pct. pairs: figure name, expected current.
+proc check_sweep {figures pairs} {
+    global sensor_tolerance_pct
+    foreach {name expected} $pairs {
+        set deviation [expr {100.0 * abs([dict get $figures $name] / $expected - 1.0)}]
+        if {$deviation > $sensor_tolerance_pct} {
+            error "$name is [format %.3f $deviation]% off the array sweep"
         }
     }
-    return $least
 }
 
 proc data {name} {
@@ -131,7 +131,7 @@ proc data {name} {
 proc main {} {
     global root integ_starts integ_currents integ_iref integ_high integ_low
     global over_starts over_currents over_names
-    global sh_opens sh_below sh_above wake_enable wake_reference sensor_tolerance_pct
+    global sh_opens sh_below sh_above wake_enable wake_reference
     set vdda [environment SIGNOFF_VDD]
     set folder [environment SIGNOFF_DIR]
     set corner [environment SIGNOFF_CORNER]
@@ -163,6 +163,7 @@ proc main {} {
 
     # SUM shift beyond the range, from the edge of the cubic fit
     run_deck overrange overrange.dat
+    set over_table [data overrange.dat]
     set edge [tcl::mathfunc::max {*}$into_cint]
     set level [expr {1e-3 * [dict get $parameters sum_shift_mv]
         + 1e3 * [dict get $parameters sum_kohm] * $edge
@@ -172,18 +173,18 @@ proc main {} {
         lappend over_into [expr {$current - $error_share * $integ_iref}]
     }
     set ceiling [expr {$vdda - 1e-3 * [dict get $parameters integ_headroom_mv]}]
-    lassign [modelfit::overrange [data overrange.dat] $over_starts $over_into \
+    lassign [modelfit::overrange $over_table $over_starts $over_into \
         $edge $level $ceiling] over_parameters over_used over_levels
     set parameters [dict merge $parameters $over_parameters]
 
     # current that Cint takes beyond the range, from the same run
-    lassign [modelfit::current_limit [data overrange.dat] $over_starts $over_into \
+    lassign [modelfit::current_limit $over_table $over_starts $over_into \
         [expr {1e-12 * [dict get $parameters cint_pf]}] $edge] limit_parameters over_taken
     set parameters [dict merge $parameters $limit_parameters]
 
     # soft ceilings of the integrator and the buffer, from the same run
     set parameters [dict merge $parameters \
-        [modelfit::knees [data overrange.dat] $over_starts $vdda $parameters]]
+        [modelfit::knees $over_table $over_starts $vdda $parameters]]
 
     # wake
     run_deck wake wake.dat
@@ -196,14 +197,9 @@ proc main {} {
         channel_vout_0kpa channel_vout_500kpa
         channel_is_0kpa channel_ir_0kpa channel_is_500kpa channel_ir_500kpa
     }]
-    foreach {name expected} [list \
-            channel_is_0kpa $zero_current channel_ir_0kpa $zero_current \
-            channel_is_500kpa $full_current channel_ir_500kpa $zero_current] {
-        set deviation [expr {100.0 * abs([dict get $reference $name] / $expected - 1.0)}]
-        if {$deviation > $sensor_tolerance_pct} {
-            error "$name is [format %.3f $deviation]% off the array sweep"
-        }
-    }
+    check_sweep $reference [list \
+        channel_is_0kpa $zero_current channel_ir_0kpa $zero_current \
+        channel_is_500kpa $full_current channel_ir_500kpa $zero_current]
 
     # transistor reference beyond the range, the blocks with both arrays
     set log [run_deck beyond {}]
@@ -212,13 +208,7 @@ proc main {} {
         lappend names beyond_vout_$pressure beyond_is_$pressure beyond_ir_$pressure
     }
     set beyond [modelfit::figures $log $names]
-    foreach {name expected} [list \
-            beyond_is_500kpa $full_current beyond_ir_500kpa $zero_current] {
-        set deviation [expr {100.0 * abs([dict get $beyond $name] / $expected - 1.0)}]
-        if {$deviation > $sensor_tolerance_pct} {
-            error "$name is [format %.3f $deviation]% off the array sweep"
-        }
-    }
+    check_sweep $beyond [list beyond_is_500kpa $full_current beyond_ir_500kpa $zero_current]
 
     # parameter file
     set parameter_file [file join $folder vasgate.params]
@@ -302,8 +292,8 @@ proc main {} {
             lappend transistor_readings $transistor
         }
     }
-    set least_model [least_step $model_readings]
-    set least_transistor [least_step $transistor_readings]
+    set least_model [measure::least_step $model_readings]
+    set least_transistor [measure::least_step $transistor_readings]
     set recovery [expr {100.0 * ([dict get $beyond beyond_vout_back_500kpa]
         - [dict get $beyond beyond_vout_500kpa]) / abs($span_transistor)}]
 
@@ -317,8 +307,8 @@ proc main {} {
     puts "overrange_error_pct = [format %.4f [expr {100.0 * abs($over_error) / abs($span_transistor)}]]"
     puts "overrange_error_mv = [format %.3f [expr {1e3 * abs($over_error)}]]"
     puts "overrange_error_signed_mv = [format %.3f [expr {1e3 * $over_error}]]"
-    puts "overrange_least_step_model_mv = [format %.3f [expr {1e3 * $least_model}]]"
-    puts "overrange_least_step_transistor_mv = [format %.3f [expr {1e3 * $least_transistor}]]"
+    puts "overrange_least_step_model_mv = [format %.3f $least_model]"
+    puts "overrange_least_step_transistor_mv = [format %.3f $least_transistor]"
     puts "overrange_recovery_transistor_pct = [format %.4f $recovery]"
     foreach pressure [list 500kpa {*}[lrange $over_names 0 end-1]] model $model_readings transistor $transistor_readings {
         puts "overrange_vout_${pressure}_model_v = [format %.5f $model]"
