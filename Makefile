@@ -7,9 +7,9 @@ CORNER   ?= tt
 PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all seq layout plot-layout test channel bench plots plot-offset plot-transfer model seqbench seqflow signoff crossings clean
+.PHONY: all seq cosim layout plot-layout test channel bench plots plot-offset plot-transfer model seqbench seqflow signoff crossings clean
 
-all: seq layout
+all: seq cosim layout
 
 # sequencer netlist in kit cells
 seq: build/vasgate_seq.spice
@@ -17,6 +17,13 @@ seq: build/vasgate_seq.spice
 build/vasgate_seq.spice: rtl/vasgate_seq.sv scripts/synth_seq.tcl scripts/seq2spice.tcl
 	mkdir -p build
 	yosys -q -c scripts/synth_seq.tcl
+
+# sequencer RTL for the co-simulated decks
+cosim: build/cosim/vasgate_seq_cosim.vvp
+
+build/cosim/vasgate_seq_cosim.vvp: rtl/vasgate_seq.sv bench/cosim/vasgate_seq_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s vasgate_seq_cosim -o $@ $^
 
 # drawn core, GDS only
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -3,7 +3,7 @@ vasgate channel: continuous conversions from a cold start at 500, 250 and 0 kPa
 * channel.sp  whole channel, wake, span and mid-scale
 * ------------------------------------------------------------------
 
-.include ../spice/vasgate.spice
+.include cosim/vasgate_cosim.spice
 .include sgfet_array.spice
 
 * REQ and CONT rise together, so conversion 1 is the first after a cold
@@ -13,9 +13,8 @@ vasgate channel: continuous conversions from a cold start at 500, 250 and 0 kPa
 .param tstep3 = 26.7u
 .param tstep4 = 34.7u
 
-* The kit's flip-flops in the sequencer lose their state on a clock edge at
-* ngspice's default tolerance, so this deck runs at a tighter one.
-.option reltol=3e-5
+* The sequencer runs in Icarus behind its kit-cell drivers, so the deck
+* needs no tighter tolerance than ngspice's default.
 
 * supplies
 vdda vdda 0 {vdd}
@@ -40,14 +39,14 @@ xref   dr gate ref_s   pref  sgfet_array
 vms    sense_s 0 0
 vmr    ref_s   0 0
 
-xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
+xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate_cosim
 cload vout 0 2p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
 tran 5n 43.5u
 let vout = v(vout)
 let valid = v(valid)
@@ -55,7 +54,7 @@ let req = v(req)
 let reset_sw = v(xdut.reset)
 let sample_sw = v(xdut.sample)
 let sample_n = v(xdut.sample_n)
-let integ = v(xdut.integ)
+let integ = v(xdut.xchannel.integ)
 let ims = i(vms)
 let imr = i(vmr)
 wrdata channel.dat vout valid req reset_sw sample_sw sample_n integ ims imr

@@ -47,7 +47,7 @@ cload vout 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.integ) i(vms) i(vmr)
+save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
 tran 5n 37.5u
 let vout = v(vout)
 let valid = v(valid)
@@ -55,7 +55,7 @@ let req = v(req)
 let reset_sw = v(xdut.reset)
 let sample_sw = v(xdut.sample)
 let sample_n = v(xdut.sample_n)
-let integ = v(xdut.integ)
+let integ = v(xdut.xchannel.integ)
 let ims = i(vms)
 let imr = i(vmr)
 wrdata first_cold.dat vout valid req reset_sw sample_sw sample_n integ ims imr

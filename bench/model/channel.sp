@@ -3,15 +3,12 @@ vasgate model reference: the top level from a cold start, 0 kPa then 500 kPa
 * channel.sp  transistor span that the model is compared with
 * ------------------------------------------------------------------
 
-* The top level runs as built, with its sequencer in kit cells, in
-* continuous mode from a cold start. Conversion 1, the first after the
+* The analog channel runs as built, with the sequencer's RTL in Icarus
+* behind its kit-cell drivers (vasgate_cosim), in continuous mode from a
+* cold start. Conversion 1, the first after the
 * wake, is at 0 kPa. The pressure steps to 500 kPa early in SETTLE of
 * conversion 2, after VALID of conversion 1 has risen. Each output is read
 * 0.5 us after its VALID rises.
-
-* The kit's flip-flops in the sequencer lose their state on a clock edge at
-* ngspice's default tolerance, so this deck runs at a tighter one.
-.option reltol=3e-5
 
 * supplies
 vdda vdda 0 {vdd}
@@ -36,7 +33,7 @@ xref   dr gate ref_s   pref  sgfet_array
 vms    sense_s 0 0
 vmr    ref_s   0 0
 
-xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
+xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate_cosim
 cload vout 0 2p
 
 .control

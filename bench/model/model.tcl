@@ -73,7 +73,7 @@ proc run_deck {name outputs {parents {}}} {
         set input [open [file join $root $parent] r]
         foreach line [split [read $input] "\n"] {
             if {![regexp -nocase {^\s*\.include\M} $line]} {
-                puts $channel $line
+                puts $channel [cosim_image $line $folder]
             }
         }
         close $input
@@ -106,6 +106,24 @@ proc run_deck {name outputs {parents {}}} {
         }
     }
     return $text
+}
+
+# A d_cosim image named from the project's root is linked into the run
+# folder and named from there, because ngspice lowers the case of a path in
+# sim_args.
+proc cosim_image {line folder} {
+    global root
+    if {![regexp {^(.*sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(".*)$} $line -> head path tail]} {
+        return $line
+    }
+    set image [file join $root $path]
+    if {![file exists $image]} {
+        error "no co-simulation image $image; run make cosim"
+    }
+    set link [file join $folder [file tail $path]]
+    file delete $link
+    file link -symbolic $link $image
+    return "$head./[file tail $path]$tail"
 }
 
 # Each named array current of a reference run must match the array sweep
@@ -191,8 +209,9 @@ proc main {} {
     set parameters [dict merge $parameters [modelfit::wake [data wake.dat] \
         $wake_enable [expr {$full_current - $zero_current}] $wake_reference]]
 
-    # transistor reference, the top level as built
-    set log [run_deck channel {} spice/vasgate.spice]
+    # transistor reference, the analog channel as built with the sequencer
+    # co-simulated
+    set log [run_deck channel {} {spice/vasgate_channel.spice bench/cosim/vasgate_cosim.spice}]
     set reference [modelfit::figures $log {
         channel_vout_0kpa channel_vout_500kpa
         channel_is_0kpa channel_ir_0kpa channel_is_500kpa channel_ir_500kpa
