@@ -4,10 +4,11 @@
 
 CONFIG   := signoff/vasgate.toml
 CORNER   ?= tt
+COMPARE_JOBS ?= 4
 PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all seq cosim layout plot-layout test channel bench plots plot-offset plot-transfer model seqbench seqflow signoff crossings clean
+.PHONY: all seq cosim layout plot-layout test channel bench gnuplot plots plot-offset plot-transfer model seqbench seqflow signoff crossings cosim-compare clean
 
 all: seq cosim layout
 
@@ -50,21 +51,26 @@ channel: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plot, from a channel run at tt; needs gnuplot
-plots: all
+# gnuplot for the datasheet plots, from the machine's packages
+gnuplot:
+	command -v gnuplot >/dev/null || { apt-get update -q && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+
+# datasheet plot, from a channel run at tt
+plots: all gnuplot
 	signoff sim $(CONFIG) channel --corner tt --out build/plots
 	tclsh scripts/plot_channel.tcl build/plots/spec/channel/tt doc/plots/channel_tt.png \
 	    "vasgate channel at tt: 500, 250 and 0 kPa (core extracted)"
 
 # offset histogram from the mismatch samples of a sign-off run
 OFFSET_RUN ?= build/signoff/vasgate/spec/offset
-plot-offset:
+plot-offset: gnuplot
 	tclsh scripts/plot_offset.tcl $(OFFSET_RUN) doc/plots/offset_tt.png \
 	    "vasgate offset at tt, 30 mismatch samples (core extracted)"
 
 # VOUT against pressure from the model bench folders of a sign-off run
 MODEL_RUN ?= build/signoff/vasgate/spec/model
-plot-transfer:
+plot-transfer: gnuplot
 	tclsh scripts/plot_transfer.tcl doc/plots/transfer.png \
 	    "vasgate VOUT against pressure: model and top-level transistor runs" \
 	    $(MODEL_RUN)/tt $(MODEL_RUN)/ss_cold $(MODEL_RUN)/ff_hot
@@ -72,6 +78,10 @@ plot-transfer:
 # model bench at one corner: block runs, fit, model against the top level
 model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# co-simulated whole-channel decks against kit-cell ones at one corner
+cosim-compare: all
+	tclsh bench/cosim/compare.tcl $(CORNER) $(COMPARE_JOBS)
 
 # sequencer bench and stock flow, as sign-off runs them
 seqbench: seq

@@ -149,8 +149,9 @@ wake row itself is judged at 2 MHz).
 --------------------
 
 Above 500 kPa the reading goes on rising with the pressure until it meets
-the output ceiling, VDDA less about 34 mV, and stays there; it never
-falls back to a value inside the range. A host that has the reading of its
+the output ceiling, VDDA less about 34 mV, and stays there. Over the
+pressures that were run, up to 1000 kPa, it did not fall back to a value
+inside the range; higher pressures were not run. A host that has the reading of its
 part at 500 kPa reads any VOUT above it as over-range. The readings at 500, 600, 700, 800 and
 1000 kPa, in continuous mode with the pressure stepped between
 conversions and in single mode, rise by at least 38.6 mV a step at tt,
@@ -516,8 +517,10 @@ pedestal, gain and curvature, both output windows with their soft
 ceilings, and a wake error that decays with the time since EN. Beyond the
 range the SUM shift goes on along a slope of its own and the current that
 Cint takes bends towards a limit, both fitted from a block run past full
-scale, so the model rises to its ceiling as the transistors do and never
-folds back. Its 29 parameters come from block runs that the model bench
+scale, so up to the current of 1000 kPa, the largest fitted, the model
+rises to its ceiling as the transistors do. Above about 1.3 times that
+current its output falls (design review, finding C5), so it is not to be
+used there. Its 29 parameters come from block runs that the model bench
 makes at the corner wanted. The bench then compares the model's span with
 a transistor run of the top level as built, from a cold start, and its
 readings at 600, 700, 800 and 1000 kPa and back at 500 kPa with a run of
@@ -656,7 +659,8 @@ longer pfet leaks less at 1.62 V and 125 C (design failures, note 12).
 11.4 Integrator
 ---------------
 
-The integrator amplifier is a folded cascode with a pfet_01v8 input pair.
+The integrator amplifier is a folded cascode with an nfet_01v8_lvt input
+pair (vasgate_ota_n).
 Its over-range catcher is a diode-connected pfet_01v8 (W 10 um, L 0.5 um)
 on the folding node, mirrored eight times into SUM and four times into the
 output. In range the folding node sits about one VSD below VDDA, under the
@@ -664,8 +668,8 @@ pfet threshold, so the three devices are off; past about 600 kPa at
 ss_cold the amplifier's own output current runs out, the folding node
 falls and the catcher takes over. The current that it feeds into SUM
 holds SUM and the sensing cascode but bypasses Cint, so the reading rises
-more slowly beyond the range, and never falls back (design failures,
-note 13). A pfet clamp holds the folding node at VDDA in sleep.
+more slowly beyond the range. It did not fall back at the pressures run,
+up to 1000 kPa (design failures, note 13). A pfet clamp holds the folding node at VDDA in sleep.
 
 12 Not verified
 ===============

@@ -258,13 +258,13 @@ Three repairs were run on the over-range bench, on copies of the tree:
 
 With the taken repair the readings at 500 to 1000 kPa are 1.197, 1.358,
 1.472, 1.533 and 1.573 V at ss_cold (least step 39.6 mV, recovery error
-0.154% of span, run or_ss_cold) and 1.239, 1.376, 1.538, 1.732 and 1.933 V
-at ff_hot (least step 136.6 mV, run or_ff_hot). The integrator's phase margin
+0.154% of span, run or_ss_cold on commit ffcfde7) and 1.239, 1.376, 1.538, 1.732 and 1.933 V
+at ff_hot (least step 136.6 mV, run or_ff_hot on commit ffcfde7). The integrator's phase margin
 at 500 kPa in reset fell from 75.6 to 69.3 deg at ss_cold (run
-loop_ss_cold), 14.3 deg above the limit. Its cause was not analysed. The planted fault
+loop_ss_cold on commit ffcfde7), 14.3 deg above the limit. Its cause was not analysed. The planted fault
 overrange_catcher_width draws the catcher at the boost's width and brings
-the fold-back back (-209 mV at ss_cold, run fd_ss_cold on a copy of the
-tree with the patch applied).
+the fold-back back (-209 mV at ss_cold, run fd_ss_cold on a copy of commit
+ffcfde7 with the patch applied).
 
 14 A model that reached its ceiling too early beyond the range
 ==============================================================
@@ -272,40 +272,45 @@ tree with the patch applied).
 The first model beyond the range carried the SUM shift past the cubic fit
 along a fitted line, and clipped the integrator and the buffer hard at
 their ceilings. At tt it read 1.764 V at 800 kPa against 1.724 V from the
-transistors, 40.2 mV high (run model_tt, on the top-level reference). The
-transistor outputs bend well before their ceilings: near the top the
+transistors, 40.3 mV high (run m1_tt below). The transistor outputs bend well before their ceilings: near the top the
 integrator amplifier loses gain and SUM falls, and the buffer compresses
 in the same way. The block run past full scale shows it, with the
 integrator output 18 mV short of its ramp at 1.71 V, 86 mV under a
 ceiling of 1.796 V.
 
-Three forms of the ceiling were tried at tt:
+Three forms of the ceiling were tried at tt. The runs named here are
+model bench runs at tt of commit 34aef10, which holds the third form, the
+first two with the form changed in the fit and the model. Their reference
+beyond the range is the block run with both arrays (beyond.sp).
 
-1. Hard clips: 40.2 mV high at 800 kPa (run model_tt).
+1. Hard clips, the fitted widths held at 0: 40.3 mV high at 800 kPa, 8.1%
+   of span (run m1_tt).
 2. An exponential approach over the last knee volts, with slope 1 at the
-   knee: 13.7 mV high at 800 kPa, 2.76% of span (run model_tt3). The
-   output follows the ramp exactly up to the knee and bends too late.
+   knee, the form of commit 738dc23: 13.7 mV high at 800 kPa, 2.76% of
+   span (run m2_tt). The output follows the ramp exactly up to the knee
+   and bends too late.
 3. Taken: the smooth minimum of the ramp and the ceiling,
    high - knee ln(1 + exp((high - v) / knee)), whose departure from the
    ramp grows as exp(-(high - v) / knee): 5.8 mV high at 800 kPa, 1.18% of
-   span, and 2.0 mV low at 1000 kPa (run model4_tt).
+   span, and 2.0 mV low at 1000 kPa (run m3_tt).
 
 At ss_cold the same model read 68.9 mV high at 700 kPa, 12.5% of span (run
-model5_ss_cold). There the ramps past full scale are slower than the
-difference current allows: Cint took 1.84 uA of 2.0 uA and 2.51 uA of
+m3_ss_cold of commit 34aef10). There the ramps past full scale are slower
+than the difference current allows: Cint took 1.84 uA of 2.0 uA and 2.51 uA of
 4.0 uA, because the amplifier and its catcher run out of output current
 and the sensing cascode leaves saturation. The current that Cint takes was
 then made to bend towards a fitted limit above the range. The worst
 errors became 18.8 mV high at 800 kPa at ss_cold (3.42% of span), 12.6 mV
-low at 800 kPa at tt (2.53%) and 4.3 mV low at ff_hot (0.96%), runs
-model8_ss_cold, model8_tt and model8_ff_hot. At tt the bend costs 6.8 mV
-against the model without it; the bend and the soft ceiling are fitted
+low at 800 kPa at tt (2.53%) and 4.3 mV low at ff_hot (0.96%), in the
+sign-off run of commit 991cee4. At tt the bend costs 6.8 mV against the
+model without it; the bend and the soft ceiling are fitted
 apart, and no joint fit was tried. The row model_overrange judges tt
 alone, as model_span does.
 
 A top-level reference run on to 1000 kPa and back, with the tight
 tolerance that the sequencer's flip-flops need, took 26 min at tt and,
 on a loaded machine, did not finish within the bench's 30 min in a
-second run (model_tt2). The reference beyond the range is now a run of
-the analog blocks with both arrays at the default tolerance, which took
-21 s and read 1.7237 V at 800 kPa where the top level read 1.7235 V.
+second run. Neither run folder was kept and neither run was repeated. The
+reference beyond the range is now a run of the analog blocks with both
+arrays at the default tolerance, which took 21 s and read 1.7237 V at
+800 kPa (run m3_tt) where the first of those top-level runs read 1.7235 V.

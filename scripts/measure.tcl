@@ -580,10 +580,33 @@ proc measure::corner_kelvin {} {
     return [expr {$celsius + 273.15}]
 }
 
-# kT/C of Chold (1.5 pF) and of Cint (9 pF at reset), read at 1.06 mV/kPa
-proc measure::sampled_noise_kpa {kelvin} {
+# Cint of the corner from the input transfer, where Cint's reactance is
+# far below the deck's 10 MOhm and the amplifier's loop gain is high
+proc measure::integrator_capacitance {input {at 1e5}} {
+    set best ""
+    foreach f [column $input frequency] gain [column $input gain] {
+        if {$f > 0 && ($best eq "" || abs(log($f / $at)) < abs(log([lindex $best 0] / $at)))} {
+            set best [list $f $gain]
+        }
+    }
+    if {$best eq "" || abs(log([lindex $best 0] / $at)) > log(1.5)} {
+        error "the input transfer has no frequency near $at Hz"
+    }
+    lassign $best f gain
+    if {$gain <= 0} {
+        error "the input transfer is $gain V/A at $f Hz"
+    }
+    return [expr {1.0 / (2.0 * acos(-1) * $f * $gain)}]
+}
+
+# kT/C of Chold (1.5 pF) and of Cint, both read through the corner's own
+# gain, the full-scale current per kPa over the window on Cint
+proc measure::sampled_noise_kpa {kelvin cint window} {
+    variable full_scale_ua
+    variable full_scale_kpa
     set kt [expr {1.380649e-23 * $kelvin}]
-    return [expr {sqrt($kt / 1.5e-12 + $kt / 9e-12) / 1.06e-3}]
+    set per_kpa [expr {$full_scale_ua * 1e-6 / $full_scale_kpa * $window / $cint}]
+    return [expr {sqrt($kt / 1.5e-12 + $kt / $cint) / $per_kpa}]
 }
 
 # Thermal noise of the kit's poly resistors, referred to the input current.
@@ -633,10 +656,12 @@ proc measure::noise {table input resistors window kelvin} {
     set current [window_noise $frequency [column $table inoise] $window]
     set circuit [expr {$current / $per_kpa}]
     set resistor [expr {[window_noise $frequency [resistor_density $input $resistors $kelvin] $window] / $per_kpa}]
-    set sampled [sampled_noise_kpa $kelvin]
+    set cint [integrator_capacitance $input]
+    set sampled [sampled_noise_kpa $kelvin $cint $window]
     set total [expr {sqrt($circuit ** 2 + $resistor ** 2 + $sampled ** 2)}]
     return [dict create input_noise_na [expr {$current * 1e9}] circuit_noise_kpa $circuit \
-                resistor_noise_kpa $resistor sampled_noise_kpa $sampled input_noise_kpa $total]
+                resistor_noise_kpa $resistor cint_pf [expr {$cint * 1e12}] \
+                sampled_noise_kpa $sampled input_noise_kpa $total]
 }
 
 # ------------------------------------------------------------------

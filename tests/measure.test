@@ -621,14 +621,42 @@ test noise-kelvin-garbled "a temperature that is not a number fails" -body {
     with_temperature hot { measure::corner_kelvin }
 } -returnCodes error -match glob -result "*not a temperature*"
 
-test noise-sampled "kT/C of 1.5 pF and 9 pF at 27 C is 0.0536 kPa" -body {
-    figure [dict create sampled [measure::sampled_noise_kpa 300.15]] sampled
-} -result 0.05356
+test noise-sampled "kT/C of 1.5 pF and 9 pF at 27 C over 4 us is 0.0532 kPa" -body {
+    figure [dict create sampled [measure::sampled_noise_kpa 300.15 9e-12 4e-6]] sampled
+} -result 0.05322
 
 test noise-sampled-hot "kT/C power scales with kelvin, 125 C against 27 C" -body {
-    set ratio [expr {[measure::sampled_noise_kpa 398.15] / [measure::sampled_noise_kpa 300.15]}]
+    set ratio [expr {[measure::sampled_noise_kpa 398.15 9e-12 4e-6] / [measure::sampled_noise_kpa 300.15 9e-12 4e-6]}]
     format %.4f [expr {$ratio ** 2}]
 } -result 1.3265
+
+test noise-sampled-cint "a larger Cint lowers the gain, so kT/C grows in kPa" -body {
+    set small [measure::sampled_noise_kpa 300.15 8e-12 4e-6]
+    set large [measure::sampled_noise_kpa 300.15 10.2e-12 4e-6]
+    format %.4f [expr {$large / $small}]
+} -result 1.2531
+
+# an ideal integrator of capacitance farads behind the input
+proc integrator_table {farads} {
+    set table [dict create frequency {} gain {}]
+    foreach f {1e4 3.16e4 1e5 3.16e5 1e6} {
+        dict lappend table frequency $f
+        dict lappend table gain [expr {1.0 / (2.0 * acos(-1) * $f * $farads)}]
+    }
+    return $table
+}
+
+test noise-cint "the transfer of 9 pF gives 9 pF, not 4.5 or 18" -body {
+    format %.4f [expr {[measure::integrator_capacitance [integrator_table 9e-12]] * 1e12}]
+} -result 9.0000
+
+test noise-cint-far "a transfer with no point near 100 kHz is refused" -body {
+    measure::integrator_capacitance [dict create frequency {10.0 1e3 1e7} gain {1 1 1}]
+} -returnCodes error -match glob -result "*no frequency near*"
+
+test noise-cint-zero "a zero transfer is refused" -body {
+    measure::integrator_capacitance [dict create frequency {1e5} gain {0.0}]
+} -returnCodes error -match glob -result "the input transfer is 0.0 V/A*"
 
 test noise-resistor-input "1 MOhm across the input adds 128.7 fA/sqrt(Hz) at 300 K" -body {
     set frequency {10.0 100.0 1000.0}
@@ -669,7 +697,7 @@ test noise-total "resistor noise of 1 pA/sqrt(Hz) is 0.147 kPa, added to kT/C" -
     set resistors [dict create across [transfer_table $frequency 1e7 $resistance]]
     set figures [measure::noise $table $input $resistors 4e-6 $kelvin]
     set expected [expr {1e-12 * sqrt(125e3) / 2.4e-9}]
-    set sampled [measure::sampled_noise_kpa $kelvin]
+    set sampled [measure::sampled_noise_kpa $kelvin [measure::integrator_capacitance $input] 4e-6]
     list [expr {abs([dict get $figures resistor_noise_kpa] / $expected - 1) < 0.02}] \
         [figure $figures circuit_noise_kpa] \
         [expr {abs([dict get $figures input_noise_kpa] ** 2 - $expected ** 2 - $sampled ** 2) < 0.04 * $expected ** 2}]

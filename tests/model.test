@@ -362,7 +362,7 @@ test block-overrange-ceiling "the part of a ramp near its ceiling is left out" -
     near [lindex $levels end] -0.072 1e-9
 } -result ok
 
-test block-overrange-early "a conversion that nears its ceiling within 1.5 us is left out" -body {
+test block-overrange-early "a conversion that nears its ceiling within 1.5 us of the reset opening is left out" -body {
     # with the ceiling at 1.2 V, 2.4 uA comes within 0.15 V of it 1.42 us
     # into the integration, and every larger current sooner
     lassign [modelfit::overrange [over_record -15e3 1.2] $over_starts $over_currents \

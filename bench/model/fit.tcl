@@ -393,7 +393,7 @@ proc modelfit::overrange {table starts currents edge level ceiling {margin 0.15}
         set denominator [expr {$denominator + ($current - $edge) ** 2}]
     }
     if {[llength $used] < 2} {
-        error "overrange: [llength $used] conversions stay [format %.0f [expr {1e3 * $margin}]] mV under the ceiling for 1.5 us, 2 or more needed"
+        error "overrange: [llength $used] conversions stay [format %.0f [expr {1e3 * $margin}]] mV under the ceiling for 0.5 us from 1 us after the reset opens, 2 or more needed"
     }
     return [list [dict create \
         sum_range_ua  [expr {1e6 * $edge}] \
