@@ -48,6 +48,10 @@ vmr    ref_s   0 0
 xdut vdda 0 vddd clk rst_n req cont ds dr vout valid vasgate
 cload vout 0 2p
 
+* Start the divider at VSS, its level in sleep. A first Newton step can
+* throw its top kilovolts out, where the res_xhigh_po model overflows.
+.nodeset v(xdut.xbias.top)=0 v(xdut.vcm)=0 v(xdut.vd)=0
+
 .control
 set num_threads=1
 set wr_singlescale

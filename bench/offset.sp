@@ -62,6 +62,10 @@ xinteg vdda 0 en ibi vcm sum sum integ vasgate_integ
 xsh    vdda 0 en ibb integ sample sample_n vout vout vasgate_sh
 cload  vout 0 2p
 
+* Start the divider at VSS, its level in sleep. A first Newton step can
+* throw its top kilovolts out, where the res_xhigh_po model overflows.
+.nodeset v(xbias.top)=0 v(vcm)=0 v(vd)=0
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -309,3 +309,60 @@ on a loaded machine, did not finish within the bench's 30 min in a
 second run (model_tt2). The reference beyond the range is now a run of
 the analog blocks with both arrays at the default tolerance, which took
 21 s and read 1.7237 V at 800 kPa where the top level read 1.7235 V.
+
+15 Divider overflow in the first step of the operating point
+============================================================
+
+The range crossings (``make crossings`` on e27a855) gave no figure from
+the channel, first_cold and first_sleep benches at ss_hot_lv. In its first
+Newton solution of the operating point ngspice stopped with "Error:
+3.87305e+303, 2 out of range for ^" in the body of the divider's lower
+res_xhigh_po (xbias.xrbot), and then found the point by gmin stepping.
+Sign-off counts any ngspice error line as a failed run.
+
+The point itself is the sleep state. EN is low, xofftop holds the top of
+the divider at VSS, and every node of the chain lies within 0.1 uV of VSS.
+The fault lies in the first step towards it. Every MOSFET is then
+evaluated at the simulator's starting bias, so the sequencer's EN output
+lands far outside the rails. The divider top is the output of an inverter
+(xdivsw and xofftop) driven by the enable inverter, and its only load is
+the 1.8 MOhm chain. A probe read 159 V on EN and
+31.4 kV on the top after the first step at ss_hot_lv. ngspice limits the
+step of every MOSFET terminal voltage but not that of a resistor body. The
+body's resistance falls with the voltage across it and reaches zero near
+360 V in xrbot, and beyond that its current reverses and its incremental
+conductance falls towards zero. The chain then has no path to VSS, the
+matrix is singular at VD, and the next step overflows the square term of
+the model.
+
+The other crossings passed by margin alone. The same probe put the top at
+1.0 kV in the first steps at ff_hot and at both ff_hot rtc crossings, and
+at 1.96 kV at ff_hot_lv. With mismatch drawn, the channel benches and the
+supply bench failed in the same way at ff_hot_lv.
+
+Every bench that starts the channel in sleep now sets the divider top, VCM
+and VD to VSS with a .nodeset. These are the channel, first_cold,
+first_sleep, first_fast, supply, overrange, stop, supply_step and offset
+benches. ngspice holds those nodes only until the first solution has
+converged, so the operating point does not move (by at most 0.2 mV on any
+node in the runs below). With the .nodeset the probe kept the top below
+3 V through the whole first solution at ss_hot_lv. A .nodeset on VD and
+VCM alone was not enough, because the error moved to the upper segment
+xrtop4.
+
+The runs are listed in the following table. The short runs cut every bench
+to 20 ns in a copy of the crossings configuration, at the three sign-off
+corners and the ten crossings, each also with two mismatch samples, and
+again at the sign-off corners in a copy of the sign-off configuration.
+The full first_cold run at ss_hot_lv read a first-conversion error of
+0.072% of span and a VALID step of 0.105% of span.
+
+==================================  ==========================================================  ===================================
+Run folder                          Runs                                                        Error lines
+==================================  ==========================================================  ===================================
+build/runs/c7_debug                 channel at ss_hot_lv, operating point only, with probes     the fault, and the probes' own
+build/runs/c7_before                338 short runs before the fix                               17 runs, at ss_hot_lv and ff_hot_lv
+build/runs/c7_after                 338 short runs with the .nodeset                            none
+build/runs/c7_after_signoff         78 short runs with the .nodeset, sign-off configuration     none
+build/runs/c7_first_cold_ss_hot_lv  first_cold in full at ss_hot_lv with the .nodeset           none
+==================================  ==========================================================  ===================================
