@@ -7,11 +7,14 @@ vasgate channel: continuous conversions from a cold start at 500, 250 and 0 kPa
 .include sgfet_array.spice
 
 * REQ and CONT rise together, so conversion 1 is the first after a cold
-* wake and conversions 2 to 4 follow every 8 us. The pressure is 500 kPa
-* for conversions 1 and 2, 250 kPa for 3 and 0 kPa for 4, stepped 1.2 us
-* into SETTLE, while VALID still marks the result before the step.
-.param tstep3 = 26.7u
-.param tstep4 = 34.7u
+* wake and the others follow every 8 us. Conversions 1 to 5 are at
+* 500 kPa, and 4 and 5 are the settled pair that the wake is judged
+* against. The pressure then steps to 250 kPa for conversions 6 and 7 and
+* to 0 kPa for 8 and 9, each 1.2 us into SETTLE, while VALID still marks
+* the result before the step. Span and mid-scale are read from the second
+* conversion after each step.
+.param tstep6 = 50.7u
+.param tstep8 = 66.7u
 
 * The sequencer runs in Icarus behind its kit-cell drivers, so the deck
 * needs no tighter tolerance than ngspice's default.
@@ -32,7 +35,7 @@ rcont  cont_s  cont  1k
 
 * sensing and reference arrays, sources through ammeters
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 5 {tstep3} 5 {tstep3+100n} 2.5 {tstep4} 2.5 {tstep4+100n} 0)
+vpress press 0 pwl(0 5 {tstep6} 5 {tstep6+100n} 2.5 {tstep8} 2.5 {tstep8+100n} 0)
 vref   pref  0 0
 xsense ds gate sense_s press sgfet_array
 xref   dr gate ref_s   pref  sgfet_array
@@ -51,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
-tran 5n 43.5u
+tran 5n 83.5u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

@@ -7,11 +7,15 @@ vasgate first_cold: a single-mode conversion from a cold start, then continuous 
 .include sgfet_array.spice
 
 * Conversion 1 is a single-mode conversion at 500 kPa from a cold start,
-* held while REQ stays high. CONT rises during its hold, so conversion 2
-* follows at 500 kPa and conversion 3 at 0 kPa, stepped 1.2 us into
-* SETTLE, while VALID still marks conversion 2.
+* held while REQ stays high. CONT rises during its hold, so conversions 2
+* and 3 follow at 500 kPa as the settled pair that conversion 1 is judged
+* against. The pressure steps to 0 kPa 1.2 us into SETTLE of conversion
+* 4, while VALID still marks conversion 3, and the span is read from
+* conversion 5, the second at 0 kPa. The pair is the earliest that the
+* sequence allows, because the sequencer in kit cells makes every
+* simulated microsecond of this deck costly.
 .param tcont  = 18.3u
-.param tstep3 = 28.7u
+.param tstep4 = 36.7u
 
 * The kit's flip-flops in the sequencer lose their state on a clock edge at
 * ngspice's default tolerance, so this deck runs at a tighter one.
@@ -33,7 +37,7 @@ rcont  cont_s  cont  1k
 
 * sensing and reference arrays, sources through ammeters
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 5 {tstep3} 5 {tstep3+100n} 0)
+vpress press 0 pwl(0 5 {tstep4} 5 {tstep4+100n} 0)
 vref   pref  0 0
 xsense ds gate sense_s press sgfet_array
 xref   dr gate ref_s   pref  sgfet_array
@@ -52,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
-tran 5n 37.5u
+tran 5n 53.5u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

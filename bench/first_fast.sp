@@ -9,11 +9,13 @@ vasgate first_fast: the first conversion from a cold start with CLK at 2.2 MHz
 * The first_cold sequence with the clock 10% fast (period 454.5 ns), so
 * every phase is 10% shorter and the span 10% smaller. Conversion 1 is a
 * single-mode conversion at 500 kPa from a cold start, CONT rises during
-* its hold, conversion 2 follows at 500 kPa and conversion 3 at 0 kPa,
-* stepped 1.1 us into SETTLE, while VALID still marks conversion 2.
+* its hold, and conversions 2 and 3 follow at 500 kPa as the settled pair
+* that conversion 1 is judged against. The pressure steps to 0 kPa 1.1 us
+* into SETTLE of conversion 4, while VALID still marks conversion 3, and
+* the span is read from conversion 5, the second at 0 kPa.
 .param tclk   = 454.545n
 .param tcont  = 16.6u
-.param tstep3 = 26.1u
+.param tstep4 = 33.37u
 
 * The sequencer runs in Icarus behind its kit-cell drivers, so the deck
 * needs no tighter tolerance than ngspice's default.
@@ -34,7 +36,7 @@ rcont  cont_s  cont  1k
 
 * sensing and reference arrays, sources through ammeters
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 5 {tstep3} 5 {tstep3+100n} 0)
+vpress press 0 pwl(0 5 {tstep4} 5 {tstep4+100n} 0)
 vref   pref  0 0
 xsense ds gate sense_s press sgfet_array
 xref   dr gate ref_s   pref  sgfet_array
@@ -53,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
-tran 5n 34u
+tran 5n 48.7u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

@@ -1,4 +1,4 @@
-vasgate first_sleep: continuous conversions from a cold start, a 1 us sleep, one more
+vasgate first_sleep: continuous conversions from a cold start, a 1 us sleep, three more
 * ------------------------------------------------------------------
 * first_sleep.sp  whole channel, first conversion after a sleep
 * ------------------------------------------------------------------
@@ -6,17 +6,17 @@ vasgate first_sleep: continuous conversions from a cold start, a 1 us sleep, one
 .include cosim/vasgate_cosim.spice
 .include sgfet_array.spice
 
-* REQ and CONT rise together. Conversion 1 is at 0 kPa and conversion 2
-* at 500 kPa, stepped 1.2 us into SETTLE. REQ falls 0.7 us after VALID
-* of conversion 2 rises and comes back 0.6 us later, which keeps EN low
-* for exactly 1 us, and conversion 3 is the first after the sleep, at
-* 500 kPa. REQ falls again 0.9 us after VALID of conversion 3 rises,
-* which ends its hold. Every REQ edge lies between clock edges to avoid a
-* race with the synchroniser.
-.param tstep2   = 18.7u
-.param treq_off = 26.2u
-.param treq_on  = 26.8u
-.param treq_end = 43.9u
+* REQ and CONT rise together, and conversions 1 to 3 are at 500 kPa from
+* a cold start, with 2 and 3 as the settled pair. REQ falls 0.7 us after
+* VALID of conversion 3 rises and comes back 0.6 us later, which keeps EN
+* low for exactly 1 us, so conversion 4 is the first after the sleep, at
+* the same 500 kPa. The pressure steps to 0 kPa 1.2 us into SETTLE of
+* conversion 5, while VALID still marks conversion 4, and the span is read
+* from conversion 6, the second at 0 kPa. Every REQ edge lies between
+* clock edges to avoid a race with the synchroniser.
+.param treq_off = 34.2u
+.param treq_on  = 34.8u
+.param tstep5   = 52.2u
 
 * The sequencer runs in Icarus behind its kit-cell drivers, so the deck
 * needs no tighter tolerance than ngspice's default.
@@ -28,7 +28,7 @@ vddd vddd 0 {vdd}
 * logic inputs through 1 kOhm with 2 ns edges
 vclk   clk_s   0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 vrst   rst_s   0 pwl(0 0 0.3u 0 0.302u {vdd})
-vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd} {treq_end} {vdd} {treq_end+2n} 0)
+vreq   req_s   0 pwl(0 0 1.1u 0 1.102u {vdd} {treq_off} {vdd} {treq_off+2n} 0 {treq_on} 0 {treq_on+2n} {vdd})
 vcont  cont_s  0 pwl(0 0 1.1u 0 1.102u {vdd})
 rclk   clk_s   clk   1k
 rrst   rst_s   rst_n 1k
@@ -37,7 +37,7 @@ rcont  cont_s  cont  1k
 
 * sensing and reference arrays, sources through ammeters
 vgate  gate 0 {sgfet_vg}
-vpress press 0 pwl(0 0 {tstep2} 0 {tstep2+100n} 5)
+vpress press 0 pwl(0 5 {tstep5} 5 {tstep5+100n} 0)
 vref   pref  0 0
 xsense ds gate sense_s press sgfet_array
 xref   dr gate ref_s   pref  sgfet_array
@@ -56,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(req) v(xdut.reset) v(xdut.sample) v(xdut.sample_n) v(xdut.xchannel.integ) i(vms) i(vmr)
-tran 5n 44u
+tran 5n 69u
 let vout = v(vout)
 let valid = v(valid)
 let req = v(req)

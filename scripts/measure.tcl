@@ -15,6 +15,9 @@ namespace eval measure {
     # the host's zero, as a share of VDDA
     variable zero_ratio 0.40
 
+    # greatest difference of a settled pair, % of span
+    variable settled_pct 0.1
+
     # poly resistors of vasgate_bias that .noise leaves silent
     variable noise_resistors {rtop1 rtop2 rtop3 rtop4 rmid1 rmid2 rbot rdeg}
 }
@@ -148,7 +151,9 @@ proc measure::logic_level {table} {
 # Conversion k is held from the k-th rise of VALID to its k-th fall. It was
 # integrated from the last fall of RESET before the last fall of SAMPLE
 # before VALID rose. RESET also falls on the way into sleep, so the window is
-# found from the VALID end, never by counting edges from the start.
+# found from the VALID end, never by counting edges from the start. A last
+# rise that the run ends before its fall is kept as a conversion held to the
+# run's end and marked open, so a bench's count still sees it.
 proc measure::conversions {table} {
     set level [logic_level $table]
     set time   [column $table time]
@@ -161,8 +166,18 @@ proc measure::conversions {table} {
     set starts [crossings $time $reset $level fall]
     set stops  [crossings $time $sample $level fall]
     set result {}
+    if {[llength $falls] > [llength $rises]} {
+        error "VALID falls [llength $falls] times but rises [llength $rises] times"
+    }
     foreach rise $rises fall $falls {
-        if {$rise eq "" || $fall eq ""} break
+        set open 0
+        if {$fall eq ""} {
+            set fall [lindex $time end]
+            set open 1
+            if {$fall <= $rise} {
+                error "VALID rises at $rise as the run ends"
+            }
+        }
         if {$fall <= $rise} {
             error "VALID falls at $fall before it rises at $rise"
         }
@@ -175,9 +190,10 @@ proc measure::conversions {table} {
         if {$start eq ""} {
             error "the integration that ends at $stop has no start"
         }
-        # read just before the end of the hold, where the output is settled
-        set at [expr {$fall - 0.1 * ($fall - $rise)}]
-        lappend result [dict create valid $rise end $fall start $start stop $stop \
+        # read just before the end of the hold, where the output is settled;
+        # an open hold is read at the run's end
+        set at [expr {$open ? $fall : $fall - 0.1 * ($fall - $rise)}]
+        lappend result [dict create valid $rise end $fall open $open start $start stop $stop \
                             vout [value_at $time $vout $at] \
                             vout_valid [value_at $time $vout $rise]]
     }
@@ -203,14 +219,17 @@ proc measure::difference_current {table conversion} {
     return [expr {[mean $time $sense $start $stop] - [mean $time $reference $start $stop]}]
 }
 
-# held outputs of the first count conversions
-proc measure::outputs {list count} {
-    need $list $count "conversions"
-    set values {}
-    foreach conversion [lrange $list 0 [expr {$count - 1}]] {
-        lappend values [dict get $conversion vout]
+# held output of conversion k, counting from 1
+proc measure::output {list k} {
+    need $list $k "conversions"
+    return [dict get [lindex $list [expr {$k - 1}]] vout]
+}
+
+# a bench's sequence has an exact number of conversions
+proc measure::count {list count} {
+    if {[llength $list] != $count} {
+        error "[llength $list] conversions found, $count expected"
     }
-    return $values
 }
 
 proc measure::span {full zero} {
@@ -255,20 +274,28 @@ proc measure::mid_error {table zero mid full} {
     return [expr {abs(100.0 * ($mid_gain / $full_gain - 1.0))}]
 }
 
-# Wake ends at the first of the conversions at 500 kPa from which every
-# later one is within 1% of span of the last. The last two must agree
-# within guard percent of span, or the last is not a settled reference.
-proc measure::wake {table list count span {guard 0.1}} {
-    set values [outputs $list $count]
-    set settled [lindex $values end]
-    if {abs([lindex $values end-1] - $settled) > 0.01 * $guard * $span} {
+# Two conversions at one pressure are a settled reference when they
+# agree within settled_pct of span. Returns the later one.
+proc measure::settled {list first second span} {
+    variable settled_pct
+    set earlier [output $list $first]
+    set later [output $list $second]
+    set apart [expr {100.0 * abs($later - $earlier) / $span}]
+    if {$apart > $settled_pct} {
         error [format "conversions %d and %d differ by %.3f%% of span, so the output has not settled" \
-                   [expr {$count - 1}] $count \
-                   [expr {100.0 * abs([lindex $values end-1] - $settled) / $span}]]
+                   $first $second $apart]
     }
+    return $later
+}
+
+# Conversions 1 to count are at one pressure from a cold wake, and the
+# last two are the settled pair. Wake ends at the VALID of the first
+# conversion from which every later one is within 1% of span of the last.
+proc measure::wake {table list count span} {
+    set reference [settled $list [expr {$count - 1}] $count $span]
     set first $count
     for {set k [expr {$count - 1}]} {$k >= 1} {incr k -1} {
-        if {abs([lindex $values $k-1] - $settled) > 0.01 * $span} break
+        if {abs([output $list $k] - $reference) > 0.01 * $span} break
         set first $k
     }
     set level [logic_level $table]
@@ -298,42 +325,45 @@ proc measure::common {table list span} {
     return $figures
 }
 
-# conversions 1 and 2 at 500 kPa from a cold wake, 3 at 250, 4 at 0
+# 1 to 5 at 500 kPa from a cold wake, 6 and 7 at 250, 8 and 9 at 0
 proc measure::channel {table} {
     set list [conversions $table]
-    need $list 4 "conversions"
-    lassign [lrange $list 1 3] full mid zero
-    set span [span [dict get $full vout] [dict get $zero vout]]
+    count $list 9
+    set span [span [output $list 5] [output $list 9]]
+    lassign [wake $table $list 5 $span] wake_us first
+    set full [lindex $list 4]
+    set mid [lindex $list 6]
+    set zero [lindex $list 8]
     set figures [common $table $list $span]
     dict set figures ramp_sag_pct [ramp_sag $table $full]
     dict set figures mid_error_pct [mid_error $table $zero $mid $full]
-    # Conversion 2 is the settled reference. Conversion 1 may differ from
-    # it by up to the wake row's own 1% before the wake is undecided.
-    lassign [wake $table $list 2 $span 1.0] wake_us first
     dict set figures wake_settle_pct \
-        [expr {100.0 * abs([dict get [lindex $list 0] vout] - [dict get $full vout]) / $span}]
+        [expr {100.0 * abs([output $list 1] - [output $list 5]) / $span}]
     dict set figures wake_us $wake_us
     dict set figures wake_conversion $first
     return $figures
 }
 
-# 1 single-mode at 500 kPa from cold, 2 at 500, 3 at 0
+# 1 single-mode at 500 kPa from cold, 2 and 3 at 500, 4 and 5 at 0
 proc measure::first_cold {table} {
     set list [conversions $table]
-    lassign [outputs $list 3] first full zero
-    set span [span $full $zero]
+    count $list 5
+    set span [span [output $list 3] [output $list 5]]
+    set reference [settled $list 2 3 $span]
     set figures [common $table $list $span]
-    dict set figures first_error_pct [expr {100.0 * abs($first - $full) / $span}]
+    dict set figures first_error_pct [expr {100.0 * abs([output $list 1] - $reference) / $span}]
     return $figures
 }
 
-# 1 at 0 kPa from cold, 2 at 500, 3 at 500 as the first after a 1 us sleep
+# 1 to 3 at 500 kPa from cold, 4 at 500 as the first after a 1 us sleep,
+# 5 and 6 at 0
 proc measure::first_sleep {table} {
     set list [conversions $table]
-    lassign [outputs $list 3] zero full first
-    set span [span $full $zero]
+    count $list 6
+    set span [span [output $list 3] [output $list 6]]
+    set reference [settled $list 2 3 $span]
     set figures [common $table $list $span]
-    dict set figures sleep_error_pct [expr {100.0 * abs($first - $full) / $span}]
+    dict set figures sleep_error_pct [expr {100.0 * abs([output $list 4] - $reference) / $span}]
     return $figures
 }
 

@@ -14,7 +14,8 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 # One conversion of 8 us per held output from 10 us on, REQ high at 1 us,
 # VCM 0.72 V. outputs: held VOUT of each conversion; sense: sensing current
 # of each; squash: share of the slope kept in the last quarter of the
-# conversion that options name as squashed (index, 1 unless given).
+# conversion that options name as squashed (index from 0; 4 unless given,
+# conversion 5, the settled one of the channel bench).
 # Options: delay, VALID rising this long after SAMPLE falls; skew, SAMPLE_N
 # rising this many 50 ns steps after SAMPLE falls (negative: before);
 # early, per conversion, how far VOUT stands off its held value until
@@ -23,7 +24,7 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
     set count [llength $outputs]
     set delay 0.0
     set skew 0
-    set squashed 1
+    set squashed 4
     set early [lrepeat $count 0]
     dict with options {}
     set names {time req valid reset_sw sample_sw sample_n vout integ ims imr vcm}
@@ -86,13 +87,17 @@ proc channel_record {outputs sense {squash 1.0} {valid_high 1.8} {options {}}} {
     return $table
 }
 
-# channel bench: 500, 500, 250 and 0 kPa
-set full   {1.26 1.26 0.99 0.72}
-set sense  {4.2e-6 4.2e-6 3.6e-6 3e-6}
+# channel bench: 1 to 5 at 500 kPa, 6 and 7 at 250, 8 and 9 at 0
+set full   {1.26 1.26 1.26 1.26 1.26 0.99 0.99 0.72 0.72}
+set sense  {4.2e-6 4.2e-6 4.2e-6 4.2e-6 4.2e-6 3.6e-6 3.6e-6 3e-6 3e-6}
 
-# first_cold: single-mode 500 kPa, 500, 0; first_sleep: 0, 500, 500 after sleep
-set cold_sense  {4.2e-6 4.2e-6 3e-6}
-set sleep_sense {3e-6 4.2e-6 4.2e-6}
+# first_cold: 1 single-mode at 500 kPa, 2 and 3 at 500, 4 and 5 at 0
+set cold       {1.26 1.26 1.26 0.72 0.72}
+set cold_sense {4.2e-6 4.2e-6 4.2e-6 3e-6 3e-6}
+
+# first_sleep: 1 to 3 at 500 kPa, 4 at 500 after a sleep, 5 and 6 at 0
+set sleep       {1.26 1.26 1.26 1.26 0.72 0.72}
+set sleep_sense {4.2e-6 4.2e-6 4.2e-6 4.2e-6 3e-6 3e-6}
 
 proc figure {figures name} {
     return [format %.4g [dict get $figures $name]]
@@ -112,8 +117,15 @@ set cases [file join [file dirname [file normalize [info script]]] cases channel
 # Channel
 # ------------------------------------------------------------------
 
-test channel-span "span is conversion 2 less conversion 4" -body {
+test channel-span "span is conversion 5 less conversion 9" -body {
     figure [measure::channel [channel_record $full $sense]] span_mv
+} -result 540
+
+test channel-span-second "span is read from the second conversion after each step" -body {
+    # conversions 6 and 8, the first after each step, off by 10 mV
+    set outputs [lreplace $full 5 5 1.0]
+    set outputs [lreplace $outputs 7 7 0.73]
+    figure [measure::channel [channel_record $outputs $sense]] span_mv
 } -result 540
 
 test channel-span-double "twice the swing gives twice the span" -body {
@@ -136,20 +148,25 @@ test channel-mid "a linear channel has no mid-scale error" -body {
     expr {[dict get [measure::channel [channel_record $full $sense]] mid_error_pct] < 1e-6}
 } -result 1
 
-test channel-mid-high "250 kPa reading 2% high" -body {
-    set outputs [lreplace $full 2 2 [expr {0.72 + 0.27 * 1.02}]]
+test channel-mid-high "250 kPa reading 2% high in conversion 7" -body {
+    set outputs [lreplace $full 6 6 [expr {0.72 + 0.27 * 1.02}]]
     figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
 } -result 2
 
 test channel-mid-low "250 kPa reading 2% low gives the same figure" -body {
-    set outputs [lreplace $full 2 2 [expr {0.72 + 0.27 * 0.98}]]
+    set outputs [lreplace $full 6 6 [expr {0.72 + 0.27 * 0.98}]]
     figure [measure::channel [channel_record $outputs $sense]] mid_error_pct
 } -result 2
 
+test channel-mid-second "mid-scale is read from conversion 7, not 6" -body {
+    set outputs [lreplace $full 5 5 [expr {0.72 + 0.27 * 1.02}]]
+    expr {[dict get [measure::channel [channel_record $outputs $sense]] mid_error_pct] < 1e-6}
+} -result 1
+
 test channel-mid-current "the error follows the sensor current, not pressure" -body {
     # a sensor whose 250 kPa current is 10% below mid-scale, read exactly
-    set sense_bent [lreplace $sense 2 2 3.54e-6]
-    set outputs [lreplace $full 2 2 0.963]
+    set sense_bent [lreplace $sense 6 6 3.54e-6]
+    set outputs [lreplace $full 6 6 0.963]
     expr {[dict get [measure::channel [channel_record $outputs $sense_bent]] mid_error_pct] < 1e-6}
 } -result 1
 
@@ -169,9 +186,24 @@ test channel-wake-settle "conversion 1 0.556% of span low is printed and ends th
     list [figure $figures wake_settle_pct] [figure $figures wake_conversion]
 } -result {0.5556 1}
 
-test channel-unsettled "conversions 1 and 2 must agree within 1% of span" -body {
-    measure::channel [channel_record [lreplace $full 0 0 1.25] $sense]
-} -returnCodes error -match glob -result "conversions 1 and 2 differ by 1.852% of span*"
+test channel-wake-second "conversion 1 1.85% of span low moves the wake to conversion 2" -body {
+    set figures [measure::channel [channel_record [lreplace $full 0 0 1.25] $sense]]
+    list [figure $figures wake_settle_pct] [figure $figures wake_conversion] \
+        [format %.3f [dict get $figures wake_us]]
+} -result {1.852 2 21.000}
+
+test channel-wake-tail "a tail over three conversions is judged against the settled pair" -body {
+    # 3%, 2% and 1.2% of span low in conversions 1 to 3: each agrees with
+    # the next within 1%, and only the settled pair 4 and 5 shows the tail
+    set outputs [lreplace $full 0 3 1.2438 1.2492 1.25352 1.25973]
+    set figures [measure::channel [channel_record $outputs $sense]]
+    list [figure $figures wake_settle_pct] [figure $figures wake_conversion] \
+        [format %.3f [dict get $figures wake_us]]
+} -result {3 4 37.000}
+
+test channel-unsettled "conversions 4 and 5 must agree within 0.1% of span" -body {
+    measure::channel [channel_record [lreplace $full 3 3 1.257] $sense]
+} -returnCodes error -match glob -result "conversions 4 and 5 differ by 0.556% of span, so the output has not settled"
 
 test wake-guard "over three conversions the last two must agree within 0.1%" -body {
     set table [channel_record {1.26 1.257 1.26 0.72} $sense]
@@ -197,17 +229,17 @@ test channel-valid-settled "a settled output gives no step at VALID" -body {
 } -result 1
 
 test channel-valid-step "5.4 mV short at VALID is 1% of span" -body {
-    set options {delay 0.5e-6 early {0 -0.0054 0 0}}
+    set options {delay 0.5e-6 early {0 -0.0054 0 0 0 0 0 0 0}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
 test channel-valid-step-worst "the worst step is taken, conversion 2 worse" -body {
-    set options {delay 0.5e-6 early {0 0.0054 0 0.0027}}
+    set options {delay 0.5e-6 early {0 0.0054 0 0 0 0 0 0 0.0027}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
-test channel-valid-step-worst-swapped "the worst step is taken, conversion 4 worse" -body {
-    set options {delay 0.5e-6 early {0 0.0027 0 -0.0054}}
+test channel-valid-step-worst-swapped "the worst step is taken, conversion 9 worse" -body {
+    set options {delay 0.5e-6 early {0 0.0027 0 0 0 0 0 0 -0.0054}}
     figure [measure::channel [channel_record $full $sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
@@ -243,7 +275,7 @@ test channel-sleep-reset "a RESET fall on the way into sleep is not an integrati
     format "%.1f %.1f" [expr {1e6 * [dict get $second start]}] [expr {1e6 * [dict get $second stop]}]
 } -result {18.0 22.0}
 
-test channel-sag "half the slope lost in the last quarter of conversion 2" -body {
+test channel-sag "half the slope lost in the last quarter of conversion 5" -body {
     # the 50 ns grid of the record rounds the knee, hence the tolerance
     set sag [dict get [measure::channel [channel_record $full $sense 0.5]] ramp_sag_pct]
     expr {abs($sag - 50) < 2}
@@ -268,6 +300,12 @@ test channel-valid-inverted "an active-low VALID is refused" -body {
     measure::channel $table
 } -returnCodes error -match glob -result "*before it rises*"
 
+test channel-valid-high-at-start "a VALID high from the start falls once more than it rises" -body {
+    set table [channel_record $full $sense]
+    dict set table valid [lreplace [dict get $table valid] 0 9 {*}[lrepeat 10 1.8]]
+    measure::channel $table
+} -returnCodes error -result "VALID falls 10 times but rises 9 times"
+
 test channel-sample-late "SAMPLE falling just after VALID rises still pairs" -body {
     # hold SAMPLE high one more 50 ns step at every falling edge
     set table [channel_record $full $sense]
@@ -286,69 +324,102 @@ test channel-no-valid "a VALID that never rises fails" -body {
     measure::channel [channel_record $full $sense 1.0 0.0]
 } -returnCodes error -result "VALID never goes high"
 
-test channel-short "three conversions are too few" -body {
-    measure::channel [cut_record [channel_record $full $sense] 33e-6]
-} -returnCodes error -match glob -result "*conversions found, 4 needed*"
+test channel-short "eight conversions are too few" -body {
+    measure::channel [cut_record [channel_record $full $sense] 77e-6]
+} -returnCodes error -result "8 conversions found, 9 expected"
+
+test channel-long "ten conversions are one too many" -body {
+    measure::channel [channel_record [linsert $full 0 1.26] [linsert $sense 0 4.2e-6]]
+} -returnCodes error -result "10 conversions found, 9 expected"
+
+test channel-open "a run that ends in the last hold keeps it, read at the run's end" -body {
+    set table [cut_record [channel_record $full $sense] 78.5e-6]
+    set last [lindex [measure::conversions $table] end]
+    list [dict get $last open] [format %.2f [dict get $last vout]] \
+        [figure [measure::channel $table] span_mv]
+} -result {1 0.72 540}
+
+test channel-closed "a hold that ends before the run is not open" -body {
+    dict get [lindex [measure::conversions [channel_record $full $sense]] end] open
+} -result 0
 
 # ------------------------------------------------------------------
 # First conversion from cold
 # ------------------------------------------------------------------
 
 test first-cold-high "conversion 1 1% of span high" -body {
-    set figures [measure::first_cold [channel_record {1.2654 1.26 0.72} $cold_sense]]
+    set figures [measure::first_cold [channel_record [lreplace $cold 0 0 1.2654] $cold_sense]]
     list [figure $figures first_error_pct] [figure $figures span_mv]
 } -result {1 540}
 
 test first-cold-low "conversion 1 1% of span low gives the same figure" -body {
-    figure [measure::first_cold [channel_record {1.2546 1.26 0.72} $cold_sense]] first_error_pct
+    figure [measure::first_cold [channel_record [lreplace $cold 0 0 1.2546] $cold_sense]] first_error_pct
 } -result 1
 
-test first-cold-reference "the error is against conversion 2, not 3" -body {
-    figure [measure::first_cold [channel_record {1.26 1.2627 0.72} $cold_sense]] first_error_pct
-} -result 0.4975
+test first-cold-reference "the error is against conversion 3, not 2" -body {
+    figure [measure::first_cold [channel_record [lreplace $cold 0 1 1.2627 1.2603] $cold_sense]] first_error_pct
+} -result 0.5
+
+test first-cold-unsettled "conversions 2 and 3 must agree within 0.1% of span" -body {
+    measure::first_cold [channel_record [lreplace $cold 1 1 1.257] $cold_sense]
+} -returnCodes error -result "conversions 2 and 3 differ by 0.556% of span, so the output has not settled"
+
+test first-cold-span "span is conversion 3 less conversion 5" -body {
+    figure [measure::first_cold [channel_record [lreplace $cold 3 3 0.75] $cold_sense]] span_mv
+} -result 540
 
 test first-cold-sign "a 0 kPa output above the 500 kPa one is refused" -body {
-    measure::first_cold [channel_record {0.72 0.72 1.26} $cold_sense]
+    measure::first_cold [channel_record {0.72 0.72 0.72 1.26 1.26} $cold_sense]
 } -returnCodes error -match glob -result "*not above*"
 
 test first-cold-valid-worst "the worst step at VALID over every conversion" -body {
-    set options {delay 0.5e-6 early {0.0027 0 -0.0054}}
-    figure [measure::first_cold [channel_record {1.26 1.26 0.72} $cold_sense 1.0 1.8 $options]] valid_step_pct
+    set options {delay 0.5e-6 early {0.0027 0 0 0 -0.0054}}
+    figure [measure::first_cold [channel_record $cold $cold_sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
-test first-cold-short "two conversions are too few" -body {
-    measure::first_cold [cut_record [channel_record {1.26 1.26 0.72} $cold_sense] 25e-6]
-} -returnCodes error -match glob -result "*conversions found, 3 needed*"
+test first-cold-short "four conversions are too few" -body {
+    measure::first_cold [cut_record [channel_record $cold $cold_sense] 45e-6]
+} -returnCodes error -result "4 conversions found, 5 expected"
 
 # ------------------------------------------------------------------
 # First conversion after a sleep
 # ------------------------------------------------------------------
 
-test first-sleep-high "conversion 3 1% of span high" -body {
-    set figures [measure::first_sleep [channel_record {0.72 1.26 1.2654} $sleep_sense]]
+test first-sleep-high "conversion 4 1% of span high" -body {
+    set figures [measure::first_sleep [channel_record [lreplace $sleep 3 3 1.2654] $sleep_sense]]
     list [figure $figures sleep_error_pct] [figure $figures span_mv]
 } -result {1 540}
 
-test first-sleep-low "conversion 3 1% of span low gives the same figure" -body {
-    figure [measure::first_sleep [channel_record {0.72 1.26 1.2546} $sleep_sense]] sleep_error_pct
+test first-sleep-low "conversion 4 1% of span low gives the same figure" -body {
+    figure [measure::first_sleep [channel_record [lreplace $sleep 3 3 1.2546] $sleep_sense]] sleep_error_pct
 } -result 1
 
-test first-sleep-span "span is conversion 2 less conversion 1" -body {
-    figure [measure::first_sleep [channel_record {0.99 1.26 1.26} $sleep_sense]] span_mv
-} -result 270
+test first-sleep-reference "the error is against conversion 3, not 2" -body {
+    set outputs [lreplace $sleep 1 1 1.2603]
+    set outputs [lreplace $outputs 3 3 1.2627]
+    figure [measure::first_sleep [channel_record $outputs $sleep_sense]] sleep_error_pct
+} -result 0.5
+
+test first-sleep-unsettled "conversions 2 and 3 must agree within 0.1% of span" -body {
+    measure::first_sleep [channel_record [lreplace $sleep 1 1 1.257] $sleep_sense]
+} -returnCodes error -result "conversions 2 and 3 differ by 0.556% of span, so the output has not settled"
+
+test first-sleep-span "span is conversion 3 less conversion 6" -body {
+    figure [measure::first_sleep [channel_record [lreplace $sleep 4 4 0.75] $sleep_sense]] span_mv
+} -result 540
 
 test first-sleep-sign "a 0 kPa output above the 500 kPa one is refused" -body {
-    measure::first_sleep [channel_record {1.26 0.72 0.72} $sleep_sense]
+    measure::first_sleep [channel_record {0.72 0.72 0.72 0.72 1.26 1.26} $sleep_sense]
 } -returnCodes error -match glob -result "*not above*"
 
-test first-sleep-valid-worst "the worst step at VALID, conversion 3 worse" -body {
-    set options {delay 0.5e-6 early {0.0027 0 0.0054}}
-    figure [measure::first_sleep [channel_record {0.72 1.26 1.26} $sleep_sense 1.0 1.8 $options]] valid_step_pct
+test first-sleep-valid-worst "the worst step at VALID, conversion 4 worse" -body {
+    set options {delay 0.5e-6 early {0.0027 0 0 0.0054 0 0}}
+    figure [measure::first_sleep [channel_record $sleep $sleep_sense 1.0 1.8 $options]] valid_step_pct
 } -result 1
 
-test first-sleep-short "two conversions are too few" -body {
-    measure::first_sleep [cut_record [channel_record {0.72 1.26 1.26} $sleep_sense] 25e-6]
-} -returnCodes error -match glob -result "*conversions found, 3 needed*"
+test first-sleep-short "five conversions are too few" -body {
+    measure::first_sleep [cut_record [channel_record $sleep $sleep_sense] 53e-6]
+} -returnCodes error -result "5 conversions found, 6 expected"
 
 # ------------------------------------------------------------------
 # Whole-channel data files
