@@ -38,12 +38,12 @@ Item                           Value
 =============================  ====================================
 Command                        ``make crossings``
 Configuration                  crossings/vasgate_crossings.toml
-Commit                         e27a855
+Commit                         8f28a0c
 Uncommitted changes            none in the files that the run reads
 Commits since the start        none
-Started                        2026-12-25 12:55 UTC
-Wall time                      96 min
-Files changed since the start  none in spice/ or bench/
+Started                        2026-12-25 20:25 UTC
+Wall time                      49 min
+Files changed since the start  bench/cosim/README.md
 =============================  ====================================
 
 3 Crossings
@@ -55,16 +55,16 @@ that each ran and the wall time of its own run.
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 Crossing              Process  VDD, V  Temp, C  Resistors  Capacitors  xrdeg l, um  Run, min
 ====================  =======  ======  =======  =========  ==========  ===========  ========
-ss_cold_hv            ss       1.98    -40      high       low         13           64.7
-ss_hot_lv             ss       1.62    125      typical    typical     13           58.4
-ff_hot_lv             ff       1.62    125      low        high        13           56.3
-tt_cold_lv            tt       1.62    -40      typical    typical     13           64.6
-ss_cold_px            ss       1.62    -40      low        high        13           63.3
-ff_hot_px             ff       1.98    125      high       low         13           60.2
-ss_cold_rtc           ss       1.62    -40      high       low         14.3841      63.0
-ff_hot_rtc            ff       1.98    125      low        high        11.4471      59.7
-ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      64.3
-ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      40.2
+ss_cold_hv            ss       1.98    -40      high       low         13           21.7
+ss_hot_lv             ss       1.62    125      typical    typical     13           18.2
+ff_hot_lv             ff       1.62    125      low        high        13           17.4
+tt_cold_lv            tt       1.62    -40      typical    typical     13           22.5
+ss_cold_px            ss       1.62    -40      low        high        13           23.0
+ff_hot_px             ff       1.98    125      high       low         13           20.8
+ss_cold_rtc           ss       1.62    -40      high       low         14.3841      24.9
+ff_hot_rtc            ff       1.98    125      low        high        11.4471      21.8
+ss_cold_rtc_combined  ss       1.62    -40      high       low         15.3514      26.1
+ff_hot_rtc_combined   ff       1.98    125      low        high        10.3471      22.0
 ====================  =======  ======  =======  =========  ==========  ===========  ========
 
 At the rtc crossings the body of xrdeg (l less 0.0592 um) is scaled by 1 +
@@ -111,44 +111,45 @@ and a stretch row is printed but gates nothing.
 
 The figures at these crossings are given in the following table.
 
-======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
-Row                     Limit                       Unit        ss_cold_hv  ss_hot_lv  ff_hot_lv   tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
-======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
-span                    at least 400                mV          558.65      MISS none  444.31      488.36      437.31      567.25      437.31      missed
-span_unclipped          at most 3                   %           0.054205    MISS none  0.043407    0.028938    0.05719     0.056562    0.05719     missed
-function_tt             at most 2                   %           (0.54049)   (none)     (0.0288)    (0.52654)   (0.46462)   (0.042146)  ..          not judged
-function_corners        at most 2                   %           0.54049     MISS none  0.0288      0.52654     0.46462     0.042146    0.54049     missed
-wake                    at most 20                  us          16.401      MISS none  16.401      16.401      16.401      16.4        16.401      missed
-offset                  at least -40, at most 40    kPa         not run     not run    not run     not run     not run     not run     ..          not judged
-pm_drain                at least 55                 deg         62.84       63.874     64.589      64.632      66.031      61.827      61.827      met
-pm_integrator           at least 55                 deg         67.482      73.902     75.14       71.548      74.174      70.298      67.482      met
-pm_buffer               at least 55                 deg         78.62       79.082     78.853      79.118      79.266      78.577      78.577      met
-startup                 at most 5                   us          2.4061      2.1574     1.8525      2.3644      2.1082      2.1809      2.4061      met
-idd_active              at most 35                  uA          not run     not run    not run     not run     not run     not run     ..          not judged
-idd_sleep               at most 1                   uA          not run     not run    not run     not run     not run     not run     ..          not judged
-model_span              at most 3                   %           not run     not run    not run     not run     not run     not run     ..          not judged
-seq_bench               at most 0                   failures    not run     not run    not run     not run     not run     not run     ..          not judged
-seq_reset               at most 0                   outputs     not run     not run    not run     not run     not run     not run     ..          not judged
-seq_violations          at most 0                   violations  not run     not run    not run     not run     not run     not run     ..          not judged
-seq_setup               at least 0                  ns          not run     not run    not run     not run     not run     not run     ..          not judged
-seq_hold                at least 0                  ns          not run     not run    not run     not run     not run     not run     ..          not judged
-noise                   at most 1                   kPa         (0.21477)   (0.3018)   (0.31036)   (0.2197)    (0.22263)   (0.29184)   0.31036     met (stretch)
-linearity               at most 1                   %           not run     not run    not run     not run     not run     not run     ..          stretch
-mirror_error            at least -0.2, at most 0.2  %           0.016514    0.0040202  0.0030934   0.0055926   0.0062421   0.007679    0.016514    met
-mirror_follower         at least 55                 deg         66.389      68.513     67.096      67.163      70.656      62.5        62.5        met
-sample_switch           at least 50                 uS          1107.9      853.82     1205.8      137.36      73.738      1892.6      73.738      met
-hold_droop              at most 5                   mV          0.067       3.257      2.954       0.062       0.055       3.651       3.651       met
-first_conversion        at most 1                   %           0.011433    MISS none  0.069802    0.001462    0.0052053   0.068997    0.069802    missed
-first_conversion_sleep  at most 1                   %           0.00049171  MISS none  0.0071363   0.002795    0.00071497  0.0095658   0.0095658   missed
-first_conversion_fast   at most 1                   %           not run     not run    not run     not run     not run     not run     ..          not judged
-valid_settled           at most 0.2                 %           0.0059955   MISS none  0.044602    0.0057402   0.003871    0.04518     0.04518     missed
-valid_settled_first     at most 0.2                 %           0.0073178   MISS none  0.10339     0.0068276   0.0090363   0.10304     0.10339     missed
-valid_settled_sleep     at most 0.2                 %           0.013436    MISS none  0.032692    0.012439    0.012983    0.032211    0.032692    missed
-overrange_monotonic     at least 0                  mV          76.19       11.553     53.129      64.39       62.859      25.724      11.553      met
-overrange_recovery      at most 1                   %           0.085465    0.070731   0.055014    0.090985    0.07185     0.061996    0.090985    met
-stop_in_integration     at least -0.1               V           -0.0028044  -0.001173  -0.0012505  -0.0033586  -0.0033235  -0.0011739  -0.0033586  met
-supply_step             at least -1, at most 1      mV          -0.8275     -0.901     -0.79       -0.9415     -0.9395     -0.7005     -0.9415     met
-======================  ==========================  ==========  ==========  =========  ==========  ==========  ==========  ==========  ==========  =============
+======================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
+Row                     Limit                       Unit        ss_cold_hv  ss_hot_lv   ff_hot_lv   tt_cold_lv  ss_cold_px  ff_hot_px   Worst       Verdict
+======================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
+span                    at least 400                mV          558.66      496.34      444.27      488.35      437.31      567.24      437.31      met
+span_unclipped          at most 3                   %           0.046462    0.054877    0.043307    0.018972    0.053011    0.056436    0.056436    met
+function_tt             at most 2                   %           (0.5304)    (0.077526)  (0.03234)   (0.51722)   (0.46436)   (0.049067)  ..          not judged
+function_corners        at most 2                   %           0.5304      0.077526    0.03234     0.51722     0.46436     0.049067    0.5304      met
+wake                    at most 20                  us          16.402      16.402      16.402      16.402      16.402      16.402      16.402      met
+offset                  at least -40, at most 40    kPa         not run     not run     not run     not run     not run     not run     ..          not judged
+pm_drain                at least 55                 deg         62.84       63.874      64.589      64.632      66.031      61.827      61.827      met
+pm_integrator           at least 55                 deg         67.482      73.902      75.14       71.548      74.174      70.298      67.482      met
+pm_buffer               at least 55                 deg         78.62       79.082      78.853      79.118      79.266      78.577      78.577      met
+startup                 at most 5                   us          2.4061      2.1574      1.8525      2.3644      2.1082      2.1809      2.4061      met
+idd_active              at most 35                  uA          not run     not run     not run     not run     not run     not run     ..          not judged
+idd_sleep               at most 1                   uA          not run     not run     not run     not run     not run     not run     ..          not judged
+model_span              at most 3                   %           not run     not run     not run     not run     not run     not run     ..          not judged
+seq_bench               at most 0                   failures    not run     not run     not run     not run     not run     not run     ..          not judged
+seq_reset               at most 0                   outputs     not run     not run     not run     not run     not run     not run     ..          not judged
+seq_violations          at most 0                   violations  not run     not run     not run     not run     not run     not run     ..          not judged
+seq_setup               at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
+seq_hold                at least 0                  ns          not run     not run     not run     not run     not run     not run     ..          not judged
+noise                   at most 1                   kPa         (0.21364)   (0.30169)   (0.3117)    (0.21958)   (0.22369)   (0.29044)   0.3117      met (stretch)
+linearity               at most 1                   %           not run     not run     not run     not run     not run     not run     ..          stretch
+mirror_error            at least -0.2, at most 0.2  %           0.016514    0.0040202   0.0030934   0.0055926   0.0062421   0.007679    0.016514    met
+mirror_follower         at least 55                 deg         66.389      68.513      67.096      67.163      70.656      62.5        62.5        met
+sample_switch           at least 50                 uS          1107.9      853.82      1205.8      137.36      73.738      1892.6      73.738      met
+hold_droop              at most 5                   mV          0.067       3.257       2.954       0.062       0.055       3.651       3.651       met
+first_conversion        at most 1                   %           0.011579    0.071764    0.069817    0.0011778   0.0053182   0.069037    0.071764    met
+first_conversion_sleep  at most 1                   %           0.0094258   0.01468     0.013535    0.012498    0.012749    0.018452    0.018452    met
+first_conversion_fast   at most 1                   %           not run     not run     not run     not run     not run     not run     ..          not judged
+valid_settled           at most 0.2                 %           0.0060155   0.046771    0.044617    0.0057811   0.0039151   0.045205    0.046771    met
+valid_settled_first     at most 0.2                 %           0.0073196   0.10545     0.10339     0.0068281   0.0090363   0.10304     0.10545     met
+valid_settled_sleep     at most 0.2                 %           0.0074513   0.046758    0.044609    0.0069564   0.0091217   0.045181    0.046758    met
+overrange_monotonic     at least 0                  mV          76.19       11.553      53.129      64.39       62.859      25.724      11.553      met
+overrange_recovery      at most 1                   %           0.085465    0.070731    0.055014    0.090985    0.07185     0.061996    0.090985    met
+model_overrange         at most 3                   %           not run     not run     not run     not run     not run     not run     ..          not judged
+stop_in_integration     at least -0.1               V           -0.0028044  -0.001173   -0.0012505  -0.0033586  -0.0033235  -0.0011739  -0.0033586  met
+supply_step             at least -1, at most 1      mV          -0.8275     -0.901      -0.79       -0.9415     -0.9395     -0.7005     -0.9415     met
+======================  ==========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  =============
 
 4.2 Bias resistor moved with temperature
 ----------------------------------------
@@ -158,11 +159,11 @@ The figures at these crossings are given in the following table.
 ======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
 Row                     Limit                       Unit        ss_cold_rtc  ff_hot_rtc  ss_cold_rtc_combined  ff_hot_rtc_combined  Worst       Verdict
 ======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
-span                    at least 400                mV          543.12       451.94      538.83                453.55               451.94      met
-span_unclipped          at most 3                   %           0.096422     0.03525     0.10189               0.032835             0.10189     met
-function_tt             at most 2                   %           (0.98065)    (0.03938)   (1.2554)              (0.048361)           ..          not judged
-function_corners        at most 2                   %           0.98065      0.03938     1.2554                0.048361             1.2554      met
-wake                    at most 20                  us          16.401       16.4        16.401                16.4                 16.401      met
+span                    at least 400                mV          543.14       451.95      538.87                453.56               451.95      met
+span_unclipped          at most 3                   %           0.091082     0.035179    0.092724              0.03277              0.092724    met
+function_tt             at most 2                   %           (0.97043)    (0.051406)  (1.2434)              (0.062291)           ..          not judged
+function_corners        at most 2                   %           0.97043      0.051406    1.2434                0.062291             1.2434      met
+wake                    at most 20                  us          16.402       16.402      16.402                16.402               16.402      met
 offset                  at least -40, at most 40    kPa         not run      not run     not run               not run              ..          not judged
 pm_drain                at least 55                 deg         63.926       63.166      64.205                62.355               62.355      met
 pm_integrator           at least 55                 deg         68.103       74.037      67.154                74.155               67.154      met
@@ -176,20 +177,21 @@ seq_reset               at most 0                   outputs     not run      not
 seq_violations          at most 0                   violations  not run      not run     not run               not run              ..          not judged
 seq_setup               at least 0                  ns          not run      not run     not run               not run              ..          not judged
 seq_hold                at least 0                  ns          not run      not run     not run               not run              ..          not judged
-noise                   at most 1                   kPa         (0.21786)    (0.31069)   (0.21846)             (0.31445)            0.31445     met (stretch)
+noise                   at most 1                   kPa         (0.21671)    (0.31206)   (0.21729)             (0.31581)            0.31581     met (stretch)
 linearity               at most 1                   %           not run      not run     not run               not run              ..          stretch
 mirror_error            at least -0.2, at most 0.2  %           0.0062421    0.007679    0.0062421             0.007679             0.007679    met
 mirror_follower         at least 55                 deg         66.341       67.186      66.341                67.186               66.341      met
 sample_switch           at least 50                 uS          74.075       2034.5      74.075                2034.5               74.075      met
 hold_droop              at most 5                   mV          0.072        2.917       0.074                 2.918                2.918       met
-first_conversion        at most 1                   %           0.17096      0.06816     0.56668               0.067447             0.56668     met
-first_conversion_sleep  at most 1                   %           0.13097      0.0064219   0.45763               0.005998             0.45763     met
+first_conversion        at most 1                   %           0.17072      0.068238    0.56658               0.067456             0.56658     met
+first_conversion_sleep  at most 1                   %           0.13022      0.02145     0.4506                0.026867             0.4506      met
 first_conversion_fast   at most 1                   %           not run      not run     not run               not run              ..          not judged
-valid_settled           at most 0.2                 %           0.020195     0.043479    0.025043              0.043278             0.043479    met
-valid_settled_first     at most 0.2                 %           0.021168     0.1013      0.026024              0.1009               0.1013      met
-valid_settled_sleep     at most 0.2                 %           0.019926     0.031822    0.024886              0.031441             0.031822    met
+valid_settled           at most 0.2                 %           0.020423     0.043489    0.025303              0.043286             0.043489    met
+valid_settled_first     at most 0.2                 %           0.021162     0.1013      0.026015              0.10089              0.1013      met
+valid_settled_sleep     at most 0.2                 %           0.020425     0.043473    0.025305              0.043269             0.043473    met
 overrange_monotonic     at least 0                  mV          64.043       137.35      59.845                137.88               59.845      met
 overrange_recovery      at most 1                   %           0.31929      0.046945    0.37185               0.043523             0.37185     met
+model_overrange         at most 3                   %           not run      not run     not run               not run              ..          not judged
 stop_in_integration     at least -0.1               V           -0.0032109   -0.0012561  -0.0031992            -0.0012544           -0.0032109  met
 supply_step             at least -1, at most 1      mV          -0.909       -0.701      -0.8815               -0.7055              -0.909      met
 ======================  ==========================  ==========  ===========  ==========  ====================  ===================  ==========  =============
@@ -197,141 +199,7 @@ supply_step             at least -1, at most 1      mV          -0.909       -0.
 5 Misses
 ========
 
-The misses are listed in the following table, with the cause seen in the
-waveforms where one was analysed.
-
-======================  =========  =======  ============  ===========================
-Row                     Crossing   Figure   Limit         Bench
-======================  =========  =======  ============  ===========================
-span                    ss_hot_lv  none mV  at least 400  channel.span_mv
-span_unclipped          ss_hot_lv  none %   at most 3     channel.ramp_sag_pct
-function_corners        ss_hot_lv  none %   at most 2     channel.mid_error_pct
-wake                    ss_hot_lv  none us  at most 20    channel.wake_us
-first_conversion        ss_hot_lv  none %   at most 1     first_cold.first_error_pct
-first_conversion_sleep  ss_hot_lv  none %   at most 1     first_sleep.sleep_error_pct
-valid_settled           ss_hot_lv  none %   at most 0.2   channel.valid_step_pct
-valid_settled_first     ss_hot_lv  none %   at most 0.2   first_cold.valid_step_pct
-valid_settled_sleep     ss_hot_lv  none %   at most 0.2   first_sleep.valid_step_pct
-======================  =========  =======  ============  ===========================
-
-The causes follow.
-
-- span at ss_hot_lv: ngspice stopped its first Newton solution of the
-  initial operating point of the top level with 'Error: 3.87305e+303, 2 out
-  of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
-
-- span_unclipped at ss_hot_lv: ngspice stopped its first Newton solution of
-  the initial operating point of the top level with 'Error: 3.87305e+303, 2
-  out of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
-
-- function_corners at ss_hot_lv: ngspice stopped its first Newton solution
-  of the initial operating point of the top level with 'Error: 3.87305e+303,
-  2 out of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
-
-- wake at ss_hot_lv: ngspice stopped its first Newton solution of the
-  initial operating point of the top level with 'Error: 3.87305e+303, 2 out
-  of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
-
-- first_conversion at ss_hot_lv: ngspice stopped its first Newton solution
-  of the initial operating point of the top level with 'Error: 3.87305e+303,
-  2 out of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log)
-
-- first_conversion_sleep at ss_hot_lv: ngspice stopped its first Newton
-  solution of the initial operating point of the top level with 'Error:
-  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
-  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
-  of its own voltage, then found the operating point by gmin stepping and
-  ran to the end. Sign-off counts any ngspice error line as a failed run, so
-  no figure was taken. The channel, first_cold and first_sleep decks share
-  that start and all three failed so. The block-level benches at ss_hot_lv,
-  the over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log)
-
-- valid_settled at ss_hot_lv: ngspice stopped its first Newton solution of
-  the initial operating point of the top level with 'Error: 3.87305e+303, 2
-  out of range for ^' in the body of the divider's lower res_xhigh_po
-  (xbias.xrbot), whose resistance in the kit's model is a power of its own
-  voltage, then found the operating point by gmin stepping and ran to the
-  end. Sign-off counts any ngspice error line as a failed run, so no figure
-  was taken. The channel, first_cold and first_sleep decks share that start
-  and all three failed so. The block-level benches at ss_hot_lv, the
-  over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log)
-
-- valid_settled_first at ss_hot_lv: ngspice stopped its first Newton
-  solution of the initial operating point of the top level with 'Error:
-  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
-  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
-  of its own voltage, then found the operating point by gmin stepping and
-  ran to the end. Sign-off counts any ngspice error line as a failed run, so
-  no figure was taken. The channel, first_cold and first_sleep decks share
-  that start and all three failed so. The block-level benches at ss_hot_lv,
-  the over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log)
-
-- valid_settled_sleep at ss_hot_lv: ngspice stopped its first Newton
-  solution of the initial operating point of the top level with 'Error:
-  3.87305e+303, 2 out of range for ^' in the body of the divider's lower
-  res_xhigh_po (xbias.xrbot), whose resistance in the kit's model is a power
-  of its own voltage, then found the operating point by gmin stepping and
-  ran to the end. Sign-off counts any ngspice error line as a failed run, so
-  no figure was taken. The channel, first_cold and first_sleep decks share
-  that start and all three failed so. The block-level benches at ss_hot_lv,
-  the over-range bench among them, met every row. Not analysed further.
-  (signoff: 1 of 1 runs gave no value: at ss_hot_lv, ngspice: Error:
-  3.87305e+303, 2 out of range for ^; see
-  build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log)
+No judged figure missed its limit.
 
 6 Benches left out
 ==================
@@ -373,10 +241,10 @@ The figures at these crossings are given in the following table.
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
 Bench        Figure                    ss_cold_hv              ss_hot_lv               ff_hot_lv               tt_cold_lv              ss_cold_px              ff_hot_px
 ===========  ========================  ======================  ======================  ======================  ======================  ======================  ======================
-channel      sample_skew_min_ns        0.064523                failed                  0.081862                0.12392                 0.16364                 0.068483
-channel      sample_skew_max_ns        0.10086                 failed                  0.1174                  0.15417                 0.19027                 0.1055
-channel      wake_settle_pct           0.004916                failed                  0.0070517               0.0073352               0.011716                0.0071332
-channel      wake_conversion           1                       failed                  1                       1                       1                       1
+channel      sample_skew_min_ns        0.064686                0.074218                0.075344                0.13415                 0.16746                 0.059376
+channel      sample_skew_max_ns        0.10036                 0.12565                 0.1167                  0.1639                  0.19351                 0.09829
+channel      wake_settle_pct           0.0057716               0.0083038               0.0040096               0.0066523               0.011177                0.0035093
+channel      wake_conversion           1                       1                       1                       1                       1                       1
 loop         sense_ugf_khz             431.17                  502.04                  541.64                  414.34                  443.63                  521.96
 loop         sense_pm_deg              63.131                  64.109                  64.778                  64.882                  66.244                  62.128
 loop         reference_ugf_khz         431.43                  501.21                  540.6                   414.09                  443.24                  521.26
@@ -403,7 +271,8 @@ startup      ramp_start_us             1.9375                  1.4175           
 noise        input_noise_na            0.50284                 0.70903                 0.73                    0.51496                 0.52217                 0.68458
 noise        circuit_noise_kpa         0.20952                 0.29543                 0.30417                 0.21457                 0.21757                 0.28524
 noise        resistor_noise_kpa        0                       0                       0                       0                       0                       0
-noise        sampled_noise_kpa         0.047204                0.061686                0.061686                0.047204                0.047204                0.061686
+noise        cint_pf                   7.9351                  8.9766                  10.076                  8.9515                  10.043                  7.9553
+noise        sampled_noise_kpa         0.041753                0.061152                0.068105                0.046675                0.051955                0.054691
 core_dc      drain_s_0kpa_mv           -0.0035366              0.0010754               0.0071559               -0.027515               -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.0032008              0.0013314               0.0074909               -0.027349               -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.49543                -0.12061                -0.092801               -0.16778                -0.18726                -0.23037
@@ -438,12 +307,12 @@ sh_hold      idd_sh                    -2.5008e-06             -4.6181e-06      
 sh_hold      pedestal_mv               0.9333                  -0.5416                 -0.7405                 0.5132                  0.5136                  -1.0831
 sh_hold      pedestal_fs_mv            -5.577                  -8.13                   -7.133                  -6.025                  -5.515                  -7.728
 sh_hold      idd_ua                    2.5008                  4.6181                  5.5263                  2.662                   3.1175                  4.3015
-first_cold   span_mv                   558.67                  failed                  444.33                  488.37                  437.33                  567.29
-first_cold   sample_skew_min_ns        0.063841                failed                  0.08186                 0.12248                 0.16561                 0.068274
-first_cold   sample_skew_max_ns        0.10061                 failed                  0.11741                 0.15256                 0.19163                 0.10535
-first_sleep  span_mv                   558.69                  failed                  444.44                  488.34                  437.27                  567.42
-first_sleep  sample_skew_min_ns        0.064094                failed                  0.0818                  0.12414                 0.16281                 0.068206
-first_sleep  sample_skew_max_ns        0.10077                 failed                  0.11729                 0.15436                 0.18932                 0.10539
+first_cold   span_mv                   558.68                  496.41                  444.33                  488.39                  437.34                  567.27
+first_cold   sample_skew_min_ns        0.064218                0.078658                0.081855                0.12426                 0.16402                 0.06881
+first_cold   sample_skew_max_ns        0.10088                 0.12993                 0.11741                 0.15448                 0.19052                 0.1059
+first_sleep  span_mv                   558.62                  496.43                  444.35                  488.32                  437.27                  567.37
+first_sleep  sample_skew_min_ns        0.064509                0.074219                0.075344                0.13395                 0.16746                 0.059278
+first_sleep  sample_skew_max_ns        0.10027                 0.12565                 0.1167                  0.16371                 0.19366                 0.09829
 overrange    span_mv                   558.77                  496.22                  444.21                  488.48                  437.34                  566.75
 overrange    continuous_500_v          1.3511                  1.142                   1.0897                  1.1359                  1.0844                  1.3563
 overrange    continuous_600_v          1.5178                  1.2923                  1.2245                  1.2817                  1.216                   1.5283
@@ -575,9 +444,9 @@ The figures at these crossings are given in the following table.
 ===========  ========================  ======================  ======================  ======================  ======================
 Bench        Figure                    ss_cold_rtc             ff_hot_rtc              ss_cold_rtc_combined    ff_hot_rtc_combined
 ===========  ========================  ======================  ======================  ======================  ======================
-channel      sample_skew_min_ns        0.16581                 0.0683                  0.16478                 0.067998
-channel      sample_skew_max_ns        0.20521                 0.097894                0.20341                 0.097722
-channel      wake_settle_pct           0.1774                  0.0066359               0.57347                 0.0062532
+channel      sample_skew_min_ns        0.16841                 0.059845                0.1684                  0.059181
+channel      sample_skew_max_ns        0.20725                 0.09136                 0.20697                 0.090825
+channel      wake_settle_pct           0.17444                 0.01007                 0.56985                 0.011459
 channel      wake_conversion           1                       1                       1                       1
 loop         sense_ugf_khz             350.52                  641.09                  327.93                  700.99
 loop         sense_pm_deg              64.203                  63.345                  64.474                  62.518
@@ -605,7 +474,8 @@ startup      ramp_start_us             2.5275                  1.1775           
 noise        input_noise_na            0.51045                 0.73081                 0.51191                 0.74001
 noise        circuit_noise_kpa         0.21269                 0.3045                  0.21329                 0.30834
 noise        resistor_noise_kpa        0                       0                       0                       0
-noise        sampled_noise_kpa         0.047204                0.061686                0.047204                0.061686
+noise        cint_pf                   7.8953                  10.098                  7.8806                  10.107
+noise        sampled_noise_kpa         0.041561                0.068245                0.041489                0.068301
 core_dc      drain_s_0kpa_mv           -0.025497               0.025706                -0.025497               0.025706
 core_dc      drain_r_0kpa_mv           -0.025351               0.026278                -0.025351               0.026278
 core_dc      diff_0kpa_na              -0.18726                -0.23037                -0.18726                -0.23037
@@ -640,12 +510,12 @@ sh_hold      idd_sh                    -2.0518e-06             -6.6236e-06      
 sh_hold      pedestal_mv               0.6507                  -0.9497                 0.6504                  -0.9504
 sh_hold      pedestal_fs_mv            -6.77                   -6.427                  -6.768                  -6.428
 sh_hold      idd_ua                    2.0518                  6.6235                  1.9182                  7.3373
-first_cold   span_mv                   543.07                  451.96                  538.75                  453.56
-first_cold   sample_skew_min_ns        0.16507                 0.068259                0.16456                 0.067441
-first_cold   sample_skew_max_ns        0.20448                 0.097883                0.20343                 0.097219
-first_sleep  span_mv                   541.8                   452.07                  534.72                  453.68
-first_sleep  sample_skew_min_ns        0.16321                 0.068037                0.16332                 0.068065
-first_sleep  sample_skew_max_ns        0.20266                 0.097644                0.20231                 0.097816
+first_cold   span_mv                   543.19                  451.96                  538.91                  453.56
+first_cold   sample_skew_min_ns        0.16551                 0.068262                0.16612                 0.068184
+first_cold   sample_skew_max_ns        0.20462                 0.09781                 0.20501                 0.097877
+first_sleep  span_mv                   543.09                  452.04                  538.82                  453.67
+first_sleep  sample_skew_min_ns        0.16841                 0.059184                0.1684                  0.060784
+first_sleep  sample_skew_max_ns        0.2073                  0.090718                0.20697                 0.090825
 overrange    span_mv                   542.23                  451.79                  537.96                  453.38
 overrange    continuous_500_v          1.191                   1.2412                  1.1868                  1.2427
 overrange    continuous_600_v          1.3402                  1.3785                  1.3111                  1.3806
@@ -772,17 +642,6 @@ sh_buffer    idd_sleep_na              0.014392                1.4882           
 A signoff summary lists 30 figures at most, so the tables lack the last
 figure of bias and the last 2 figures of ota_n.
 
-The following runs are incomplete.
-
-- channel at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for ^;
-  see build/crossings/run/ss_hot_lv/spec/channel/ss_hot_lv/run.log
-
-- first_cold at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for
-  ^; see build/crossings/run/ss_hot_lv/spec/first_cold/ss_hot_lv/run.log
-
-- first_sleep at ss_hot_lv: ngspice: Error: 3.87305e+303, 2 out of range for
-  ^; see build/crossings/run/ss_hot_lv/spec/first_sleep/ss_hot_lv/run.log
-
 8 Rows stated at fewer corners
 ==============================
 
@@ -813,15 +672,23 @@ listed below.
 
 - seq_hold, at tt: the flow times its own slow and fast corners.
 
+- model_overrange, at tt: the model is compared with the transistors at the
+  typical corner, as for model_span.
+
 9 Notes
 =======
 
 The following was seen in the run, outside its rows.
 
-- This run is the fourth of the crossings, the first with the over-range
-  catcher in the integrator amplifier and with the whole channel split over
-  the channel, first_cold and first_sleep decks. The third, on the netlists
-  of 902b88a, met every row at all ten crossings.
+- This run is the fifth of the crossings, the first in which the channel and
+  first_sleep decks co-simulate the sequencer's RTL behind its kit-cell
+  drivers, while first_cold keeps the sequencer in kit cells at every
+  crossing, the first in which every whole-channel deck judges its first
+  conversions against a settled pair, and the first with the divider started
+  at VSS for the top level's operating point. The fourth, on e27a855, gave
+  no figure of the whole-channel decks at ss_hot_lv, because ngspice printed
+  an error in its first solution of the operating point; in this run their
+  operating points came without an error at every crossing.
 
 - The least step beyond the range is 11.553 mV at ss_hot_lv, where the slow
   process and 1.62 V leave the integrator amplifier the least output current
@@ -830,8 +697,8 @@ The following was seen in the run, outside its rows.
 - The wake is slowest where the bias current is lowest. At
   ss_cold_rtc_combined, with the bias resistor 18% above its
   room-temperature value, the first conversion from cold reads 0.567% of
-  span from the next one. It is the least margin of that row over every
-  corner run.
+  span from the settled pair. It is the least margin of that row over every
+  crossing run.
 
 - core_dc, core_sleep and sh_switch take their bias from ideal sources, so
   mirror_error, idd_sleep_core_na and sample_switch do not move with xrdeg.

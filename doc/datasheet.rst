@@ -403,24 +403,18 @@ project's own.
 
 The range crossings beyond these three corners (ten pairings of process,
 supply, temperature and passives) were run once outside CI by ``make
-crossings`` on commit e27a855, whose netlists and benches are those of
+crossings`` on commit 8f28a0c, whose netlists and benches are those of
 this datasheet, and are given in the crossings results document. Every
-row was met at nine crossings. At ss_hot_lv (ss, 1.62 V, 125 C) the three
-whole-channel decks gave no figure: ngspice printed an error in its first
-solution of the top level's operating point, in the body of a poly
-resistor of the divider, before it found the point by gmin stepping, and
-sign-off counts any ngspice error as a failed run. The block benches met
-every row there. The least margins are the first conversion at
-ss_cold_rtc_combined (0.567% of span, with the bias resistor 18% above its
-room-temperature value), the hold droop at ff_hot_px (3.65 mV) and the
-least step beyond the range at ss_hot_lv (11.6 mV).
+row was met at all ten crossings. The least margins are the first
+conversion at ss_cold_rtc_combined (0.567% of span from the settled pair,
+with the bias resistor 18% above its room-temperature value), the hold
+droop at ff_hot_px (3.65 mV) and the least step beyond the range at
+ss_hot_lv (11.6 mV).
 
-The channel at tt is plotted below, from a channel run at tt on the
-netlists of commit 902b88a (``make plots``, which needs gnuplot; this
-machine has none, so the plot was not made again for the repairs of this
-datasheet). It shows the single-mode conversion from cold, the 1 us sleep
-and the continuous conversions at 500, 0 and 250 kPa of the channel deck
-of that commit, before it was split.
+The channel at tt is plotted below, from the channel deck at tt on
+commit 8f28a0c (``make plots``, run folder build/plots of that run). It
+shows the continuous conversions from a cold start, five at 500 kPa, two at
+250 kPa and two at 0 kPa, with the pressure stepped 1.2 us into SETTLE.
 
 .. image:: plots/channel_tt.png
 
@@ -703,8 +697,6 @@ The following is not verified, or verified only in part.
   not compared with the transistors' first conversion. Beyond the range
   it is 3.4% of span off the transistors at ss_cold, where no row judges
   it.
-- The whole-channel decks gave no figure at the ss_hot_lv range crossing
-  (section 4).
 - REQ to the first VALID is 16.4 us. A wake near 12 us would need a
   precharge of the drain OTAs' cascode gates, which is not built.
 - The temperature coefficient of res_xhigh_po differs between the kit's

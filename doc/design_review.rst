@@ -304,3 +304,123 @@ The following table lists the findings with their fixes and cover.
        2.2 MHz as well.
      - row first_conversion_fast (first_fast bench, every corner);
        datasheet, section on the clock
+
+4 Review of the over-range repair
+=================================
+
+The landing of the over-range catcher and the split channel decks was read
+again, its CI was reproduced in a fresh clone, and held-out whole-channel
+runs were read beyond the range. Findings C1 to C12 are the result. C1, C7,
+C8, C9 and C10 are repaired here; C2 to C6, C11 and C12 belong to the next
+work, and their rows are named in the table as that work will add them.
+
+The following table lists the findings with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - C1
+     - The split channel decks lost their settled reference: conversion 1
+       was judged against conversion 2, and the conversion after a sleep
+       against the conversion straight after a step, so a settling tail
+       longer than one conversion moved both alike and passed. Span and
+       mid-scale came from the first conversion after each step.
+     - serious
+     - Every whole-channel deck judges its first conversions against a
+       settled pair, two conversions at the reference pressure that agree
+       within 0.1% of span, or the bench fails with that message; the
+       wake is the VALID of the first conversion from which every later
+       one at 500 kPa is within 1% of span of the pair. Span and mid-scale
+       come from the second conversion after each step. channel runs nine
+       conversions, first_cold and first_fast five, first_sleep six.
+     - rows wake, first_conversion, first_conversion_sleep and
+       first_conversion_fast, every corner; planted fault
+       bias_vd_filter_tap (caught by wake on the channel bench)
+   * - C2
+     - The catcher leaks into SUM inside the range at ff_hot.
+     - serious
+     - Belongs to the next work: the path traced at ff and 125 C and cut.
+     - row catcher_leak, every corner (next work)
+   * - C3
+     - The catcher's own loop is never shown stable.
+     - serious
+     - Belongs to the next work: loop copies with the catcher conducting.
+     - row pm_catcher (next work)
+   * - C4
+     - The over-range bench tests the easiest case.
+     - serious
+     - Belongs to the next work: references from before any excursion,
+       late steps, a single-mode return, points at 550 and 900 kPa.
+     - over-range bench (next work)
+   * - C5
+     - The model beyond the range folds back.
+     - serious
+     - Belongs to the next work: the over-range branch from the catcher's
+       equations.
+     - row model_overrange, every corner (next work)
+   * - C6
+     - Over-pressure beyond 1000 kPa spoils the next reading.
+     - serious
+     - Belongs to the next work.
+     - rows overpressure_floor and overrange_recovery from 2000 kPa (next
+       work)
+   * - C7
+     - At the ss_hot_lv crossing the whole-channel decks gave no figure:
+       ngspice printed an error in the body of the divider's lower
+       res_xhigh_po in its first Newton solution of the operating point.
+     - serious
+     - The benches that start the channel in sleep hold the divider's top
+       and taps at VSS, their level in sleep, with a .nodeset for that
+       first solution (design failures, note 15).
+     - make crossings, rerun on one commit (crossings results document)
+   * - C8
+     - The whole channel cost fifty times its analog part, because the
+       sequencer's kit flip-flops need reltol 3e-5.
+     - serious
+     - channel, first_sleep, first_fast and the model bench's reference
+       co-simulate the sequencer's RTL in Icarus through d_cosim, behind
+       its kit-cell drivers, at ngspice's default tolerance; first_cold
+       and the supply bench keep the sequencer in kit cells at every
+       corner, and the crossings keep first_cold. Every figure of the
+       co-simulated decks lies within 0.3% of its limit of the kit-cell
+       form at tt.
+     - comparison in the co-simulated sequencer's notes (make
+       cosim-compare); CI time in the README
+   * - C9
+     - The channel, offset and transfer plots showed the circuit of an
+       older commit, because gnuplot was not installed.
+     - minor
+     - The plot targets install gnuplot-nox from the machine's packages,
+       and the plots are made again; the datasheet names the run of each.
+     - datasheet, section on the plots
+   * - C10
+     - Minor: kT/C of Cint at one Cint and gain at every corner; the
+       fit's message against its check; the datasheet's integrator input
+       pair; a claim beyond the pressures run; measure::conversions
+       dropping a VALID rise without a fall; run labels without a commit.
+     - minor
+     - kT/C of Cint at the corner's own Cint and gain; the message says
+       0.5 us as the check does; the datasheet names nfet_01v8_lvt and
+       claims only the pressures run; measure::conversions keeps a last
+       rise without its fall as an open hold read at the run's end and
+       stops on a fall without a rise; every run label names a commit.
+       The wake fit's two points, the model's Cint sign check, the
+       "never wind up" and "4 uA" comments and the catcher's own file and
+       FOLD net go with C2 to C5 in the next work.
+     - tests of measure::conversions; reading of the notes and datasheet
+   * - C11
+     - The supply-step rejection has no margin.
+     - minor
+     - Belongs to the next work.
+     - row supply_step, with margin (next work)
+   * - C12
+     - A pressure jump moves the held output while VALID is high.
+     - minor
+     - Belongs to the next work.
+     - row valid_step with an over-range step (next work)

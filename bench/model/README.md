@@ -115,8 +115,10 @@ Every run is an ngspice deck in this folder. model.tcl writes each into the run 
 | overrange.sp | the block of integ.sp; six conversions at dI of 1.6, 2.0, 2.4, 2.8, 3.2 and 4.0 uA, past full scale | current that Cint takes and SUM shift beyond the range; soft ceilings of the integrator and the buffer |
 | sh.sp | bias and sample-and-hold, IN ramped through 1 kOhm as the integrator ramps, to 0 to 0.6 V above 0.4 VDDA, then to 0.1 V and to VDDA | held output 2 us after the switch opens, against IN at the opening; buffer window |
 | wake.sp | two channels in reset with the sample switch closed, sensing arrays at 500 kPa and at 0 kPa, EN rising at 1 us, Gear integration | net current that the core draws from SUM |
-| channel.sp | the top level (spice/vasgate.spice) as built, its sequencer in kit cells, in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
+| channel.sp | the analog channel (spice/vasgate_channel.spice) as built, with the sequencer's RTL co-simulated in Icarus behind its kit-cell drivers (bench/cosim), in continuous mode from a cold start, a conversion at 0 kPa, then one at 500 kPa | transistor span, read 0.5 us after each rise of VALID |
 | beyond.sp | bias, core, integrator and sample-and-hold with both array models, wired as in the top level, switch controls as in integ.sp; conversions at 500, 600, 700, 800 and 1000 kPa and back at 500 kPa from one wake | transistor readings beyond the range, 2 us after each opening of the sample switch, and the array currents of each integration |
+
+The co-simulated reference and the same deck with the sequencer in kit cells at reltol 3e-5 gave spans of 496.741 and 496.746 mV at tt (`make cosim-compare CORNER=tt` on commit 8f28a0c, run folder build/compare/run; the notes of the co-simulated sequencer in bench/cosim hold the whole comparison), 0.034% of the model_span limit apart, and the co-simulated deck took 19 s where the kit-cell one took 280 s.
 
 The integrator window is the greatest and least output of the two 8 us integrations of integ.sp. Each must have flattened: the output 0.5 us before the end of its integration must lie within 10 mV of the extreme, or the fit fails. With the over-range catcher the output creeps up to its ceiling; at ff_hot it still rose by 38 mV over the last 1 us of the ramp and by 4 mV over the last 0.5 us.
 
