@@ -490,8 +490,8 @@ and 3 sigma reach -24.03 kPa and 22.33 kPa, against ±40 kPa (sign-off run
 of section 4). Read against the internal VCM instead, the same samples give
 a mean of -0.23 kPa and a standard deviation of 6.21 kPa, so the divider's
 mismatch and VCM's systematic error add about 4.6 kPa of sigma in power. The spread below is that of
-the sign-off run of commit 902b88a, read against VCM (``make plot-offset``,
-which needs gnuplot; this machine has none, so it was not made again).
+the same sign-off run, read at the host's zero (``make plot-offset`` on the
+run folder of that run, build/signoff/vasgate/spec/offset).
 
 .. image:: plots/offset_tt.png
 
@@ -539,10 +539,10 @@ Least over-range step, transistors, mV   38.9      39.9      136.6
 
 VOUT against pressure is plotted below for the model at the three corners,
 with the transistor points at 0 and 500 kPa, from the model bench runs of
-commit 902b88a (``make plot-transfer``, which needs gnuplot; not made again
-here, and it does not go beyond the range). The curve against pressure
-follows the sensor's capacitance law. Against the difference current the
-read-out is straight within the nonlinearity above.
+the same sign-off run (``make plot-transfer`` on its run folder,
+build/signoff/vasgate/spec/model); the plot stops at 500 kPa. The curve
+against pressure follows the sensor's capacitance law. Against the
+difference current the read-out is straight within the nonlinearity above.
 
 .. image:: plots/transfer.png
 
@@ -680,10 +680,6 @@ The following is not verified, or verified only in part.
 - Beyond the range only 600, 700, 800 and 1000 kPa were run, in both modes,
   and the recovery only from 800 and 1000 kPa. A pressure above 1000 kPa
   drives a larger current into the same ceiling and was not run.
-- The plots of the channel, the offset spread and the transfer were made
-  from the runs of commit 902b88a, before the repairs of this datasheet,
-  because this machine has no gnuplot. They show the channel, the offset
-  against VCM and the model as they were then.
 - The sequencer's routed layout has no LVS, and no sign-off DRC deck beyond
   the flow's own was run on it. The kit has no timing library at 1.62 V or
   1.98 V.

@@ -373,3 +373,25 @@ build/runs/c7_after                 338 short runs with the .nodeset            
 build/runs/c7_after_signoff         78 short runs with the .nodeset, sign-off configuration     none
 build/runs/c7_first_cold_ss_hot_lv  first_cold in full at ss_hot_lv with the .nodeset           none
 ==================================  ==========================================================  ===================================
+
+16 A planted settling fault that stopped the bench instead of failing it
+=========================================================================
+
+The first form of the planted fault bias_vd_filter_tap put a 6.3 pF
+reservoir on VD behind a 3 MOhm res_xhigh_po, a time constant near 20 us.
+In the channel deck its conversions 4 and 5 still differed by 0.165% of
+span at tt (0.145% at ss_cold, 0.184% at ff_hot), so the bench stopped
+with "conversions 4 and 5 differ by 0.165% of span, so the output has not
+settled" and gave no wake figure. Sign-off's fault check needs an item of
+the named row to go from pass to fail, and a run that gives no value is
+an error, not a fail, so the check failed in ``.ci/run`` on a fresh clone
+of commit ad670d1: "no item of spec:wake went from pass to fail".
+
+The fault now has a shorter tail, 3.7 pF behind 2.8 MOhm (near 11 us):
+conversions 4 and 5 agree within 0.1% of span, and the wake is taken at
+conversion 2, 24.4 us, at tt and ff_hot. The tail had to stay small
+enough that the split decks of ffcfde7 still pass it, because those
+judged conversion 1 against conversion 2; their tightest case is the
+first_fast deck at ff_hot, where conversions 1 and 2 of the new record
+differ by 0.90% of span against the old 1%. The tuning runs are kept in
+build/fx on the working tree of commit 8f28a0c with the patch applied.

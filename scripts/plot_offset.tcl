@@ -65,7 +65,7 @@ set arrow from @LOW@, graph 0 to @LOW@, graph 1 nohead dt 2
 set arrow from @HIGH@, graph 0 to @HIGH@, graph 1 nohead dt 2
 set arrow from -40, graph 0 to -40, graph 1 nohead lw 2 lc rgb "red"
 set arrow from 40, graph 0 to 40, graph 1 nohead lw 2 lc rgb "red"
-set label "limit" at 40, graph 0.72 right offset -0.5,0 tc rgb "red"
+set label "limit" at 40, graph 0.92 right offset -0.5,0 tc rgb "red"
 set label "mean + 3 sigma" at @HIGH@, graph 0.72 left offset 0.5,0
 set label "mean - 3 sigma" at @LOW@, graph 0.72 right offset -0.5,0
 bin(x) = 2 * floor(x / 2) + 1

@@ -40,8 +40,9 @@ foreach folder $folders {
         lappend pressures $pressure
     }
 
-    # model outputs, after the transistor pair
-    set rows [lrange [split [string trim [read_file [file join $folder result.txt]]] "\n"] 2 end]
+    # model outputs of the sweep, after the transistor pair and the five
+    # conversions beyond the range (bench/model, model against the top level)
+    set rows [lrange [split [string trim [read_file [file join $folder result.txt]]] "\n"] 7 end]
     if {[llength $rows] != [llength $pressures]} {
         fail "$folder: [llength $rows] model outputs for [llength $pressures] pressures"
     }

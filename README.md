@@ -54,9 +54,11 @@ The margin is the distance from the worst figure to the limit, at the corner tha
 | Least voltage on SUM, DS and DR after a stop in an integration | at least -0.1 V | -0.0032 V | ss_cold | 0.097 V | core extracted, rest schematic |
 | Result error for a 10 mV VDDA step in an integration | within ±1 mV | -0.939 mV | ss_cold | 0.061 mV | core extracted, rest schematic |
 
-The first twenty rows are the specification's and the lock's; the rest are the project's own. The first four of those guard the blocks. The two first-conversion rows from cold and after a sleep, the three rows of the output at VALID, the stop and the supply step guard the repairs after the review of the first channel (design review, section 2). The first conversion at 2.2 MHz and the three rows beyond the range guard those of the third review (section 3). The whole channel is judged on four decks, each from its own cold start: channel (continuous conversions at 500, 500, 250 and 0 kPa: span, ramp sag, mid-scale error, wake), first_cold (a single-mode conversion from cold against the next), first_sleep (the first conversion after a 1 us sleep) and first_fast (first_cold with a clock 10% fast). The channel bench also prints the lag of SAMPLE_N behind SAMPLE at every opening of the sample switch: 61 to 97 ps at tt, 164 to 204 ps at ss_cold and 68 to 98 ps at ff_hot, so SAMPLE always leads. The supply step has the least margin, then the output at VALID after a cold single-mode start at ff_hot.
+The first twenty rows are the specification's and the lock's; the rest are the project's own. The first four of those guard the blocks. The two first-conversion rows from cold and after a sleep, the three rows of the output at VALID, the stop and the supply step guard the repairs after the review of the first channel (design review, section 2). The first conversion at 2.2 MHz and the three rows beyond the range guard those of the third review (section 3). The whole channel is judged on four decks, each from its own cold start, and each judges its first conversions against a settled pair, two conversions at the reference pressure that agree within 0.1% of span, or stops with that message; span and mid-scale come from the second conversion after each pressure step. channel runs nine continuous conversions, five at 500 kPa (4 and 5 the pair), two at 250 and two at 0 kPa: span, ramp sag, mid-scale error and the wake, the VALID of the first conversion from which every later one at 500 kPa is within 1% of span of the pair. first_cold is a single-mode conversion from cold against the pair of conversions 2 and 3, then two at 0 kPa; first_sleep has three conversions at 500 kPa, a 1 us sleep and the first conversion after it against the pair before, then two at 0 kPa; first_fast is first_cold with a clock 10% fast. channel, first_sleep, first_fast and the model bench's reference co-simulate the sequencer's RTL in Icarus through ngspice's d_cosim, behind the kit cells that drive its pins, at ngspice's default tolerance; first_cold and the supply bench keep the whole sequencer in kit cells at reltol 3e-5 at every corner. At tt every figure of the co-simulated decks lies within 0.3% of its limit of the same deck with the sequencer in kit cells (`make cosim-compare`, recorded in the notes of bench/cosim). The channel bench also prints the lag of SAMPLE_N behind SAMPLE at every opening of the sample switch: 61 to 97 ps at tt, 164 to 204 ps at ss_cold and 68 to 98 ps at ff_hot, so SAMPLE always leads. The supply step has the least margin, then the output at VALID after a cold single-mode start at ff_hot.
 
-The crossings of the specification's ranges beyond these three corners are run outside CI by `make crossings` and recorded in the crossings results document in doc/. The last run was made on the committed tree of commit e27a855 alone, which the results document records; the commits after it change only the model, its bench and its row model_overrange, the model parameters of the sequencer bench, the docs, the pending list, the crossings notes and the tests, and the crossings leave the model and sequencer benches out. Every row was met at nine crossings. At ss_hot_lv (ss, 1.62 V, 125 C) the three whole-channel decks gave no figure, because ngspice printed an error in its first solution of the top level's operating point (in the body of a poly resistor of the divider) before it found the point by gmin stepping, and sign-off counts any ngspice error as a failed run; the nine rows of those decks are listed as misses there, with that cause. The block benches at ss_hot_lv met every row, and the least over-range step of the whole run, 11.6 mV, is there. The datasheet in doc/ holds the sequence, the clock range, the behaviour beyond the range, the supply, noise, offset, model and sequencer figures, and four plots: the channel at tt (`make plots`), the offset spread (`make plot-offset`), VOUT against pressure from the model and the top level (`make plot-transfer`), and the core layout (`make plot-layout`). The channel, offset and transfer plots are those of commit 902b88a, because their targets need gnuplot, which this machine lacks; they do not show the repairs of the third review.
+The planted fault bias_vd_filter_tap hangs a 3.7 pF reservoir on VD behind a 2.8 MOhm res_xhigh_po, which charges from VD with a time constant near 11 us after a wake, so the reading at 500 kPa creeps up over several conversions. In the channel deck at tt with the fault, conversion 1 read 5.4 mV (1.09% of span) and conversion 2 2.7 mV (0.54%) below the same deck without it (run folder build/runs/ch_tt), conversions 4 and 5 agreed within 0.1% of span, and the wake was taken at conversion 2, 24.4 us, at tt and ff_hot (at ss_cold conversion 1 came within 0.94% of the pair, and the wake stood at 16.4 us). The split decks of ffcfde7, which judged conversion 1 against conversion 2 and the conversion after a sleep against the one straight after a step, pass it: with the patch applied to a copy of ffcfde7, its channel, first_cold, first_sleep and first_fast decks at tt met every row (wake 16.40 us from conversion 1, first_conversion 0.65%, first_conversion_sleep 0.32%, first_conversion_fast 0.75% of span), and its first_sleep deck met first_conversion_sleep at ss_cold (0.26%) and ff_hot (0.34%). At ss_cold and ff_hot the other three old rows compared conversions 1 and 2, whose times the new channel, first_cold and first_fast decks share; with the fault those differ by 0.51 and 0.64%, 0.59 and 0.79%, and 0.39 and 0.90% of span, all under the old 1%. These are runs on the working tree of commit 8f28a0c with the patch applied, kept in build/fx/vdf, and on a copy of ffcfde7 with the patch applied, kept in its build/oldfault_tt, build/oldfault_ss and build/oldfault_ff; the design failures notes (section 16) give the fault's first form, which the check did not count.
+
+The crossings of the specification's ranges beyond these three corners are run outside CI by `make crossings` and recorded in the crossings results document in doc/. The last run was made on the committed tree of commit 8f28a0c, which the results document records (49 min of wall time with `CROSSING_JOBS=5`), and every row was met at all ten crossings; the whole-channel decks gave their figures at ss_hot_lv too, now that the benches start the divider at VSS for the top level's operating point. The commits after it change the docs, the crossings notes, the pending list and the planted faults. The datasheet in doc/ holds the sequence, the clock range, the behaviour beyond the range, the supply, noise, offset, model and sequencer figures, and four plots: the channel at tt (`make plots`), the offset spread (`make plot-offset`), VOUT against pressure from the model and the top level (`make plot-transfer`), and the core layout (`make plot-layout`). The channel plot comes from `make plots` on commit 8f28a0c, and the offset and transfer plots from the sign-off run of section 1, each named in the datasheet.
 
 ```
  sensing array --[cascode]--+-- SUM --> integrator --> sample-and-hold --> VOUT
@@ -76,13 +78,13 @@ make channel          # or: make bench BENCH=loop CORNER=ss_cold
 make test
 ```
 
-`make model CORNER=tt` fits the model at one corner and leaves its parameter file in build/signoff/vasgate.sim.model, for chip simulation with model/vasgate.sv (described in the model bench's notes in bench/model). `make seqbench` and `make seqflow` run the sequencer's testbench and its stock-flow run. `make layout` draws the core into build/layout/vasgate_core.gds, and `make crossings` runs the range crossings (96 min of wall time with `CROSSING_JOBS=9`, with other runs on the machine).
+`make model CORNER=tt` fits the model at one corner and leaves its parameter file in build/signoff/vasgate.sim.model, for chip simulation with model/vasgate.sv (described in the model bench's notes in bench/model). `make seqbench` and `make seqflow` run the sequencer's testbench and its stock-flow run. `make layout` draws the core into build/layout/vasgate_core.gds, and `make crossings` runs the range crossings (49 min of wall time with `CROSSING_JOBS=5`, with other runs on the machine), and `make cosim-compare CORNER=tt` runs the whole-channel decks with the sequencer co-simulated and in kit cells and prints their figures side by side.
 
 `.ci/run` builds the sequencer netlist and the core layout, runs `signoff run` on every configuration in signoff/, prints signoff/pending and then runs `make test`.
 
 ## 3 Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, signoff/pending, with its reason. The other tools are ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock flow (OpenROAD-flow-scripts under FLOW_HOME), tclsh and make, and the SKY130 PDK under PDK_ROOT. The plot targets also need gnuplot, which CI does not use.
+The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, signoff/pending, with its reason. The other tools are ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock flow (OpenROAD-flow-scripts under FLOW_HOME), tclsh and make, and the SKY130 PDK under PDK_ROOT. The plot targets also need gnuplot; they install gnuplot-nox from the machine's packages when it is missing, and CI does not use them.
 
 ## 4 Contents
 
