@@ -166,10 +166,10 @@ current once its own runs out (design failures, note 13); without it,
 4 Results
 =========
 
-Every figure in this section comes from the sign-off run of commit 991cee4
+Every figure in this section comes from the sign-off run of commit 7ed7e02
 (``.ci/run`` in a fresh clone, next to a copy of the shared documents, with
 an empty HOME), unless another run is named. Both configurations ended
-SIGNOFF PASS, and build and sign-off took 2326 s on 8 cores. The corners are tt at
+SIGNOFF PASS, and build and sign-off took 933 s on 8 cores. The corners are tt at
 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high resistance and low
 capacitance; ff_hot at 1.98 V, 125 C, low resistance and high capacitance.
 The core is simulated from its extracted layout (capacitance only), and the
@@ -194,31 +194,31 @@ project's own.
      - at least 400 mV
      - 449.7 mV
      - ff_hot
-     - 49.7 mV
+     - 49.67 mV
      - core extracted, rest schematic
    * - Output ramp slope lost in the last quarter of integration at 500 kPa
      - at most 3 %
-     - 0.107 %
+     - 0.102 %
      - ss_cold
-     - 2.89 %
+     - 2.898 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current, typical
      - at most 2 %
-     - 0.224 %
+     - 0.2144 %
      - tt
-     - 1.78 %
+     - 1.786 %
      - core extracted, rest schematic
    * - Output at 250 kPa against the sensor difference current
      - at most 2 %
-     - 0.686 %
+     - 0.6759 %
      - ss_cold
-     - 1.31 %
+     - 1.324 %
      - core extracted, rest schematic
    * - Wake-up, REQ to the VALID of the first conversion within 1% of span
      - at most 20 us
-     - 16.40 us
+     - 16.4 us
      - ss_cold
-     - 3.60 us
+     - 3.598 us
      - core extracted, rest schematic
    * - Zero-pressure offset before trim at the pins, against 0.40 VDDA, mean and 3 sigma of 30 samples
      - within ±40 kPa
@@ -228,9 +228,9 @@ project's own.
      - core extracted, rest schematic
    * - Drain-regulation loop phase margin
      - at least 55 deg
-     - 63.5 deg
+     - 63.47 deg
      - ss_cold
-     - 8.5 deg
+     - 8.468 deg
      - core extracted, rest schematic
    * - Integrator amplifier phase margin, 0 and 500 kPa, reset and integrating
      - at least 55 deg
@@ -240,9 +240,9 @@ project's own.
      - core extracted, rest schematic
    * - Output buffer phase margin
      - at least 55 deg
-     - 78.4 deg
+     - 78.39 deg
      - ff_hot
-     - 23.4 deg
+     - 23.39 deg
      - core extracted, rest schematic
    * - Bias start-up from zero current
      - at most 5 us
@@ -254,19 +254,19 @@ project's own.
      - at most 35 uA
      - 28.88 uA
      - tt
-     - 6.12 uA
+     - 6.117 uA
      - core extracted, rest schematic
    * - Power-down current, sequencer excluded
      - at most 1 uA
-     - 0.0087 uA
+     - 0.008726 uA
      - ff_hot
-     - 0.991 uA
+     - 0.9913 uA
      - core extracted, rest schematic
    * - Model span against transistors
      - at most 3 %
-     - 0.0056 %
+     - 0.0067 %
      - tt
-     - 2.994 %
+     - 2.993 %
      - model against the top level, core extracted
    * - Sequencer self-checking bench
      - 0 failures
@@ -285,7 +285,7 @@ project's own.
      - 0
      - flow
      -
-     - stock flow, sky130hd
+     - stock flow, sky0hd
    * - Sequencer worst setup slack, 5% derate
      - at least 0 ns
      - 2.829 ns
@@ -294,111 +294,111 @@ project's own.
      - stock flow, routed
    * - Sequencer worst hold slack, 5% derate
      - at least 0 ns
-     - 0.108 ns
+     - 0.1079 ns
      - fast
-     - 0.108 ns
+     - 0.1079 ns
      - stock flow, routed
    * - Input-referred noise, rms (stretch)
      - at most 1 kPa
-     - 0.314 kPa
+     - 0.3154 kPa
      - ff_hot
-     - 0.686 kPa
+     - 0.6846 kPa
      - .noise estimate with poly resistor noise added by hand, core extracted, rest schematic
    * - Read-out nonlinearity (stretch)
      - at most 1 %
-     - 0.251 %
+     - 0.2507 %
      - ss_cold
-     - 0.749 %
+     - 0.7493 %
      - model
    * - Subtracting mirror systematic error
      - within ±0.2 %
-     - 0.0080 %
+     - 0.008038 %
      - tt
      - 0.192 %
      - core extracted
    * - Mirror follower loop phase margin
      - at least 55 deg
-     - 66.3 deg
+     - 66.34 deg
      - ss_cold
-     - 11.3 deg
+     - 11.34 deg
      - schematic mirror (the bench breaks the loop in its own copy)
    * - Sample switch least conductance over 0.6 to 1.4 V
      - at least 50 uS
-     - 74.1 uS
+     - 74.08 uS
      - ss_cold
-     - 24.1 uS
+     - 24.08 uS
      - schematic (sample-and-hold only)
    * - Held output droop over a 20 us hold from 1.4 V
      - at most 5 mV
-     - 2.92 mV
+     - 2.918 mV
      - ff_hot
-     - 2.08 mV
+     - 2.082 mV
      - schematic (sample-and-hold only)
-   * - First single-mode conversion from cold against the next one
+   * - First single-mode conversion from cold against the settled pair
      - at most 1 % of span
-     - 0.069 %
+     - 0.06917 %
      - ff_hot
-     - 0.931 %
+     - 0.9308 %
      - core extracted, rest schematic
-   * - First conversion after a 1 us sleep against the one before
+   * - First conversion after a 1 us sleep against the settled pair before it
      - at most 1 % of span
-     - 0.026 %
-     - ss_cold
-     - 0.974 %
+     - 0.02207 %
+     - ff_hot
+     - 0.9779 %
      - core extracted, rest schematic
    * - First single-mode conversion from cold at a 2.2 MHz clock
      - at most 1 % of span
-     - 0.271 %
+     - 0.2687 %
      - ss_cold
-     - 0.729 %
+     - 0.7313 %
      - core extracted, rest schematic
    * - Output when VALID rises against the end of the hold, continuous
      - at most 0.2 % of span
-     - 0.044 %
+     - 0.04385 %
      - ff_hot
-     - 0.156 %
+     - 0.1562 %
      - core extracted, rest schematic
    * - The same, first single-mode conversion from cold
      - at most 0.2 % of span
-     - 0.102 %
+     - 0.1019 %
      - ff_hot
-     - 0.098 %
+     - 0.09806 %
      - core extracted, rest schematic
    * - The same, first conversion after a 1 us sleep
      - at most 0.2 % of span
-     - 0.032 %
+     - 0.04383 %
      - ff_hot
-     - 0.168 %
+     - 0.1562 %
      - core extracted, rest schematic
    * - Least step between readings at 500, 600, 700, 800 and 1000 kPa, both modes
      - at least 0 mV
-     - 38.6 mV
+     - 38.64 mV
      - tt
-     - 38.6 mV
+     - 38.64 mV
      - core extracted, rest schematic
    * - First reading back in range after 800 or 1000 kPa against the settled one
      - at most 1 % of span
-     - 0.154 %
+     - 0.1536 %
      - ss_cold
-     - 0.846 %
+     - 0.8464 %
      - core extracted, rest schematic
    * - Model beyond the range against the blocks with both arrays, 600 to 1000 kPa and back at 500 kPa
      - at most 3 % of span
-     - 2.53 %
+     - 2.527 %
      - tt
-     - 0.47 %
+     - 0.4731 %
      - model against the blocks, core extracted
    * - Least voltage on SUM, DS and DR after a stop in an integration
      - at least -0.1 V
-     - -0.0032 V
+     - -0.003227 V
      - ss_cold
-     - 0.097 V
+     - 0.09677 V
      - core extracted, rest schematic
    * - Result error for a 10 mV VDDA step in an integration
      - within ±1 mV
-     - -0.939 mV
+     - -0.9385 mV
      - ss_cold
-     - 0.061 mV
+     - 0.0615 mV
      - core extracted, rest schematic
 
 The range crossings beyond these three corners (ten pairings of process,
@@ -458,15 +458,15 @@ noise of Chold (1.5 pF) and of Cint at reset is added at the corner's
 temperature as well.
 
 The parts are given in the following table, in kPa rms at the input, from
-the sign-off run of commit 991cee4.
+the sign-off run of commit 7ed7e02.
 
 ======================================  ========  ========  ========
 Part                                    tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
 Devices, from .noise                    0.243     0.212     0.301
 Poly resistors, added by hand           0.055     0.045     0.067
-kT/C of Chold and Cint                  0.054     0.047     0.062
-Total, in power                         0.255     0.222     0.314
+kT/C of Chold and Cint                  0.053     0.042     0.068
+Total, in power                         0.255     0.221     0.315
 ======================================  ========  ========  ========
 
 The sensor arrays are noiseless bench models, so their own noise is not in
@@ -522,15 +522,15 @@ the analog blocks with both arrays, and computes the read-out's
 nonlinearity from the model over 21 pressures.
 
 The model bench's figures are given in the following table, from the
-sign-off run of commit 991cee4.
+sign-off run of commit 7ed7e02.
 
 =======================================  ========  ========  ========
 Figure                                   tt        ss_cold   ff_hot
 =======================================  ========  ========  ========
 Span, model, mV                          496.77    548.71    449.59
-Span, top-level transistors, mV          496.75    549.22    449.79
-Span error, %                            0.0056    -0.0931   -0.0432
-Output at 0 kPa, model less run, mV      0.243     0.855     0.112
+Span, top-level transistors, mV          496.74    549.19    449.78
+Span error, %                            0.0067    -0.0885   -0.0414
+Output at 0 kPa, model less run, mV      0.248     0.870     0.114
 Nonlinearity, endpoint line, %           0.092     0.251     0.014
 Over-range error, worst, % of span       2.53      3.42      0.96
 Least over-range step, model, mV         48.2      30.6      135.9
@@ -577,8 +577,8 @@ its constraints and their reasons are described with the flow (flow).
 =================
 
 Each fault is a patch applied by sign-off to a copy of the project, and
-must turn a passing row into a failing one. All five were caught in the
-sign-off run of commit 991cee4, as the following table shows.
+must turn a passing row into a failing one. All six were caught in the
+sign-off run of commit 7ed7e02, as the following table shows.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +590,7 @@ sign-off run of commit 991cee4, as the following table shows.
    * - top_sample_swap
      - SAMPLE and SAMPLE_N swapped at the sample-and-hold pins of the top level
      - model_span
-     - 20964 % at tt
+     - 21898 % at tt
    * - sh_switch_well
      - the sample switch pfet's n-well tied to IN instead of the hold node
      - hold_droop
@@ -609,6 +609,12 @@ sign-off run of commit 991cee4, as the following table shows.
        and one half of the caught current in place of eight and four
      - overrange_monotonic
      - -209.0 mV at ss_cold
+   * - bias_vd_filter_tap
+     - a 3.7 pF reservoir added on VD behind a 2.8 MOhm res_xhigh_po, as
+       if the resistor kept it out of the wake-up; it charges from VD over
+       several conversions after a wake
+     - wake
+     - 24.4 us at tt and ff_hot (conversion 2)
 
 The first fault leaves every block as it was, so the model, whose
 parameters come from block runs, keeps its span while the top level loses

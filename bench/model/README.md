@@ -68,7 +68,7 @@ The charge on Cint is integrated exactly between events, with the current of the
 
 The parameter file holds one `name = number` line for each of the 29 names below. Blank lines and lines that start with # are skipped. A missing file, a missing or repeated name, an unknown name, a line that is not `name = number`, a sum_range_ua that is not positive, a negative knee width or a cint_knee_ua above cint_limit_ua stops the simulation with $fatal.
 
-The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. They are those of the sign-off run of commit 991cee4 (`.ci/run` in a fresh clone, the files spec/model/CORNER/vasgate.params under build/signoff/vasgate). The core is the extracted layout and the other blocks are the schematic.
+The parameters, their block runs and the values fitted at the three sign-off corners are given in the following table. They are those of the sign-off run of commit 7ed7e02 (`.ci/run` in a fresh clone, the files spec/model/CORNER/vasgate.params under build/signoff/vasgate); the run of commit 991cee4 before it gave the same values to the digits shown. The core is the extracted layout and the other blocks are the schematic.
 
 | Name | Meaning | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -144,22 +144,22 @@ The figures of the bench are defined in the following table.
 | overrange_least_step_model_mv, overrange_least_step_transistor_mv | least step between the readings at 500, 600, 700, 800 and 1000 kPa, model and transistors |
 | overrange_recovery_transistor_pct | transistor reading (beyond.sp) back at 500 kPa after 1000 kPa less the one at 500 kPa before, share of span |
 
-The results at the three corners are given in the following table, from the sign-off run of commit 991cee4, the same run as the parameters (the core extracted, the other blocks schematic). The run time is the wall time of each corner's run of the bench in that sign-off run, on 8 cores loaded with the other benches; most of it is the top-level reference run.
+The results at the three corners are given in the following table, from the sign-off run of commit 7ed7e02, the same run as the parameters (the core extracted, the other blocks schematic). The run time is the wall time of each corner's run of the bench in that sign-off run, on 8 cores loaded with the other benches; the co-simulated top-level reference took 19 s at tt in the comparison of bench/cosim.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| span_error_pct | 0.0056 | 0.0931 | 0.0432 |
-| span_error_signed_pct | 0.0056 | -0.0931 | -0.0432 |
+| span_error_pct | 0.0067 | 0.0885 | 0.0414 |
+| span_error_signed_pct | 0.0067 | -0.0885 | -0.0414 |
 | inl_pct | 0.0921 | 0.2507 | 0.0144 |
 | span_model_mv | 496.774 | 548.708 | 449.594 |
-| span_transistor_mv | 496.746 | 549.219 | 449.788 |
-| zero_error_mv | 0.243 | 0.855 | 0.112 |
+| span_transistor_mv | 496.741 | 549.194 | 449.780 |
+| zero_error_mv | 0.248 | 0.870 | 0.114 |
 | full_scale_na | 1200.47 | 1194.33 | 1206.35 |
-| overrange_error_pct | 2.5269 | 3.4195 | 0.9614 |
+| overrange_error_pct | 2.5269 | 3.4196 | 0.9614 |
 | overrange_least_step_model_mv | 48.201 | 30.567 | 135.871 |
 | overrange_least_step_transistor_mv | 38.850 | 39.880 | 136.620 |
 | overrange_recovery_transistor_pct | 0.0060 | 0.0346 | 0.0067 |
-| run time, min | 10.4 | 10.9 | 10.3 |
+| run time, min | 2.1 | 2.0 | 1.9 |
 
 The row model_overrange (at most 3%, at tt) judges overrange_error_pct. At ss_cold the model reads 18.8 mV high at 800 kPa, 3.4% of span, which no row judges; the bend of the current into Cint and the soft ceiling are fitted apart (design failures, note 14). Beyond the range the model's readings rise at every step at all three corners, as the transistors' do.
 
