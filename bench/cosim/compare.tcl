@@ -9,6 +9,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source crossings/toml.tcl
 
 set corner [lindex $argv 0]
 set jobs [expr {[llength $argv] > 1 ? [lindex $argv 1] : 4}]
@@ -27,13 +28,6 @@ set kit_reltol 3e-5
 # ------------------------------------------------------------------
 # Deck forms
 # ------------------------------------------------------------------
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -71,17 +65,10 @@ proc other_form {text} {
 proc limits {} {
     global config
     set found [dict create]
-    foreach path [list $config signoff/vasgate.limits.toml] {
-        set text "\n[read_file $path]"
-        foreach block [lrange [split [string map {"\n\[\[spec\]\]" \x01 "\n\[" \x02} $text] "\x01\x02"] 1 end] {
-            if {![regexp {name\s*=\s*"([^"]+)"} $block -> row]} continue
-            if {![regexp {figure\s*=\s*"([^"]+)"} $block -> figure]} continue
-            set low ""
-            set high ""
-            regexp -line {^min\s*=\s*(\S+)} $block -> low
-            regexp -line {^max\s*=\s*(\S+)} $block -> high
-            dict lappend found $figure [list $row $low $high]
-        }
+    foreach row [dict get [toml::load $config] spec] {
+        set low [expr {[dict exists $row min] ? [dict get $row min] : ""}]
+        set high [expr {[dict exists $row max] ? [dict get $row max] : ""}]
+        dict lappend found [dict get $row figure] [list [dict get $row name] $low $high]
     }
     return $found
 }
@@ -100,7 +87,7 @@ proc figures {run} {
         error "no log in $run"
     }
     set found [dict create]
-    foreach line [split [read_file $log] "\n"] {
+    foreach line [split [toml::read_text $log] "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
                 && [string is double -strict $value]} {
             dict set found $name $value
@@ -114,19 +101,23 @@ proc figures {run} {
 
 file delete -force $folder
 file mkdir $folder/bench
-set toml "include = \"signoff/vasgate.limits.toml\"\n\n"
-append toml [lindex [regexp -inline {(?s)\[library\].*?(?=\n# -+\n# Block benches)} [read_file $config]] 0]
-append toml "\n"
+# The sign-off configuration gives the cells, the rows and the corners; the
+# decks of both forms are added to it as benches of their own.
+set toml "include = \"$config\"\n\n"
+set loaded [toml::load $config]
 set benches {}
 foreach deck $decks {
     set post ""
     if {$deck eq "model_channel"} {
         # The model bench writes the includes of its reference deck itself.
-        set lines [split [read_file bench/model/channel.sp] "\n"]
+        set lines [split [toml::read_text bench/model/channel.sp] "\n"]
         set text [join [linsert $lines 1 ".include cosim/vasgate_cosim.spice" ".include sgfet_array.spice"] "\n"]
     } else {
-        set text [read_file bench/$deck.sp]
-        regexp -line "name = \"$deck\"\ndeck = \"\[^\"\]+\"\n(post = \"\[^\"\]+\")" [read_file $config] -> post
+        set text [toml::read_text bench/$deck.sp]
+        set bench [toml::named $loaded bench $deck]
+        if {[dict exists $bench post]} {
+            set post "post = \"[dict get $bench post]\""
+        }
     }
     lassign [other_form $text] form other
     set given [expr {$form eq "kit" ? "cosim" : "kit"}]
