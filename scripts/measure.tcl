@@ -629,13 +629,18 @@ proc measure::integrator_capacitance {input {at 1e5}} {
     return [expr {1.0 / (2.0 * acos(-1) * $f * $gain)}]
 }
 
+# difference current of 1 kPa, A
+proc measure::current_per_kpa {} {
+    variable full_scale_ua
+    variable full_scale_kpa
+    return [expr {$full_scale_ua * 1e-6 / $full_scale_kpa}]
+}
+
 # kT/C of Chold (1.5 pF) and of Cint, both read through the corner's own
 # gain, the full-scale current per kPa over the window on Cint
 proc measure::sampled_noise_kpa {kelvin cint window} {
-    variable full_scale_ua
-    variable full_scale_kpa
     set kt [expr {1.380649e-23 * $kelvin}]
-    set per_kpa [expr {$full_scale_ua * 1e-6 / $full_scale_kpa * $window / $cint}]
+    set per_kpa [expr {[current_per_kpa] * $window / $cint}]
     return [expr {sqrt($kt / 1.5e-12 + $kt / $cint) / $per_kpa}]
 }
 
@@ -676,13 +681,11 @@ proc measure::resistor_density {input resistors kelvin} {
 # Circuit noise from .noise, resistor noise added by hand and kT/C, each
 # weighted by the window and added in power.
 proc measure::noise {table input resistors window kelvin} {
-    variable full_scale_ua
-    variable full_scale_kpa
     set frequency [column $table frequency]
     if {[column $input frequency] ne $frequency} {
         error "the input transfer has other frequencies than the noise run's"
     }
-    set per_kpa [expr {$full_scale_ua * 1e-6 / $full_scale_kpa}]
+    set per_kpa [current_per_kpa]
     set current [window_noise $frequency [column $table inoise] $window]
     set circuit [expr {$current / $per_kpa}]
     set resistor [expr {[window_noise $frequency [resistor_density $input $resistors $kelvin] $window] / $per_kpa}]
