@@ -36,19 +36,19 @@ phases from the system clock.
 
 The pins of the top level (spice/vasgate.spice) are listed below.
 
-=========  =========  ===================================================
+=========  =========  ====================================================================
 Pin        Direction  Description
-=========  =========  ===================================================
+=========  =========  ====================================================================
 VDDA, VSS  supply     analog supply, 1.62 to 1.98 V, and ground
 VDDD       supply     sequencer supply, same level as VDDA
-CLK        input      system clock, 2 MHz nominal, 1.8 to 2.2 MHz
+CLK        input      system clock, 2 MHz nominal, 1.8 to 2.2 MHz (span row met at 2 MHz)
 RST_N      input      asynchronous sequencer reset, active low
 REQ        input      a rising edge starts a conversion
 CONT       input      high selects continuous conversions
 DS, DR     analog     sensing and reference array drains
 VOUT       output     held output, 2 pF load
 VALID      output     high while VOUT holds a finished conversion
-=========  =========  ===================================================
+=========  =========  ====================================================================
 
 3 Operation
 ===========
@@ -132,9 +132,11 @@ proportional to Tint,
 
 At 2.2 MHz the span is close to 2/2.2 of its value at 2 MHz (449.0 mV
 against 496.7 mV at tt, from the first_fast and channel benches of the
-sign-off run of section 4), and at 1.8 MHz it is
-2/1.8 of it, about 552 mV at tt and 610 mV at ss_cold. The 500 kPa reading
-then stays at least 0.3 V under the output ceiling at every corner
+sign-off run of section 4). The span row (at least 400 mV) is met at
+2 MHz. At 2.2 MHz it is not: at -40 C and 1.62 V with high MIM
+capacitance the span falls below 400 mV. At 1.8 MHz the span is 2/1.8 of
+its value at 2 MHz, about 552 mV at tt and 610 mV at ss_cold. The 500 kPa
+reading then stays at least 0.3 V under the output ceiling at every corner
 (computed from the spans and the model's output window, not run).
 A host that converts the reading to pressure must use the clock of the
 conversion, or trim at it. WAKE and SETTLE shrink with a fast clock, so
@@ -149,9 +151,12 @@ wake row itself is judged at 2 MHz).
 --------------------
 
 Above 500 kPa the reading goes on rising with the pressure until it meets
-the output ceiling, VDDA less about 34 mV, and stays there. Over the
-pressures that were run, up to 1000 kPa, it did not fall back to a value
-inside the range; higher pressures were not run. A host that has the reading of its
+the output ceiling, VDDA less about 34 mV, and stays there up to
+1000 kPa. At 1500 kPa the reading falls back below the ceiling, though it
+stays above the 500 kPa reading, and the first reading after the pressure
+returns into the range reads low, far outside the 1% of span of the
+first-conversion rows; the second reading is right. A host discards the
+first reading that follows an over-range reading. A host that has the reading of its
 part at 500 kPa reads any VOUT above it as over-range. The readings at 500, 600, 700, 800 and
 1000 kPa, in continuous mode with the pressure stepped between
 conversions and in single mode, rise by at least 38.6 mV a step at tt,
@@ -633,7 +638,10 @@ the bias currents will move further over temperature than simulated. The
 rtc crossings move the resistor to the corner's temperature by hand. Every
 consumer was sized to meet its need at 0.55 of its typical current. In
 sleep the top of the divider is clamped to VSS, which removes a false
-operating point of the kit's resistor model (design failures, note 4).
+operating point of the kit's resistor model in the benches of this
+datasheet (design failures, note 4). ngspice can still settle on it, with
+VD and VCM at hundreds of volts, so a simulation of the macro checks VCM
+after its operating point.
 
 11.2 Core
 ---------
@@ -668,8 +676,11 @@ pfet threshold, so the three devices are off; past about 600 kPa at
 ss_cold the amplifier's own output current runs out, the folding node
 falls and the catcher takes over. The current that it feeds into SUM
 holds SUM and the sensing cascode but bypasses Cint, so the reading rises
-more slowly beyond the range. It did not fall back at the pressures run,
-up to 1000 kPa (design failures, note 13). A pfet clamp holds the folding node at VDDA in sleep.
+more slowly beyond the range. Up to 1000 kPa the reading did not fall
+back (design failures, note 13). At 1500 kPa the sensing array draws more
+current than the amplifier and its catcher can take, SUM and the sensing
+drain leave their operating points, and the reading falls back
+(section 3.5). A pfet clamp holds the folding node at VDDA in sleep.
 
 12 Not verified
 ===============
@@ -684,8 +695,9 @@ The following is not verified, or verified only in part.
 - The clock's slow end, 1.8 MHz, was not run. Its span and wake time are
   computed from the counts of periods.
 - Beyond the range only 600, 700, 800 and 1000 kPa were run, in both modes,
-  and the recovery only from 800 and 1000 kPa. A pressure above 1000 kPa
-  drives a larger current into the same ceiling and was not run.
+  and the recovery only from 800 and 1000 kPa. At 1500 kPa the reading
+  falls back from the ceiling and the first reading back in range is
+  wrong (section 3.5).
 - The sequencer's routed layout has no LVS, and no sign-off DRC deck beyond
   the flow's own was run on it. The kit has no timing library at 1.62 V or
   1.98 V.

@@ -424,3 +424,10 @@ The following table lists the findings with their fixes and cover.
      - minor
      - Belongs to the next work.
      - row valid_step with an over-range step (next work)
+   * - C13
+     - The datasheet claimed more than held: readings above 1000 kPa, the
+       span row at 2.2 MHz, the sleep clamp against the divider's false
+       operating point.
+     - minor
+     - The datasheet states where each holds.
+     - datasheet, sections 2, 3.4, 3.5, 11.1, 12

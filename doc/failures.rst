@@ -51,7 +51,8 @@ initial operating point of the channel bench found a solution with the
 res_xhigh_po chain at several hundred volts and 1.7 mA from VDDA, because
 the kit's resistor model has a voltage coefficient that turns its body
 resistance negative above a few hundred volts. In sleep an nfet_01v8 now
-holds the top of the chain at VSS, which leaves only the true solution.
+holds the top of the chain at VSS, which removed the false solution in
+the project's benches; ngspice can still find it at ff, 1.62 V and 125 C.
 An operating point of the channel deck at tt, run by hand outside the
 benches, then gave the divider at VSS and 0.15 nA from VDDA, and the
 supply bench in the sign-off run of commit 1c3cccb read 0.0078 uA of

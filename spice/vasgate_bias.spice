@@ -70,7 +70,8 @@ xoffk   kick  EN   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1  l=0.5  ad=0.29  as=
 * With the divider open, the channel's operating point can settle on a false
 * solution with the res_xhigh_po chain at hundreds of volts, where the
 * model's voltage coefficient turns the body resistance negative. Holding
-* the top of the chain at VSS in sleep leaves only the true solution.
+* the top of the chain at VSS in sleep removed it in the project's benches,
+* but ngspice can still find it at ff, 1.62 V and 125 C.
 xofftop top   enn  VSS   VSS   sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch, size not critical
 
 .ends vasgate_bias

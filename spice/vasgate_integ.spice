@@ -15,11 +15,12 @@ xota VDDA VSS EN VCM INM OUT IB fold vasgate_ota_n
 * Beyond about 3 IB of output current the amplifier's input pair takes
 * more than the folding sources on its FOLD side give, and FOLD falls by
 * most of a volt. The catcher carries that excess, and two mirrors of it
-* feed SUM and OUT. The SUM share holds SUM near VCM, so the drain loops
-* never wind up; the OUT share drives OUT on to its ceiling, so a reading
-* beyond the range rises or clips there and never folds back. In range
-* FOLD sits one source VSD below VDDA, far under the pfet_01v8
-* threshold, so none of the three conducts.
+* feed SUM and OUT. Up to 1000 kPa the SUM share holds SUM near VCM and
+* the OUT share drives OUT on to its ceiling, so the reading rises or
+* clips there. At 1500 kPa the sensing current is more than the catcher
+* can take, SUM and the sensing drain leave their operating points, and
+* the reading falls back. In range FOLD sits one source VSD below VDDA,
+* far under the pfet_01v8 threshold, so none of the three conducts.
 xcatch  fold  fold  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=10  l=0.5  ad=2.9   as=2.9   pd=20.58   ps=20.58   ; W/L 20, IB at ss_cold with FOLD still above the tail
 xboost  SUM   fold  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=80  l=0.5  ad=23.2   as=23.2   pd=160.58  ps=160.58  ; eight catchers, holds SUM with 4 uA at ss_cold
 xboosto OUT   fold  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=40  l=0.5  ad=11.6   as=11.6   pd=80.58   ps=80.58   ; four catchers, OUT reaches its ceiling at ss_cold
